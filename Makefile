@@ -1,0 +1,41 @@
+# Livtri build: xschem netlists, logic, tests
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
+
+.PHONY: all netlists logic logic-bench test clean
+
+all: netlists logic
+
+netlists: $(NETLISTS)
+
+# logic: the d_cosim image and the self-checking bench
+logic: build/rtl/sar_logic_cosim.vvp build/rtl/sar_logic_tb.vvp
+
+build/rtl/sar_logic_cosim.vvp: rtl/sar_logic.sv rtl/sar_logic_cosim.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+build/rtl/sar_logic_tb.vvp: rtl/sar_logic.sv rtl/tb/sar_logic_tb.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+logic-bench: build/rtl/sar_logic_tb.vvp
+	vvp -n $<
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+# xschem comments out the top cell's .subckt and .ends, so put them back
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(dir $@)) -N $(notdir $@) $<
+	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e 's/^\*+/+/' $@
+	@grep -q '^\.subckt ' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""Measurement procedures of the Livtri benches."""

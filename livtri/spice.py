@@ -1,0 +1,67 @@
+"""ngspice decks and runs for the command benches."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PERIOD = 1 / 24e6
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def header_at(text, temp=None, vdd=None):
+    """The corner's header with its temperature or supply moved, for a search at 27 C and 1.2 V."""
+    if temp is not None:
+        text, count = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temp}", text)
+        if count != 1:
+            raise SimulationError("the header has no single .temp line")
+    if vdd is not None:
+        text, count = re.subn(r"(?m)^(\.param\s+vdd\s*=\s*)\S+", rf"\g<1>{vdd}", text)
+        if count != 1:
+            raise SimulationError("the header has no single vdd parameter")
+    return text
+
+
+def corner_vdd(header):
+    match = re.search(r"(?m)^\.param\s+vdd\s*=\s*([\d.eE+-]+)", header)
+    if not match:
+        raise SimulationError("the header gives no vdd")
+    return float(match[1])
+
+
+def level(name):
+    """A SPICE level of the project, with $ROOT filled in."""
+    return (ROOT / "spice" / f"{name}.sp").read_text().replace("$ROOT", str(ROOT))
+
+
+def run(deck, folder, name, minutes=30):
+    """Run one deck in batch mode on one thread; return its output, or raise on any error."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                              timeout=minutes * 60, env=environment)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{name}: no result after {minutes} minutes") from error
+    output = done.stdout + done.stderr
+    log.write_text(output)
+    bad = re.search(r"(?im)^.*(error|aborted|timestep too small|singular matrix|no such vector|could not find).*$", output)
+    if done.returncode != 0 or bad:
+        raise SimulationError(f"{name}: ngspice failed ({bad[0].strip() if bad else f'exit {done.returncode}'}), see {log}")
+    return output
+
+
+def values(output):
+    """Figures printed as 'name = number'."""
+    found = {}
+    for name, number in re.findall(r"(?m)^(\w+)\s*=\s*([-+]?[\d.]+(?:e[-+]?\d+)?)\s*$", output):
+        found[name] = float(number)
+    return found

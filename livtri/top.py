@@ -1,0 +1,76 @@
+"""The whole-circuit deck of the convert bench."""
+
+from . import spice
+from .trim import COMPARATORS
+
+LEVELS = ("sampler", "cdac", "comparator", "comparators", "livtri")
+WAKE_EDGES = 8       # rising edges from the first one to the first sampling
+CYCLES = 12
+VCM_IN = 0.5
+
+
+def edge(k):
+    """Time of rising clock edge k; the clock starts low."""
+    return spice.PERIOD / 2 + k * spice.PERIOD
+
+
+def sampling_edge(j):
+    return WAKE_EDGES + CYCLES * j
+
+
+def pins(prefix, width):
+    return " ".join(f"{prefix}{bit}" for bit in range(width - 1, -1, -1))
+
+
+def deck(header, netlist, inputs, codes):
+    """Eight conversions (or as many as inputs) after the wake-up count, with the given trim codes."""
+    count = len(inputs)
+    # each input changes just after the previous sampling ends, and settles during that conversion
+    points = {"p": [], "n": []}
+    for side, sign in (("p", 1), ("n", -1)):
+        level = [VCM_IN + sign * vin / 2 for vin in inputs]
+        points[side].append(f"0 {level[0]:.7f}")
+        for j in range(1, count):
+            start = edge(sampling_edge(j - 1) + 2) + 3e-9
+            points[side].append(f"{start:.6e} {level[j - 1]:.7f}")
+            points[side].append(f"{start + 1e-9:.6e} {level[j]:.7f}")
+    first, last = edge(sampling_edge(0)), edge(sampling_edge(count))
+    end = last + spice.PERIOD / 2 + 2e-9
+    lines = [
+        "* Livtri whole circuit, conversions",
+        header,
+        f".include {netlist}",
+        *(spice.level(name) for name in LEVELS),
+        ".options method=gear reltol=1e-4",
+        "vdda vdda 0 {vdd}",
+        "vddd vddd 0 {vdd}",
+        "vvref vref_source 0 {vref}",
+        "rvref vref_source vref 50",
+        f"vclk clk_source 0 pulse(0 {{vdd}} {spice.PERIOD / 2 - 0.25e-9:.6e} 0.5n 0.5n {spice.PERIOD / 2 - 0.5e-9:.6e} {spice.PERIOD:.6e})",
+        "rclk clk_source clk 50",
+        "vrst rst_n 0 pwl(0 0 5n 0 5.15n {vdd})",
+        "vpd pd 0 0",
+        f"vinp vinp_source 0 pwl({' '.join(points['p'])})",
+        f"vinn vinn_source 0 pwl({' '.join(points['n'])})",
+        "rinp vinp_source vinp 1k",
+        "rinn vinn_source vinn 1k",
+    ]
+    trims = []
+    for name in COMPARATORS:
+        for bit in range(5):
+            lines.append(f"vtrim_{name}{bit} trim_{name}{bit} 0 {{{'vdd' if codes[name] >> bit & 1 else 0}}}")
+        trims.append(pins(f"trim_{name}", 5))
+    lines += [
+        f"xadc vinp vinn vref vdda 0 vddd 0 clk rst_n pd {' '.join(trims)} {pins('dout', 10)} valid ready livtri",
+        f".tran 1n {end:.6e}",
+        ".control",
+        "set num_threads=1",
+        "save vdda#branch vvref#branch valid",
+        "run",
+        f"meas tran i_vdda avg vdda#branch from={first:.6e} to={last:.6e}",
+        f"meas tran i_vref avg vvref#branch from={first:.6e} to={last:.6e}",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)

@@ -1,0 +1,190 @@
+`timescale 1ns / 1ps
+
+// Self-checking bench of sar_logic with behavioural comparators on a settling DAC
+module sar_logic_tb;
+
+  localparam int  BITS = 10;
+  localparam int  FULL = 1 << BITS;
+  localparam real PERIOD = 1000.0 / 24.0;
+
+  logic clk = 1'b0;
+  logic rst_n;
+  logic pd = 1'b1;
+  logic c_hi, c_mid, c_lo;
+  logic smp, wake, valid, ready;
+  logic [BITS:0]   dp, dn;
+  logic [BITS-2:0] rhp, rhn, rlp, rln;
+  logic [BITS-1:0] dout;
+
+  sar_logic #(.BITS(BITS)) dut (.*);
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  // settling DAC, three copies
+  real tau_ns = 0.1;
+  real x_h = 0.0;                       // differential input in h
+  real offset_h [3] = '{0.0, 0.0, 0.0}; // comparator offsets referred to the input, in h
+  real start_h [3], target_h [3];
+  real changed_at = 0.0;
+
+  function automatic int ones(input logic [BITS-2:0] code);
+    int total = 0;
+    for (int k = 0; k < BITS - 1; k++) if (code[k]) total += 1 << k;
+    return total;
+  endfunction
+
+  function automatic real main_h();
+    int p = int'(dp[BITS:1]) + int'(dp[0]);
+    int n = int'(dn[BITS:1]) + int'(dn[0]);
+    return real'(p - n);
+  endfunction
+
+  function automatic real seen(input int copy, input real at);
+    return target_h[copy] + (start_h[copy] - target_h[copy]) * $exp(-(at - changed_at) / tau_ns);
+  endfunction
+
+  // a code change starts a new settling from wherever each copy stood
+  always @(dp or dn or rhp or rhn or rlp or rln or smp) begin
+    real now;
+    now = $realtime;
+    for (int copy = 0; copy < 3; copy++) start_h[copy] = smp ? x_h : seen(copy, now);
+    target_h[0] = main_h() + ones(rhp) + ones(rhn);
+    target_h[1] = main_h();
+    target_h[2] = main_h() - ones(rlp) - ones(rln);
+    if (smp) for (int copy = 0; copy < 3; copy++) target_h[copy] = x_h;
+    changed_at = now;
+  end
+
+  // latches decide on the falling edge and hold
+  int wrong_decisions = 0;
+  always @(negedge clk) begin
+    real now;
+    now = $realtime;
+    c_hi  <= (x_h > seen(0, now) + offset_h[0]);
+    c_mid <= (x_h > seen(1, now) + offset_h[1]);
+    c_lo  <= (x_h > seen(2, now) + offset_h[2]);
+    if (!smp && ready)
+      for (int copy = 0; copy < 3; copy++)
+        if ((x_h > seen(copy, now)) != (x_h > target_h[copy])) wrong_decisions++;
+  end
+
+  // checks
+  int failures = 0;
+  int unknown_outputs = 0;
+  int conversions = 0;
+  int undone = 0;
+
+  function automatic int ideal(input real x);
+    int code = $floor((x + FULL) / 2.0);
+    return code < 0 ? 0 : code > FULL / 2 * 2 - 1 ? FULL - 1 : code;
+  endfunction
+
+  task automatic check_known(input string where);
+    if ((^{smp, wake, valid, ready, dp, dn, rhp, rhn, rlp, rln, dout}) === 1'bx) begin
+      unknown_outputs++;
+      $display("unknown output %s at %0t: %b", where, $time, {smp, wake, valid, ready, dp, dn, rhp, rhn, rlp, rln, dout});
+    end
+  endtask
+
+  // one conversion of x with the given tolerance in LSB; returns the miss
+  task automatic convert(input real x, input int tolerance, output int miss);
+    int wrong_before;
+    wrong_before = 0;
+    x_h = x;
+    do @(posedge clk); while (!(smp));
+    wrong_before = wrong_decisions;
+    do @(posedge clk); while (!(valid));
+    #1;
+    miss = int'(dout) - ideal(x);
+    conversions++;
+    if (miss > tolerance || miss < -tolerance) begin
+      failures++;
+      $display("FAIL x = %0.3f h tau = %0.1f ns: dout %0d, ideal %0d", x, tau_ns, dout, ideal(x));
+    end
+    if (wrong_decisions > wrong_before && miss == 0) undone++;
+  endtask
+
+  int miss, worst;
+  real eight [8];
+
+  initial begin
+    // reset with every input unknown but pd and clk
+    c_hi = 1'bx; c_mid = 1'bx; c_lo = 1'bx;
+    #1 rst_n = 1'b0;
+    #(3 * PERIOD);
+    check_known("in reset");
+    rst_n = 1'b1;
+    repeat (2) @(posedge clk);
+    #1 check_known("in power-down");
+
+    // wake-up: eight cycles with wake high, then the first sampling
+    pd = 1'b0;
+    do @(posedge clk); while (!(wake));
+    #1 check_known("at wake");
+    begin : wake_count
+      int count;
+      count = 0;
+      while (wake) begin
+        @(posedge clk);
+        count++;
+      end
+      #1;
+      if (count != 8 || !smp || !ready) begin
+        failures++;
+        $display("FAIL wake-up: wake held %0d cycles, smp %b, ready %b", count, smp, ready);
+      end
+    end
+
+    // the eight inputs, ideal settling
+    eight = '{-0.5, 0.5, -511.5, 511.5, -767.5, -1019.0, 257.0, 1019.0};
+    eight[0] = 2.0 * 511 - FULL + 2.0 - 0.5;       // 0.25 LSB below 511/512
+    eight[1] = 2.0 * 512 - FULL + 0.5;             // 0.25 LSB above 511/512
+    eight[2] = 2.0 * 256 - FULL + 0.5;             // 0.25 LSB above 255/256
+    eight[3] = 2.0 * 768 - FULL - 0.5;             // 0.25 LSB below 767/768
+    eight[4] = 2.0 * 128 - FULL + 0.5;             // 0.25 LSB above 127/128
+    eight[5] = 2.0 * 2 - FULL + 1.0;               // centre of code 2
+    eight[6] = 2.0 * 640 - FULL + 1.0;             // centre of code 640
+    eight[7] = 2.0 * 1021 - FULL + 1.0;            // centre of code 1021
+    tau_ns = 0.1;
+    foreach (eight[i]) convert(eight[i], 0, miss);
+
+    // full-scale sweep, ideal settling: exact codes
+    for (real x = -FULL + 0.37; x < FULL; x += 1.13) convert(x, 0, miss);
+
+    // full-scale sweep with the tolerated DAC time constant
+    tau_ns = 9.9;
+    worst = 0;
+    for (real x = -FULL + 0.21; x < FULL; x += 1.07) begin
+      convert(x, 1, miss);
+      if (miss > worst) worst = miss;
+      if (-miss > worst) worst = -miss;
+    end
+    foreach (eight[i]) convert(eight[i], 1, miss);
+    if (undone == 0) begin
+      failures++;
+      $display("FAIL no early wrong decision was undone at tau = 9.9 ns");
+    end
+
+    // power-down mid-conversion, then wake again
+    do @(posedge clk); while (!(!smp));
+    pd = 1'b1;
+    repeat (2) @(posedge clk);
+    #1 check_known("after power-down");
+    if (smp || wake || ready || valid) begin
+      failures++;
+      $display("FAIL power-down leaves smp %b wake %b ready %b valid %b", smp, wake, ready, valid);
+    end
+    pd = 1'b0;
+    tau_ns = 0.1;
+    convert(eight[7], 0, miss);
+    check_known("at the end");
+
+    $display("conversions = %0d", conversions);
+    $display("undone_decisions = %0d", undone);
+    $display("worst_error_tau9p9_lsb = %0d", worst);
+    $display("failures = %0d", failures);
+    $display("unknown_outputs = %0d", unknown_outputs);
+    $finish;
+  end
+
+endmodule
