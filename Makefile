@@ -7,7 +7,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists logic logic-bench test clean
+.PHONY: all netlists logic logic-bench test convert check clean
 
 all: netlists logic
 
@@ -29,6 +29,14 @@ logic-bench: build/rtl/sar_logic_tb.vvp
 
 test: all
 	$(PYTHON) -m pytest -q tests
+
+# one conversion run of the whole circuit at the typical corner
+convert: all
+	signoff sim signoff/livtri.toml convert --corner tt
+
+# everything CI runs: build, tests, then the whole sign-off
+check: test
+	signoff run signoff/livtri.toml
 
 # xschem comments out the top cell's .subckt and .ends, so put them back
 build/xschem/%.spice: cells/%.sch

@@ -11,7 +11,7 @@ vddd vddd 0 {vdd}
 vvref vref_source 0 {vref}
 rvref vref_source vref 50
 rclk clk_source clk 50
-vrst rst_n 0 pwl(0 0 5n 0 5.15n {vdd})
+vrst rst_n 0 pwl(0 {vdd} 2n {vdd} 2.15n 0 6n 0 6.15n {vdd})
 rinp vinp_source vinp 1k
 rinn vinn_source vinn 1k
 

@@ -39,7 +39,7 @@ C {lab_pin.sym} 1620 0 0 0 {name=l24 lab=vssa}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=MP3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 290 0 0 {name=l25 lab=m1}
 C {lab_pin.sym} -20 260 0 0 {name=l26 lab=r}
-C {lab_pin.sym} 20 230 0 0 {name=l27 lab=vdda}
+C {lab_pin.sym} 20 230 0 0 {name=l27 lab=m0}
 C {lab_pin.sym} 20 260 0 0 {name=l28 lab=vdda}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 260 0 0 {name=MP4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 290 0 0 {name=l29 lab=q}
@@ -91,6 +91,19 @@ C {lab_pin.sym} 980 490 0 0 {name=l63 lab=vdda}
 C {lab_pin.sym} 980 520 0 0 {name=l64 lab=vdda}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=sb}
 C {ipin.sym} -400 -260 0 0 {name=p2 lab=rb}
+C {ipin.sym} -400 -240 0 0 {name=p6 lab=pd}
 C {opin.sym} -400 -220 0 0 {name=p3 lab=out}
 C {iopin.sym} -400 -180 0 0 {name=p4 lab=vdda}
 C {iopin.sym} -400 -140 0 0 {name=p5 lab=vssa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MP9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 630 0 0 {name=l91 lab=m0}
+C {lab_pin.sym} -20 600 0 0 {name=l92 lab=pd}
+C {lab_pin.sym} 20 570 0 0 {name=l93 lab=vdda}
+C {lab_pin.sym} 20 600 0 0 {name=l94 lab=vdda}
+T {third NOR input, so q is held low in power-down} 40 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 600 0 0 {name=MN9 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 570 0 0 {name=l95 lab=q}
+C {lab_pin.sym} 300 600 0 0 {name=l96 lab=pd}
+C {lab_pin.sym} 340 630 0 0 {name=l97 lab=vssa}
+C {lab_pin.sym} 340 600 0 0 {name=l98 lab=vssa}
+T {defined output in power-down, where the OP would leave the latch metastable} 360 640 0 0 0.2 0.2 {}

@@ -48,7 +48,7 @@ def deck(header, netlist, inputs, codes):
         "rvref vref_source vref 50",
         f"vclk clk_source 0 pulse(0 {{vdd}} {spice.PERIOD / 2 - 0.25e-9:.6e} 0.5n 0.5n {spice.PERIOD / 2 - 0.5e-9:.6e} {spice.PERIOD:.6e})",
         "rclk clk_source clk 50",
-        "vrst rst_n 0 pwl(0 0 5n 0 5.15n {vdd})",
+        "vrst rst_n 0 pwl(0 {vdd} 2n {vdd} 2.15n 0 6n 0 6.15n {vdd})",
         "vpd pd 0 0",
         f"vinp vinp_source 0 pwl({' '.join(points['p'])})",
         f"vinn vinn_source 0 pwl({' '.join(points['n'])})",

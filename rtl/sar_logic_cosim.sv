@@ -1,9 +1,13 @@
 `timescale 1ns / 1ps
 
-// One input and one output vector for d_cosim, listed MSB first in the deck's port lists
+// d_cosim wrapper: one input vector, and the outputs in vectors of at most 32 bits, because
+// ngspice's Icarus interface hangs on a wider port. The deck lists every vector MSB first, in this order.
 module sar_logic_cosim (
   input  logic [5:0]  in_vec,
-  output logic [71:0] out_vec
+  output logic [13:0] out_status,
+  output logic [21:0] out_main,
+  output logic [17:0] out_high,
+  output logic [17:0] out_low
 );
 
   logic smp, wake, valid, ready;
@@ -21,7 +25,10 @@ module sar_logic_cosim (
     .smp, .wake, .dp, .dn, .rhp, .rhn, .rlp, .rln, .dout, .valid, .ready
   );
 
-  assign out_vec = {smp, wake, ready, valid, dout, dp, dn, rhp, rhn, rlp, rln};
+  assign out_status = {smp, wake, ready, valid, dout};
+  assign out_main   = {dp, dn};
+  assign out_high   = {rhp, rhn};
+  assign out_low    = {rlp, rln};
 
   // conversion log for the benches: the three decisions and Vm of each step, then the result
   always @(posedge in_vec[5]) begin

@@ -5,7 +5,7 @@ Xpre inp inn pp pn nbias vdda vssa preamp
 Xtrim t4 t3 t2 t1 t0 pp pn pd vref vdda vssa trim_dac
 Xclk clk pd lclk vdda vssa comp_clkbuf
 Xsa pp pn lclk sb rb vdda vssa strongarm
-Xsr sb rb out vdda vssa sr_latch
+Xsr sb rb pd out vdda vssa sr_latch
 
 * wire loads
 Xwpp pp vssa cparasitic c=5f

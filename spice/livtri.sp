@@ -22,7 +22,8 @@ xbias nbias vcmt pd wake vref vdda vssa bias
 
 * sequencer, Icarus through d_cosim
 ain [clk rst_n pd c_hi c_mid c_lo] [d_clk d_rst_n d_pd d_c_hi d_c_mid d_c_lo] livtri_in
-.model livtri_in adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p
+* one threshold: an unknown band would give Icarus two rising edges on every clock edge
+.model livtri_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 
 alogic [d_clk d_rst_n d_pd d_c_hi d_c_mid d_c_lo]
 + [d_smp d_wake d_ready d_valid d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0

@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed once by reading and calculation, before any circuit existed, and every finding below changed the plan. A second reading of the plan added the case W1. The numbers in the failing cases are hand and numpy estimates unless the last column names a run. Each finding is covered by the test or run in its last column, or stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 27
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - vcmt from a 10 uA divider alone (25 kOhm Thevenin) charges about 20 pF of top plates with a 0.5 us time constant, so no conversion is in spec before 1 us at slow_cold.
+     - A wake-only rppd divider (11 kOhm in all, about 2.5 kOhm Thevenin) runs during the eight-cycle wake count while smp_top holds the top plates on vcmt. Its legs are trimmed for the switch resistance so that both dividers give the same vcmt.
+     - ``wakeup`` bench: top-plate common mode at the end of the first sampling (``vcm_top_first_v``) and ``wake_us`` at every corner. ``bias`` bench: ``vcmt_wake_error_mv`` 300 ns after release with 18 pF on vcmt.
+   * - R2
+     - high
+     - Code 1021 with a 6 ns DAC time constant: step 2 reads 111, Vm(3) needs a main code beyond full scale, and the code ends at 1023. At 9.9 ns errors reach 15 to 20 LSB near full scale.
+     - The sequencer saturates Vm(n+1) at +-(1024 - Vr(n+1)) h.
+     - ``logic`` bench: full-scale sweeps with ideal settling (exact codes) and with a 9.9 ns DAC time constant (within 1 LSB, with undone early decisions counted). Removing the saturation in a copy gives 30 LSB and 110 failures there.
+   * - R3
+     - high
+     - A trim current mirrored from nbias scales as 1/(mu R), so the step loses 22 to 45% at -40 C and a 7.5 mV raw offset is left at 1.7 to 2.7 mV.
+     - The trim unit current comes from vref across rppd, of the bias resistor's kind.
+     - ``trim`` bench prints the step of each comparator at every corner beside ``offset_mv``, with 16 mismatch samples.
+   * - R4
+     - high
+     - Drivers leaving tri-state while the top plates still conduct lose 2% of each bottom-plate step to vcmt, and code 1021 reads 1011.
+     - The sampler ends sampling in three phases: smp_top falls, the input switches open at least 200 ps later, and drv_en rises at least 200 ps after that.
+     - ``sampler`` bench: ``gap_top_in_ps`` and ``gap_in_drv_ps`` at every corner, held by the project's own rows. ``convert`` bench at codes 2 and 1021.
+   * - R5
+     - medium
+     - Outer residual offsets pulled inward by half a step make every code boundary non-monotonic and cost about 3 dB of SNDR.
+     - The trim search puts the middle comparator at its nearest zero, the upper one between 0 and one step above, and the lower one between 0 and one step below.
+     - ``trim`` bench prints ``hi_residual_sign`` and ``lo_residual_sign`` at every corner. The model's worst sign pattern is pending with the model.
+   * - R6
+     - medium
+     - The middle preamp's gates sit at 0.60 to 0.70 V, so at slow_cold the tail or the pair keeps only a few mV of margin, and a top plate reaches 1.16 V above a 1.08 V supply.
+     - The preamp is sized for 50 mV of margin over that range at slow_cold, and the top-plate switch is a transmission gate whose junctions stay reverse biased at 1.16 V.
+     - ``comparator`` bench: ``margin_tail_mv`` and ``margin_pair_mv`` at both common-mode ends. The crossing run at Vin,cm = 0.45 and 0.55 V is pending.
+   * - R7
+     - medium
+     - Three comparators at -1.9 mV each move the input 0.25 LSB below 767/768 to 769.
+     - The residual offset referred to the input is budgeted at 1 LSB over corners.
+     - ``trim`` bench residuals and the ``conversion`` rows. The input-referred figure is pending.
+   * - R8
+     - medium
+     - A planted circuit fault aimed at the whole-circuit bench reruns 45 CPU minutes, past the 30-minute CI aim.
+     - Circuit faults aim at the short benches (trim, bias, powerdown, model).
+     - Wall time printed by ``.ci/run``. The faults themselves are pending.
+   * - R9
+     - low
+     - The SNDR budget summed to the wrong total and referred 250 uV of comparator noise wrongly.
+     - The budget table was recomputed with every term referred to the input.
+     - ``sndr`` row of the model, pending.
+   * - R10
+     - low
+     - A 1.14 um square unit is under the 1.3 um2 minimum MIM area.
+     - The unit is 1.15 x 1.15 um, so the input load is 7.3 pF per side at cap wcs and the input switch Ron must stay under 100 Ohm at slow_cold.
+     - ``sampler`` bench prints ``ron_ohm`` at slow_cold (55 Ohm there). DRC of the drawn core is pending.
+   * - R11
+     - low
+     - A 5-bit trim with code 16 neutral spans -16 to +15 steps, so a 0.5 mV step reaches only +7.5 mV.
+     - The step is 0.6 to 0.7 mV.
+     - ``trim`` bench prints ``trim_range_low_mv`` and ``trim_range_high_mv`` at every corner.
+   * - W1
+     - high
+     - The sampler's only controls were smp and pd, so during the wake count the logic could not hold the top plates on vcmt with the input switches off. With smp low the plates float and the first sampling loads vcmt after the wake divider is off; with smp high the input is connected against the plan.
+     - wake is a port of the sampler. While it is high, smp_top and drv_en are high, the input switches are off and the logic holds the main code at mid-scale.
+     - ``sampler`` bench checks the wake state (switch gates at 0, smp_top and drv_en at vdd). ``wakeup`` bench.

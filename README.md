@@ -1,0 +1,60 @@
+# Livtri
+
+Livtri is a 10-bit, 2 MS/s differential SAR ADC hard macro on IHP SG13G2, built from sg13_lv devices with the kit's cap_cmim capacitors and rppd resistors. It runs from 1.08 to 1.32 V over -40 to 85 C, converts a ±1.0 V differential input against a 1.0 V reference (1 LSB = 1.953 mV), and has a power-down pin with a defined wake-up.
+
+Three comparators look at the input at once, against Vm, Vm + Vr and Vm - Vr, so each step decides two bits and a wrong early decision is undone by a later one. This is the technique of "Conversion Rate Improvement of SAR ADC with Digital Error Correction" (Shimokura, Hotta, Zhao, Takahashi, Kobayashi), sections 2.1 and 3. The DAC therefore needs to settle only about 2.1 time constants per comparison. A conversion takes twelve cycles of the 24 MHz clock: two for sampling and ten steps, the last of which is an extra correction step.
+
+```
+ vinp,vinn --1 kOhm--> [sampler] --bp/bn[10:0]--> [cdac] --tmp/tmn, thp/thn, tlp/tln--> [comparators x3] --c_hi, c_mid, c_lo--+
+                         ^ smp, wake  smp_top, drv_en ^ dp/dn, rh*, rl*     ^ vcmt           ^ clk, trim_*, nbias             |
+                         |                            |                     +----- [bias] ---+ <-- pd, wake                   |
+                         +--------------------------- [sar_logic, SystemVerilog in d_cosim] <------------------------------+
+                                                         --> dout[9:0], valid, ready
+```
+
+## Results
+
+Every figure below comes from the schematic (xschem leaf cells with the kit's junction areas and estimated wire loads), not from an extraction or the model, which do not exist yet. Each names the run that made it. Rows that are not met, and parts that are not built, are listed in `signoff/pending`, which CI prints.
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Direction | Level | Meaning |
+|---|---|---|---|
+| vinp, vinn | in | 0 to 1.0 V | input, common mode 0.5 V ± 50 mV, driven through 1 kOhm each |
+| vref | in | 1.0 V | reference, from the board through about 50 Ohm |
+| vdda, vssa | supply | 1.08 to 1.32 V | analog supply |
+| vddd, vssd | supply | as vdda | logic supply, excluded from supply power |
+| clk | in | vddd | 24 MHz |
+| rst_n, pd | in | vddd | reset (low active), power-down (high = down) |
+| trim_hi[4:0], trim_mid[4:0], trim_lo[4:0] | in | vddd | static offset trims, code 16 neutral, a higher code raises the threshold |
+| dout[9:0], valid, ready | out | vddd | result, one-cycle strobe, wake-up done |
+
+After pd falls the sequencer raises wake for eight cycles. The sampler then holds the top plates on vcmt with the input switches off, the DAC sits at mid-scale and the bias switches in a low-impedance vcmt divider. The first sampling starts on the next cycle, and ready stays high until the next power-down. Result and valid appear at the rising edge that starts the next sampling.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | xschem leaf cells, one block a file, with the reason for each size beside the device |
+| spice/ | the SPICE levels above them: sampler, cdac, comparator, comparators and the top level livtri |
+| rtl/ | sar_logic.sv, its d_cosim wrapper and its self-checking bench |
+| livtri/ | the measurement procedures of the command benches (trim search, conversion log, wake-up time) |
+| benches/ | ngspice decks and command benches |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest tests of the measurement procedures |
+| doc/ | the design review and design notes |
+
+## Set-up
+
+The project needs the `signoff` command of this machine, which is the project's sign-off: it runs every bench at the corners, holds each figure to the specification and ends with one verdict line. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. It also needs ngspice with d_cosim and Icarus Verilog, xschem with the IHP SG13G2 kit under `PDK_ROOT`, and Python 3 with numpy, scipy and pytest (from PyPI).
+
+Two commands do all the work:
+
+```
+make convert    # the main job: trim, then eight conversions of the whole circuit at the typical corner
+make check      # the tests: build, pytest, then signoff run signoff/livtri.toml
+```
+
+`.ci/run` installs what it uses and calls `make check`.
