@@ -1,0 +1,31 @@
+import pytest
+
+from livtri import spice
+
+OUTPUT = """livtri result 1021 time_ns 4375.012
+i_vdda              =  -8.012602e-05 from=  3.541667e-07 to=  4.354169e-06
+d_mid_0             =  1.200000e+00
+vcmt = 0.65
+i_vref              =  -7.432139e-05 at=  2.0e-07
+garbled = 1.2.3
+"""
+
+
+def test_values_read_meas_lines():
+    found = spice.values(OUTPUT)
+    assert found["i_vdda"] == pytest.approx(-8.012602e-05)
+    assert found["i_vref"] == pytest.approx(-7.432139e-05)
+    assert found["d_mid_0"] == pytest.approx(1.2)
+    assert found["vcmt"] == pytest.approx(0.65)
+    assert "garbled" not in found
+
+
+def test_header_moves_temperature_and_supply():
+    header = ".lib x mos_ss\n.temp -40\n.param vdd=1.08\n.param vref=1.0\n"
+    moved = spice.header_at(header, temp=27, vdd=1.2)
+    assert ".temp 27\n" in moved and ".param vdd=1.2\n" in moved and "vref=1.0" in moved
+    assert spice.corner_vdd(header) == pytest.approx(1.08)
+    with pytest.raises(spice.SimulationError):
+        spice.header_at(".param vdd=1.2\n", temp=27)
+    with pytest.raises(spice.SimulationError):
+        spice.corner_vdd(".temp 27\n")
