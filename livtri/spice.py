@@ -62,6 +62,6 @@ def run(deck, folder, name, minutes=30):
 def values(output):
     """Figures printed as 'name = number', with or without the window that meas adds behind it."""
     found = {}
-    for name, number in re.findall(r"(?m)^(\w+)\s*=\s*([-+]?[\d.]+(?:e[-+]?\d+)?)(?:\s+(?:from|at)=.*)?\s*$", output):
+    for name, number in re.findall(r"(?m)^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(?:\s+(?:from|at)=.*)?\s*$", output):
         found[name] = float(number)
     return found
