@@ -37,9 +37,10 @@ vinp vinp_source 0 {0.5 + 257 * 0.5 / 1024}
 vinn vinn_source 0 {0.5 - 257 * 0.5 / 1024}
 
 vclk clk_source 0 pulse(0 {vdd} {period / 2 - 0.25n} 0.5n 0.5n {period / 2 - 0.5n} {period})
-* released between clock edges, after the circuit has sat in power-down
+* pd rises after the operating point, which is ill-defined with floating bottom plates,
+* and falls between clock edges after the circuit has sat in power-down
 .param release={6.3 * period}
-vpd pd 0 pwl(0 {vdd} {release} {vdd} {release + 150p} 0)
+vpd pd 0 pwl(0 0 10n 0 10.15n {vdd} {release} {vdd} {release + 150p} 0)
 
 xadc vinp vinn vref vdda 0 vddd 0 clk rst_n pd trim_hi4 trim_hi3 trim_hi2 trim_hi1 trim_hi0 trim_mid4 trim_mid3 trim_mid2 trim_mid1 trim_mid0 trim_lo4 trim_lo3 trim_lo2 trim_lo1 trim_lo0 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid ready livtri
 
