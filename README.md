@@ -16,7 +16,28 @@ Three comparators look at the input at once, against Vm, Vm + Vr and Vm - Vr, so
 
 Every figure below comes from the schematic (xschem leaf cells with the kit's junction areas and estimated wire loads), not from an extraction or the model, which do not exist yet. Each names the run that made it. Rows that are not met, and parts that are not built, are listed in `signoff/pending`, which CI prints.
 
-RESULTS_TABLE
+| Figure | Limit | tt | slow_cold | fast_hot | Run |
+|---|---|---|---|---|---|
+| Conversion error, eight inputs after trim | ±2 LSB | 1 LSB | CONV_SC | CONV_FH | convert bench, `signoff sim` and the CI run |
+| Supply power at 2 MS/s, vdda and vref | ≤ 250 uW | 171 uW | | | convert bench at tt |
+| Comparator offset after trim at 27 C, worst of three | ≤ 1.9 mV | 0.79 mV (16 mismatch samples) | 0.66 mV | 0.35 mV | trim bench, CI run |
+| Comparator offset before trim, worst of three | reported | 4.65 mV (16 samples) | 0.04 mV | 0.18 mV | trim bench, CI run |
+| Wake-up, pd release to the first in-spec sampling | ≤ 1.0 us (0.5 stretch) | 0.343 us | WAKE_SC | 0.343 us | wakeup bench, CI run |
+| Top-plate common mode at the end of the first sampling | 0.65 V | 0.652 V | VCM_SC | 0.652 V | wakeup bench, CI run |
+| Bias start-up current, lower of ramp and release | ≥ 1 uA | 4.99 uA | 2.94 uA | 7.57 uA | bias bench, CI run |
+| Power-down current, vdda and vref, clock stopped | ≤ 1.0 uA at fast_hot | | | 0.91 uA | powerdown bench, CI run |
+| Trim step, least and most of three | 0.6 to 0.7 mV | 0.66 mV | 0.70 mV | 0.18 to 0.66 mV | trim bench, CI run |
+| Trim range from code 16, down and up | ≥ 9.6 and 9.0 mV | 10.8 and 10.2 mV | 11.3 and 10.6 mV | 10.2 and 10.1 mV | trim bench, CI run |
+| Input switch Ron, worst over 0 to 1 V | < 100 Ohm | 32 Ohm | 55 Ohm | 25 Ohm | sampler bench, CI run |
+| End-of-sampling gaps, smp_top to switches and switches to drv_en | ≥ 200 ps | 722 and 798 ps | 988 and 1070 ps | 581 and 645 ps | sampler bench, CI run |
+| Input settling time constant | ≤ 8 ns | 7.2 ns | 8.0 ns | 6.5 ns | sampler bench, CI run |
+| DAC top-plate time constant after an MSB step | ≤ 3 ns | 1.14 ns | 1.44 ns | 0.82 ns | cdac bench, CI run |
+| Preamp tail and pair margins at 0.60 to 0.70 V | ≥ 50 mV | 179 and 309 mV | 121 and 309 mV | 237 and 330 mV | comparator bench, CI run |
+| Latch decision for 0.4 mV | ≤ 8 ns | 0.67 ns | 1.37 ns | 0.45 ns | comparator bench, CI run |
+| Comparator input noise, an estimate from .noise | ≤ 200 uV rms | 142 uV | 109 uV | 174 uV | comparator_noise bench, CI run |
+| Logic bench failures and unknown outputs after reset | 0 | 0 and 0 | | | logic bench, Icarus |
+
+"CI run" is `signoff run signoff/livtri.toml` in a clean clone (`.ci/run`), whose runs lie in build/signoff/livtri/spec. The block benches use a bench current source for nbias where they stand alone, so the comparator bench's own trim step (0.45 mV at slow_cold) differs from the trim bench's, which runs on the real bias.
 
 ## Ports
 
