@@ -18,7 +18,7 @@ Every figure below comes from the schematic (xschem leaf cells with the kit's ju
 
 | Figure | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
-| Conversion error, eight inputs after trim | ±2 LSB | 1 LSB | CONV_SC | CONV_FH | convert bench, `signoff sim` and the CI run |
+| Conversion error, eight inputs after trim | ±2 LSB | 1 LSB | not measured: no result within 55 minutes | not measured: the run stops at its initial point | convert bench, `signoff sim` and the CI run |
 | Supply power at 2 MS/s, vdda and vref | ≤ 250 uW | 171 uW | | | convert bench at tt |
 | Comparator offset after trim at 27 C, worst of three | ≤ 1.9 mV | 0.79 mV (16 mismatch samples) | 0.66 mV | 0.35 mV | trim bench, CI run |
 | Comparator offset before trim, worst of three | reported | 4.65 mV (16 samples) | 0.04 mV | 0.18 mV | trim bench, CI run |
