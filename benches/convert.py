@@ -17,7 +17,7 @@ for name, code in trim_codes.items():
     figure(f"trim_{name}", code)
 
 inputs = [vin for _, vin in adc.eight_inputs()]
-output = spice.run(top.deck(bench.header, bench.netlist, inputs, trim_codes), bench.folder, "convert", minutes=100)
+output = spice.run(top.deck(bench.header, bench.netlist, inputs, trim_codes), bench.folder, "convert", minutes=75)
 conversions, _ = adc.read_log(output)
 if len(conversions) < len(inputs):
     sys.exit(f"{len(conversions)} conversions in the log, {len(inputs)} expected")
