@@ -22,7 +22,7 @@ Every figure below comes from the schematic (xschem leaf cells with the kit's ju
 | Supply power at 2 MS/s, vdda and vref | ≤ 250 uW | 171 uW | | | convert bench at tt |
 | Comparator offset after trim at 27 C, worst of three | ≤ 1.9 mV | 0.79 mV (16 mismatch samples) | 0.66 mV | 0.35 mV | trim bench, CI run |
 | Comparator offset before trim, worst of three | reported | 4.65 mV (16 samples) | 0.04 mV | 0.18 mV | trim bench, CI run |
-| Wake-up, pd release to the first in-spec sampling | ≤ 1.0 us (0.5 stretch) | 0.343 us | 0.343 us | 0.343 us | wakeup bench, CI run (slow_cold from `signoff sim` after the operating-point fix) |
+| Wake-up, pd release to the first in-spec sampling | ≤ 1.0 us (0.5 stretch) | 0.343 us | 0.343 us | 0.343 us | wakeup bench: tt and fast_hot from the CI run of the deck that started in power-down, slow_cold from `signoff sim` of the present deck, which fails at fast_hot |
 | Top-plate common mode at the end of the first sampling | 0.65 V | 0.652 V | 0.653 V | 0.652 V | wakeup bench, CI run |
 | Bias start-up current, lower of ramp and release | ≥ 1 uA | 4.99 uA | 2.94 uA | 7.57 uA | bias bench, CI run |
 | Power-down current, vdda and vref, clock stopped | ≤ 1.0 uA at fast_hot | | | 0.91 uA | powerdown bench, CI run |
