@@ -17,16 +17,22 @@ for name, code in trim_codes.items():
     figure(f"trim_{name}", code)
 
 inputs = [vin for _, vin in adc.eight_inputs()]
-output = spice.run(top.deck(bench.header, bench.netlist, inputs, trim_codes), bench.folder, "convert", minutes=75)
+output = spice.run(top.deck(bench.header, bench.netlist, inputs, trim_codes), bench.folder, "convert", minutes=75,
+                   direct_op=True)
 conversions, _ = adc.read_log(output)
 if len(conversions) < len(inputs):
     sys.exit(f"{len(conversions)} conversions in the log, {len(inputs)} expected")
 conversions = conversions[:len(inputs)]
 
+shifts = {name: 0.0 for name in ("hi", "mid", "lo")}
 for (label, vin), conversion in zip(adc.eight_inputs(), conversions):
-    print(f"conversion {label}: vin {vin * 1e3:+.3f} mV, code {conversion['code']}, ideal {adc.ideal_code(vin)}")
+    implied = adc.implied_shifts(conversion["steps"], vin)
+    print(f"conversion {label}: vin {vin * 1e3:+.3f} mV = {vin / adc.H_VOLTS:+.2f} h, "
+          f"code {conversion['code']}, ideal {adc.ideal_code(vin)}, implied shifts "
+          + ", ".join(f"{name} {value:.2f} h" for name, value in implied.items()))
     for step in conversion["steps"]:
         print(f"  step {step['step']:2d}  decisions {step['decisions']}  Vm {step['vm']:+5d} h")
+    shifts = {name: max(shifts[name], implied[name]) for name in shifts}
 
 misses = adc.errors([conversion["code"] for conversion in conversions], inputs)
 values = spice.values(output)
@@ -34,4 +40,9 @@ vref = float(os.environ["SIGNOFF_VREF"])
 power = -(values["i_vdda"] * bench.vdd + values["i_vref"] * vref) * 1e6
 
 figure("max_error_lsb", max(abs(miss) for miss in misses))
+# inward shifts of the outer thresholds that the decisions force, in h
+figure("inward_hi_h", shifts["hi"])
+figure("inward_lo_h", shifts["lo"])
+figure("inward_outer_h", max(shifts["hi"], shifts["lo"]))
+figure("mid_shift_h", shifts["mid"])
 figure("power_uw", power)

@@ -11,7 +11,6 @@ vddd vddd 0 {vdd}
 vvref vref_source 0 {vref}
 rvref vref_source vref 50
 rclk clk_source clk 50
-vrst rst_n 0 pwl(0 {vdd} 2n {vdd} 2.15n 0 6n 0 6.15n {vdd})
 rinp vinp_source vinp 1k
 rinn vinn_source vinn 1k
 
@@ -36,20 +35,21 @@ vtrim_lo4 trim_lo4 0 {vdd}
 vinp vinp_source 0 {0.5 + 257 * 0.5 / 1024}
 vinn vinn_source 0 {0.5 - 257 * 0.5 / 1024}
 
-vclk clk_source 0 pulse(0 {vdd} {period / 2 - 0.25n} 0.5n 0.5n {period / 2 - 0.5n} {period})
-* pd rises after the operating point, which is ill-defined with floating bottom plates,
-* and falls between clock edges after the circuit has sat in power-down
-.param release={6.3 * period}
-vpd pd 0 pwl(0 0 10n 0 10.15n {vdd} {release} {vdd} {release + 150p} 0)
+* start in power-down with reset asserted and the clock stopped, as in use; reset is released
+* first, then pd, and the clock starts with the release
+.param release=100n
+vrst rst_n 0 pwl(0 0 5n 0 5.15n {vdd})
+vpd pd 0 pwl(0 {vdd} {release} {vdd} {release + 150p} 0)
+vclk clk_source 0 pulse(0 {vdd} {release + period / 2 - 0.25n} 0.5n 0.5n {period / 2 - 0.5n} {period})
 
 xadc vinp vinn vref vdda 0 vddd 0 clk rst_n pd trim_hi4 trim_hi3 trim_hi2 trim_hi1 trim_hi0 trim_mid4 trim_mid3 trim_mid2 trim_mid1 trim_mid0 trim_lo4 trim_lo3 trim_lo2 trim_lo1 trim_lo0 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid ready livtri
 
-.tran 1n {release + 36 * period}
+.tran 1n {release + 35.3 * period}
 .control
 set num_threads=1
 save xadc.smp xadc.tmp xadc.tmn xadc.vcmt xadc.nbias valid
 run
-let release = 6.3 / 24e6
+let release = 100e-9
 meas tran sampling_start when v(xadc.smp)=0.6 rise=1
 meas tran sampling_end when v(xadc.smp)=0.6 fall=1
 meas tran tmp_end find v(xadc.tmp) at=sampling_end

@@ -73,30 +73,30 @@ C {lab_pin.sym} 1070 150 0 0 {name=l38 lab=vssa}
 C {lab_pin.sym} 1030 120 0 0 {name=l39 lab=wake_n}
 C {lab_pin.sym} 1070 120 0 0 {name=l40 lab=vssa}
 T {same as its partner} 1110 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPAtop2 l=0.2u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 0 {name=l41 lab=vdda}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPAtop2 l=0.2u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 0 {name=l41 lab=top2_p}
 C {lab_pin.sym} 1220 30 0 0 {name=l42 lab=smp_top_n}
 C {lab_pin.sym} 1180 0 0 0 {name=l43 lab=top_any}
 C {lab_pin.sym} 1220 0 0 0 {name=l44 lab=vdda}
-T {stacked NMOS at twice the inverter width} 1260 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1350 0 0 0 {name=MPBtop2 l=0.2u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {NOR: smp_top is high in power-down too, series PMOS at twice the inverter width} 1260 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1350 0 0 0 {name=MPBtop2 l=0.2u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1370 -30 0 0 {name=l45 lab=vdda}
-C {lab_pin.sym} 1370 30 0 0 {name=l46 lab=smp_top_n}
-C {lab_pin.sym} 1330 0 0 0 {name=l47 lab=pd_n}
+C {lab_pin.sym} 1370 30 0 0 {name=l46 lab=top2_p}
+C {lab_pin.sym} 1330 0 0 0 {name=l47 lab=pd}
 C {lab_pin.sym} 1370 0 0 0 {name=l48 lab=vdda}
-T {same size as its partner in this gate} 1410 20 0 0 0.2 0.2 {}
+T {off in power-down, L 0.2 um for leakage} 1410 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 120 0 0 {name=MNAtop2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 90 0 0 {name=l49 lab=smp_top_n}
-C {lab_pin.sym} 1220 150 0 0 {name=l50 lab=top2_x}
+C {lab_pin.sym} 1220 150 0 0 {name=l50 lab=vssa}
 C {lab_pin.sym} 1180 120 0 0 {name=l51 lab=top_any}
 C {lab_pin.sym} 1220 120 0 0 {name=l52 lab=vssa}
-T {same size as its partner in this gate} 1260 140 0 0 0.2 0.2 {}
+T {parallel NMOS, minimum length} 1260 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1350 120 0 0 {name=MNBtop2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1370 90 0 0 {name=l53 lab=top2_x}
+C {lab_pin.sym} 1370 90 0 0 {name=l53 lab=smp_top_n}
 C {lab_pin.sym} 1370 150 0 0 {name=l54 lab=vssa}
-C {lab_pin.sym} 1330 120 0 0 {name=l55 lab=pd_n}
+C {lab_pin.sym} 1330 120 0 0 {name=l55 lab=pd}
 C {lab_pin.sym} 1370 120 0 0 {name=l56 lab=vssa}
-T {same as its partner} 1410 140 0 0 0.2 0.2 {}
+T {pulls smp_top_n low in power-down} 1410 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MPtop l=0.2u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 0 {name=l57 lab=vdda}
 C {lab_pin.sym} 1520 30 0 0 {name=l58 lab=smp_top}

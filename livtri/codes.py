@@ -62,6 +62,37 @@ def read_log(text):
     return conversions, sampling
 
 
+def threshold_step(step):
+    """Vr(n) in h: 512 h at step 1, halving down to 1 h at the correction step."""
+    if not 1 <= step <= BITS:
+        raise LogError(f"no step {step} in a {BITS}-bit conversion")
+    return 1 << (BITS - step)
+
+
+def implied_shifts(steps, vin):
+    """Largest shift of each comparator's threshold, in h, that the decisions force.
+
+    An outer threshold that reads the input on the wrong side of Vm +- Vr must have moved inward
+    by at least the distance between them, so "hi" and "lo" are inward shifts (0 when every
+    decision agrees with the ideal threshold) and "mid" is the largest distance either way."""
+    if not steps:
+        raise LogError("a conversion with no steps")
+    x = vin / H_VOLTS
+    shift = {"hi": 0.0, "mid": 0.0, "lo": 0.0}
+    for step in steps:
+        vm, vr = step["vm"], threshold_step(step["step"])
+        decisions = step["decisions"]
+        if len(decisions) != 3 or set(decisions) - {"0", "1"}:
+            raise LogError(f"step {step['step']}: decisions {decisions!r}")
+        above_hi, above_mid, above_lo = (bit == "1" for bit in decisions)
+        if above_hi:
+            shift["hi"] = max(shift["hi"], vm + vr - x)
+        if not above_lo:
+            shift["lo"] = max(shift["lo"], x - (vm - vr))
+        shift["mid"] = max(shift["mid"], (vm - x) if above_mid else (x - vm))
+    return shift
+
+
 def errors(codes, inputs):
     """Code error in LSB of each conversion against the ideal code of its input."""
     if len(codes) != len(inputs):

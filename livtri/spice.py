@@ -38,8 +38,9 @@ def level(name):
     return (ROOT / "spice" / f"{name}.sp").read_text().replace("$ROOT", str(ROOT))
 
 
-def run(deck, folder, name, minutes=30):
-    """Run one deck in batch mode on one thread; return its output, or raise on any error."""
+def run(deck, folder, name, minutes=30, direct_op=False):
+    """Run one deck in batch mode on one thread; return its output, or raise on any error.
+    With direct_op, an operating point that needed a fallback is an error too."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
@@ -56,7 +57,21 @@ def run(deck, folder, name, minutes=30):
     bad = re.search(r"(?im)^.*(error|aborted|timestep too small|singular matrix|no such vector|could not find).*$", output)
     if done.returncode != 0 or bad:
         raise SimulationError(f"{name}: ngspice failed ({bad[0].strip() if bad else f'exit {done.returncode}'}), see {log}")
+    if direct_op and (fallback := operating_point_fallback(output)):
+        raise SimulationError(f"{name}: the operating point needed a fallback ({fallback}), see {log}")
     return output
+
+
+FALLBACK = re.compile(r"(?im)^.*(gmin stepping failed|source stepping|transient op\b).*$")
+
+
+def operating_point_fallback(output):
+    """The first line that shows failed gmin stepping, source stepping or a transient operating point, or None.
+    A transient operating point can leave the latches metastable, so a whole-circuit run must not need it.
+    Dynamic gmin stepping that completes is accepted: ngspice's plain Newton iteration with the kit's
+    PSP models already fails on a chain of six inverters."""
+    found = FALLBACK.search(output)
+    return found[0].strip() if found else None
 
 
 def values(output):

@@ -4,7 +4,8 @@
 // Each step compares the input against Vm and Vm +- Vr at once, counts the ones among the three
 // decisions and moves Vm by +-3 or +-1 times the next Vr, so a wrong early decision is undone
 // later. Vm is kept in quarter LSBs (half units of h) so that the extra correction step stays exact.
-// After power-down the sequencer runs an eight-cycle wake-up count with the top plates on vcmt
+// Reset and pd put it in OFF at once, with no clock, and hold every DAC code at zero. Their
+// release passes two flip-flops, then an eight-cycle wake-up count runs with the top plates on vcmt
 // before the first sampling; a conversion then takes BITS + 2 cycles.
 module sar_logic #(
   parameter int BITS = 10,
@@ -102,8 +103,19 @@ module sar_logic #(
   assign dn_next  = driver_code(n_of(vm2_next));
   assign result   = (VMW+2)'(vm2_next) + (VMW+2)'(2 * FULL);
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  // pd acts at once, like rst_n, because the clock may be stopped while the macro sleeps
+  logic on_n;
+  logic [1:0] release_sync;
+
+  assign on_n = rst_n & ~pd;
+
+  always_ff @(posedge clk or negedge on_n) begin
+    if (!on_n) release_sync <= '0;
+    else       release_sync <= {release_sync[0], 1'b1};
+  end
+
+  always_ff @(posedge clk or negedge on_n) begin
+    if (!on_n) begin
       state       <= OFF;
       wake_count  <= '0;
       cycle       <= '0;
@@ -113,20 +125,11 @@ module sar_logic #(
       ready       <= 1'b0;
       valid       <= 1'b0;
       dout        <= '0;
-      dp          <= driver_code(VMW'(HALF));
-      dn          <= driver_code(VMW'(HALF));
+      dp          <= '0;
+      dn          <= '0;
       {rhp, rhn, rlp, rln} <= '0;
-    end else if (pd) begin
-      state       <= OFF;
-      wake_count  <= '0;
-      cycle       <= '0;
-      smp         <= 1'b0;
-      wake        <= 1'b0;
-      ready       <= 1'b0;
-      valid       <= 1'b0;
-      dp          <= driver_code(VMW'(HALF));
-      dn          <= driver_code(VMW'(HALF));
-      {rhp, rhn, rlp, rln} <= '0;
+    end else if (!release_sync[1]) begin
+      state <= OFF;
     end else begin
       valid <= 1'b0;
       case (state)
@@ -134,6 +137,8 @@ module sar_logic #(
           state      <= WAKING;
           wake       <= 1'b1;
           wake_count <= 4'(WAKE_CYCLES - 1);
+          dp         <= driver_code(VMW'(HALF));
+          dn         <= driver_code(VMW'(HALF));
         end
 
         WAKING: begin

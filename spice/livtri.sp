@@ -2,23 +2,27 @@
 
 .subckt livtri vinp vinn vref vdda vssa vddd vssd clk rst_n pd trim_hi4 trim_hi3 trim_hi2 trim_hi1 trim_hi0 trim_mid4 trim_mid3 trim_mid2 trim_mid1 trim_mid0 trim_lo4 trim_lo3 trim_lo2 trim_lo1 trim_lo0 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid ready
 
+* reset holds the analog blocks in power-down too, so every node has a defined level
+xpd pd rst_n pdx vdda vssa pd_gate
+Xwpdx pdx vssa cparasitic c=60f
+
 * sampler, bottom plates and end-of-sampling phases
-xsampler vinp vinn bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn10 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 smp wake smp_top drv_en pd vdda vssa sampler
+xsampler vinp vinn bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn10 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 smp wake smp_top drv_en pdx vdda vssa sampler
 
 * capacitor DAC with its three top-plate pairs
 xcdac bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn10 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0
 + dp10 dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn10 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + rhp8 rhp7 rhp6 rhp5 rhp4 rhp3 rhp2 rhp1 rhp0 rhn8 rhn7 rhn6 rhn5 rhn4 rhn3 rhn2 rhn1 rhn0
 + rlp8 rlp7 rlp6 rlp5 rlp4 rlp3 rlp2 rlp1 rlp0 rln8 rln7 rln6 rln5 rln4 rln3 rln2 rln1 rln0
-+ drv_en smp_top pd tmp tmn thp thn tlp tln vcmt vref vdda vssa cdac
++ drv_en smp_top pdx tmp tmn thp thn tlp tln vcmt vref vdda vssa cdac
 
 * comparators
 xcomparators tmp tmn thp thn tlp tln clk
 + trim_hi4 trim_hi3 trim_hi2 trim_hi1 trim_hi0 trim_mid4 trim_mid3 trim_mid2 trim_mid1 trim_mid0 trim_lo4 trim_lo3 trim_lo2 trim_lo1 trim_lo0
-+ c_hi c_mid c_lo nbias pd vref vdda vssa comparators
++ c_hi c_mid c_lo nbias pdx vref vdda vssa comparators
 
 * bias and vcmt
-xbias nbias vcmt pd wake vref vdda vssa bias
+xbias nbias vcmt pdx wake vref vdda vssa bias
 
 * sequencer, Icarus through d_cosim
 ain [clk rst_n pd c_hi c_mid c_lo] [d_clk d_rst_n d_pd d_c_hi d_c_mid d_c_lo] livtri_in

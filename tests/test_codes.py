@@ -71,3 +71,66 @@ def test_wake_takes_first_conversion_in_spec():
         wake.wake_us([], 354.0, vin)
     with pytest.raises(wake.WakeError):
         wake.wake_us([good], -1.0, vin)
+
+
+def _step(n, decisions, vm):
+    return {"step": n, "decisions": decisions, "vm": vm, "time_ns": 0.0}
+
+
+def _ideal_steps(x):
+    """Decisions of ideal thresholds along the count-of-ones table."""
+    steps, vm = [], 0
+    for n in range(1, 11):
+        vr = codes.threshold_step(n)
+        bits = [x > vm + vr, x > vm, x > vm - vr]
+        steps.append(_step(n, "".join("1" if b else "0" for b in bits), vm))
+        if n < 10:
+            nxt = vr // 2
+            vm += {3: 3 * nxt, 2: nxt, 1: -nxt, 0: -3 * nxt}[sum(bits)]
+    return steps
+
+
+def test_threshold_step_halves_down_to_one_h():
+    assert [codes.threshold_step(n) for n in (1, 2, 9, 10)] == [512, 256, 2, 1]
+    with pytest.raises(codes.LogError):
+        codes.threshold_step(11)
+
+
+def test_ideal_decisions_imply_no_shift():
+    for x in (-1019.0, -0.5, 100.5, 511.5, 1019.0):
+        shifts = codes.implied_shifts(_ideal_steps(x), x * codes.H_VOLTS)
+        assert shifts == {"hi": 0.0, "mid": 0.0, "lo": 0.0}
+
+
+def test_wrong_outer_decisions_give_their_inward_shift():
+    x = 100.5
+    # the upper threshold 96 + 8 = 104 read below the input: at least 3.5 h inward
+    shifts = codes.implied_shifts([_step(7, "111", 96)], x * codes.H_VOLTS)
+    assert shifts["hi"] == pytest.approx(3.5)
+    assert shifts["lo"] == 0.0
+    # the lower threshold 100 - 1 = 99 read above the input: at least 1.5 h inward (upward)
+    shifts = codes.implied_shifts([_step(10, "010", 100)], x * codes.H_VOLTS)
+    assert shifts["lo"] == pytest.approx(1.5)
+    assert shifts["hi"] == 0.0
+    # an outward shift forces nothing: the upper copy reading 0 for an input above it
+    shifts = codes.implied_shifts([_step(10, "011", 99)], x * codes.H_VOLTS)
+    assert shifts["hi"] == 0.0
+
+
+def test_middle_shift_either_way_and_the_worst_step_in_both_orders():
+    x = 100.5
+    small, large = _step(9, "001", 98), _step(8, "011", 104)
+    for steps in ([small, large], [large, small]):
+        shifts = codes.implied_shifts(steps, x * codes.H_VOLTS)
+        assert shifts["mid"] == pytest.approx(3.5)
+    shifts = codes.implied_shifts([_step(9, "001", 99)], x * codes.H_VOLTS)
+    assert shifts["mid"] == pytest.approx(1.5)
+
+
+def test_garbled_steps_fail():
+    with pytest.raises(codes.LogError):
+        codes.implied_shifts([], 0.0)
+    with pytest.raises(codes.LogError):
+        codes.implied_shifts([_step(3, "1x1", 0)], 0.0)
+    with pytest.raises(codes.LogError):
+        codes.implied_shifts([_step(12, "111", 0)], 0.0)

@@ -29,3 +29,13 @@ def test_header_moves_temperature_and_supply():
         spice.header_at(".param vdd=1.2\n", temp=27)
     with pytest.raises(spice.SimulationError):
         spice.corner_vdd(".temp 27\n")
+
+
+def test_operating_point_fallbacks_are_found():
+    clean = "Doing analysis at TEMP = 27.000000\nInitial Transient Solution\n"
+    assert spice.operating_point_fallback(clean) is None
+    completed = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    assert spice.operating_point_fallback(clean + completed) is None
+    for line in ("Warning: Dynamic gmin stepping failed", "Warning: True gmin stepping failed",
+                 "Note: Starting source stepping", "Note: Transient op started"):
+        assert spice.operating_point_fallback(clean + completed + line + "\n") == line

@@ -18,7 +18,9 @@ module sar_logic_tb;
 
   sar_logic #(.BITS(BITS)) dut (.*);
 
-  always #(PERIOD / 2) clk = ~clk;
+  // the clock stops low while clk_run is low
+  logic clk_run = 1'b1;
+  always #(PERIOD / 2) if (clk_run || clk) clk = ~clk;
 
   // settling DAC, three copies
   real tau_ns = 0.1;
@@ -104,6 +106,33 @@ module sar_logic_tb;
     if (wrong_decisions > wrong_before && miss == 0) undone++;
   endtask
 
+  // OFF: no sampling, no wake, every DAC code at zero
+  task automatic check_off(input string where);
+    if (smp || wake || ready || valid || dp || dn || rhp || rhn || rlp || rln) begin
+      failures++;
+      $display("FAIL %s leaves smp %b wake %b ready %b valid %b dp %b dn %b", where, smp, wake, ready, valid, dp, dn);
+    end
+  endtask
+
+  // release: two synchronising edges, wake for eight cycles, then sampling
+  task automatic check_wake(input string where);
+    int edges, count;
+    edges = 0;
+    do begin
+      @(posedge clk);
+      #1 edges++;
+    end while (!wake && edges < 10);
+    count = 0;
+    while (wake && count < 20) begin
+      @(posedge clk);
+      #1 count++;
+    end
+    if (edges != 3 || count != 8 || !smp || !ready) begin
+      failures++;
+      $display("FAIL wake-up %s: wake after %0d edges, held %0d cycles, smp %b, ready %b", where, edges, count, smp, ready);
+    end
+  endtask
+
   int miss, worst;
   real eight [8];
 
@@ -117,23 +146,13 @@ module sar_logic_tb;
     repeat (2) @(posedge clk);
     #1 check_known("in power-down");
 
+    check_off("reset");
+
     // wake-up: eight cycles with wake high, then the first sampling
+    @(negedge clk);
     pd = 1'b0;
-    do @(posedge clk); while (!(wake));
-    #1 check_known("at wake");
-    begin : wake_count
-      int count;
-      count = 0;
-      while (wake) begin
-        @(posedge clk);
-        count++;
-      end
-      #1;
-      if (count != 8 || !smp || !ready) begin
-        failures++;
-        $display("FAIL wake-up: wake held %0d cycles, smp %b, ready %b", count, smp, ready);
-      end
-    end
+    check_wake("from reset");
+    check_known("after wake");
 
     // the eight inputs, ideal settling
     eight = '{-0.5, 0.5, -511.5, 511.5, -767.5, -1019.0, 257.0, 1019.0};
@@ -170,14 +189,37 @@ module sar_logic_tb;
     pd = 1'b1;
     repeat (2) @(posedge clk);
     #1 check_known("after power-down");
-    if (smp || wake || ready || valid) begin
-      failures++;
-      $display("FAIL power-down leaves smp %b wake %b ready %b valid %b", smp, wake, ready, valid);
-    end
+    check_off("power-down");
     pd = 1'b0;
     tau_ns = 0.1;
     convert(eight[7], 0, miss);
     check_known("at the end");
+
+    // clock stopped in step 4, pd raised for 10 us and released, then the clock restarts
+    x_h = eight[6];
+    do @(posedge clk); while (!smp);
+    repeat (6) @(posedge clk);
+    clk_run = 1'b0;
+    #(PERIOD);
+    pd = 1'b1;
+    #1 check_off("pd with the clock stopped");
+    #10000;
+    pd = 1'b0;
+    #(PERIOD / 3);
+    clk_run = 1'b1;
+    check_wake("after a pd with the clock stopped");
+    convert(eight[6], 0, miss);
+
+    // a pd pulse shorter than a clock period, between two edges
+    do @(posedge clk); while (!smp);
+    repeat (4) @(posedge clk);
+    #(PERIOD / 4);
+    pd = 1'b1;
+    #(PERIOD / 4);
+    check_off("a short pd pulse");
+    pd = 1'b0;
+    check_wake("after a short pd pulse");
+    convert(eight[3], 0, miss);
 
     $display("conversions = %0d", conversions);
     $display("undone_decisions = %0d", undone);
