@@ -19,6 +19,7 @@ for name, code in trim_codes.items():
 inputs = [vin for _, vin in adc.eight_inputs()]
 output = spice.run(top.deck(bench.header, bench.netlist, inputs, trim_codes), bench.folder, "convert", minutes=75,
                    direct_op=True)
+print(f"operating point: {spice.operating_point_method(output)}")
 conversions, _ = adc.read_log(output)
 if len(conversions) < len(inputs):
     sys.exit(f"{len(conversions)} conversions in the log, {len(inputs)} expected")

@@ -31,11 +31,15 @@ def test_header_moves_temperature_and_supply():
         spice.corner_vdd(".temp 27\n")
 
 
-def test_operating_point_fallbacks_are_found():
+def test_operating_point_method_and_fallback():
     clean = "Doing analysis at TEMP = 27.000000\nInitial Transient Solution\n"
-    assert spice.operating_point_fallback(clean) is None
-    completed = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
-    assert spice.operating_point_fallback(clean + completed) is None
-    for line in ("Warning: Dynamic gmin stepping failed", "Warning: True gmin stepping failed",
-                 "Note: Starting source stepping", "Note: Transient op started"):
-        assert spice.operating_point_fallback(clean + completed + line + "\n") == line
+    gmin = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    source = gmin.replace("completed", "failed") + "Note: Starting source stepping\nNote: Source stepping completed\n"
+    transient = source.replace("Source stepping completed", "Transient op started")
+    assert spice.operating_point_method(clean) == "direct"
+    assert spice.operating_point_method(clean + gmin) == "gmin stepping"
+    assert spice.operating_point_method(clean + source) == "source stepping"
+    assert spice.operating_point_method(clean + transient) == "transient op"
+    for text in (clean, clean + gmin, clean + source):
+        assert spice.operating_point_fallback(text) is None
+    assert spice.operating_point_fallback(clean + transient) == "Note: Transient op started"
