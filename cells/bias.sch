@@ -83,7 +83,7 @@ C {lab_pin.sym} 20 530 0 0 {name=l51 lab=vssa}
 C {lab_pin.sym} 20 500 0 0 {name=l52 lab=vssa}
 T {mirror reference of every tail, 5 uA} 40 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 500 0 0 {name=M2 l=1u w=4u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 470 0 0 {name=l53 lab=pb}
+C {lab_pin.sym} 320 470 0 0 {name=l53 lab=pm}
 C {lab_pin.sym} 280 500 0 0 {name=l54 lab=nbias}
 C {lab_pin.sym} 320 530 0 0 {name=l55 lab=ns}
 C {lab_pin.sym} 320 500 0 0 {name=l56 lab=vssa}
@@ -185,3 +185,9 @@ C {ipin.sym} -300 120 0 0 {name=p4 lab=wake}
 C {iopin.sym} -300 160 0 0 {name=p5 lab=vref}
 C {iopin.sym} -300 200 0 0 {name=p6 lab=vdda}
 C {iopin.sym} -300 240 0 0 {name=p7 lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=M14 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 370 0 0 {name=l90 lab=pb}
+C {lab_pin.sym} 280 400 0 0 {name=l91 lab=pdb}
+C {lab_pin.sym} 320 430 0 0 {name=l92 lab=pm}
+C {lab_pin.sym} 320 400 0 0 {name=l93 lab=vssa}
+T {cuts M2 off pb in power-down, where M2 would leak 0.2 uA with 1.32 V across it at 85 C} 340 380 0 0 0.2 0.2 {}
