@@ -24,11 +24,11 @@ C {lab_pin.sym} 660 30 0 0 {name=l11 lab=vssa}
 C {lab_pin.sym} 660 0 0 0 {name=l12 lab=vssa}
 C {sg13g2_pr/rppd.sym} 960 0 0 0 {name=R1 w=1u l=138u model=rppd body=vssa spiceprefix=X b=0 m=1}
 T {36k, 10 uA gives 0.36 V drop and gain near 9} 920 50 0 0 0.15 0.15 {}
-C {lab_pin.sym} 960 -30 0 0 {name=l13 lab=vdda}
+C {lab_pin.sym} 960 -30 0 0 {name=l13 lab=load}
 C {lab_pin.sym} 960 30 0 0 {name=l14 lab=outn}
 C {sg13g2_pr/rppd.sym} 1280 0 0 0 {name=R2 w=1u l=138u model=rppd body=vssa spiceprefix=X b=0 m=1}
 T {matches R1} 1240 50 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1280 -30 0 0 {name=l15 lab=vdda}
+C {lab_pin.sym} 1280 -30 0 0 {name=l15 lab=load}
 C {lab_pin.sym} 1280 30 0 0 {name=l16 lab=outp}
 C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=C1 model=cap_cmim w=3.6u l=3.6u m=1 spiceprefix=X}
 T {band limit, tau near 1.6 ns keeps noise under 200 uV at fast_hot} 1560 50 0 0 0.15 0.15 {}
@@ -43,5 +43,12 @@ C {ipin.sym} -400 -260 0 0 {name=p2 lab=inn}
 C {opin.sym} -400 -220 0 0 {name=p3 lab=outp}
 C {opin.sym} -400 -180 0 0 {name=p4 lab=outn}
 C {ipin.sym} -400 -140 0 0 {name=p5 lab=nbias}
-C {iopin.sym} -400 -100 0 0 {name=p6 lab=vdda}
-C {iopin.sym} -400 -60 0 0 {name=p7 lab=vssa}
+C {ipin.sym} -400 -100 0 0 {name=p8 lab=pd}
+C {iopin.sym} -400 -60 0 0 {name=p6 lab=vdda}
+C {iopin.sym} -400 -20 0 0 {name=p7 lab=vssa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 260 0 0 {name=M4 l=0.2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {load header, off in power-down: the pair and tail leaked 90 nA at fast_hot with 1.32 V across them; 5 mV drop at 20 uA} 280 310 0 0 0.15 0.15 {}
+C {lab_pin.sym} 340 230 0 0 {name=l21 lab=vdda}
+C {lab_pin.sym} 300 260 0 0 {name=l22 lab=pd}
+C {lab_pin.sym} 340 290 0 0 {name=l23 lab=load}
+C {lab_pin.sym} 340 260 0 0 {name=l24 lab=vdda}

@@ -1,7 +1,7 @@
 * Livtri comparator: preamp, StrongARM latch, SR latch, trim DAC
 
 .subckt comparator inp inn clk t4 t3 t2 t1 t0 out nbias pd vref vdda vssa
-Xpre inp inn pp pn nbias vdda vssa preamp
+Xpre inp inn pp pn nbias pd vdda vssa preamp
 Xtrim t4 t3 t2 t1 t0 pp pn pd vref vdda vssa trim_dac
 Xclk clk pd lclk vdda vssa comp_clkbuf
 Xsa pp pn lclk sb rb vdda vssa strongarm
