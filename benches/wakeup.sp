@@ -44,6 +44,10 @@ vclk clk_source 0 pulse(0 {vdd} {release + period / 2 - 0.25n} 0.5n 0.5n {period
 
 xadc vinp vinn vref vdda 0 vddd 0 clk rst_n pd trim_hi4 trim_hi3 trim_hi2 trim_hi1 trim_hi0 trim_mid4 trim_mid3 trim_mid2 trim_mid1 trim_mid0 trim_lo4 trim_lo3 trim_lo2 trim_lo1 trim_lo0 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid ready livtri
 
+* the end-of-sampling interlock is a loop of ten inversions: starting it at its power-down level
+* lets gmin stepping reach the operating point at every corner
+.nodeset v(xadc.drv_en)=0
+
 .tran 1n {release + 35.3 * period}
 .control
 set num_threads=1

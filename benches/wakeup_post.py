@@ -12,7 +12,7 @@ from livtri import spice, wake
 
 text = (Path(os.environ["SIGNOFF_DIR"]) / "run.log").read_text()
 if fallback := spice.operating_point_fallback(text):
-    sys.exit(f"the operating point fell back to a transient one: {fallback}")
+    sys.exit(f"the operating point needed a fallback: {fallback}")
 print(f"operating point: {spice.operating_point_method(text)}")
 found = spice.values(text)
 if "first_sampling_ns" not in found:

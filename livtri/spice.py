@@ -40,7 +40,7 @@ def level(name):
 
 def run(deck, folder, name, minutes=30, direct_op=False):
     """Run one deck in batch mode on one thread; return its output, or raise on any error.
-    With direct_op, a transient operating point is an error too."""
+    With direct_op, an operating point past dynamic gmin stepping is an error too."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
@@ -58,7 +58,7 @@ def run(deck, folder, name, minutes=30, direct_op=False):
     if done.returncode != 0 or bad:
         raise SimulationError(f"{name}: ngspice failed ({bad[0].strip() if bad else f'exit {done.returncode}'}), see {log}")
     if direct_op and (fallback := operating_point_fallback(output)):
-        raise SimulationError(f"{name}: the operating point fell back to a transient one ({fallback}), see {log}")
+        raise SimulationError(f"{name}: the operating point needed a fallback ({fallback}), see {log}")
     return output
 
 
@@ -74,11 +74,11 @@ def operating_point_method(output):
 
 
 def operating_point_fallback(output):
-    """The line of a transient operating point, or None. Such an operating point can leave the latches
-    metastable, so a whole-circuit run must not need it. Gmin and source stepping reach a true DC
-    solution and are accepted, because ngspice's plain Newton iteration with the kit's PSP models
-    already fails on a chain of six inverters."""
-    found = re.search(r"(?im)^.*transient op\b.*$", output)
+    """The first line that shows failed gmin stepping, source stepping or a transient operating point,
+    or None. A transient operating point can leave the latches metastable, so a whole-circuit run
+    must not need one. Dynamic gmin stepping that completes is accepted, because ngspice's plain
+    Newton iteration with the kit's PSP models already fails on a chain of six inverters."""
+    found = re.search(r"(?im)^.*(gmin stepping failed|source stepping|transient op\b).*$", output)
     return found[0].strip() if found else None
 
 

@@ -7,6 +7,9 @@ LEVELS = ("sampler", "cdac", "comparator", "comparators", "livtri")
 WAKE_EDGES = 10      # rising edges from the first one to the first sampling: two to release, eight to wake
 CYCLES = 12
 VCM_IN = 0.5
+# the end-of-sampling interlock is a loop of ten inversions: starting it at its power-down level
+# lets gmin stepping reach the operating point at every corner
+NODESET = ".nodeset v(xadc.drv_en)=0"
 
 
 def edge(k):
@@ -63,6 +66,7 @@ def deck(header, netlist, inputs, codes):
         trims.append(pins(f"trim_{name}", 5))
     lines += [
         f"xadc vinp vinn vref vdda 0 vddd 0 clk rst_n pd {' '.join(trims)} {pins('dout', 10)} valid ready livtri",
+        NODESET,
         f".tran 1n {end:.6e}",
         ".control",
         "set num_threads=1",
@@ -135,6 +139,7 @@ def powerdown_deck(header, netlist, settle=300e-9, end=600e-9):
         trims.append(pins(f"trim_{name}", 5))
     lines += [
         f"xadc vinp vinn vref vdda 0 vddd 0 clk rst_n pd {' '.join(trims)} {pins('dout', 10)} valid ready livtri",
+        NODESET,
         f".tran 1n {end:.6e}",
         ".control",
         "set num_threads=1",

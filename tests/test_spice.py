@@ -40,6 +40,8 @@ def test_operating_point_method_and_fallback():
     assert spice.operating_point_method(clean + gmin) == "gmin stepping"
     assert spice.operating_point_method(clean + source) == "source stepping"
     assert spice.operating_point_method(clean + transient) == "transient op"
-    for text in (clean, clean + gmin, clean + source):
+    for text in (clean, clean + gmin):
         assert spice.operating_point_fallback(text) is None
-    assert spice.operating_point_fallback(clean + transient) == "Note: Transient op started"
+    assert spice.operating_point_fallback(clean + source) == "Note: Dynamic gmin stepping failed"
+    assert spice.operating_point_fallback(clean + gmin + "Note: Starting source stepping\n") == "Note: Starting source stepping"
+    assert spice.operating_point_fallback(clean + gmin + "Note: Transient op started\n") == "Note: Transient op started"
