@@ -7,7 +7,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists logic logic-bench test convert check clean
+.PHONY: all netlists logic logic-bench test convert check clean layout rules
 
 all: netlists logic
 
@@ -37,6 +37,23 @@ convert: all
 # everything CI runs: build, tests, then the whole sign-off
 check: test
 	signoff run signoff/livtri.toml
+
+# comparator core layout and the flat netlist that LVS holds it to
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+CORE_CELLS := preamp trim_dac comp_clkbuf strongarm sr_latch
+
+layout: build/layout/comparators.gds build/layout/comparators.spice
+
+build/layout/comparators.gds: layout/comparators.tcl layout/extblock.py
+	@mkdir -p $(dir $@)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparators.tcl > build/layout/comparators.log 2>&1 || { tail -20 build/layout/comparators.log; exit 1; }
+	@grep '^comparators:' build/layout/comparators.log
+	$(PYTHON_EXE) layout/extblock.py $@
+
+build/layout/comparators.spice: layout/flatten.py $(addprefix build/xschem/,$(addsuffix .spice,$(CORE_CELLS))) spice/comparator.sp spice/comparators.sp
+	@mkdir -p $(dir $@)
+	$(PYTHON) layout/flatten.py comparators $@ $(filter-out layout/flatten.py,$^)
 
 # xschem comments out the top cell's .subckt and .ends, so put them back
 build/xschem/%.spice: cells/%.sch

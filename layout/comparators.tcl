@@ -1,0 +1,564 @@
+# Livtri comparator core, drawn with Magic's IHP device generators.
+#
+# Every device sits in a row, bottom-aligned. Gates and resistor tops leave upwards on Metal2,
+# drains, sources, resistor bottoms, taps and capacitors downwards. Each channel between two
+# rows holds Metal3 tracks, the lower half for the row below and the upper half for the row
+# above, so Metal2 stubs never meet. Metal4 spines right of each comparator join a net's
+# tracks, and a Metal3 bus below the core carries the shared nets.
+
+set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+set top [expr {[info exists env(LAYOUT_TOP)] ? $env(LAYOUT_TOP) : "comparators"}]
+
+set pitch 0.6
+set gap 0.4
+set margin 0.7
+set tap_every 14.0
+
+proc um {value} { return "[format %.3f [expr {round($value / 0.005) * 0.005}]]um" }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# device cells and their geometry
+
+array set geo {}
+set count 0
+
+proc measure {def pins} {
+    load $def
+    select top cell
+    set ::geo($def,box) [box values]
+    set found {}
+    foreach {pin dir} $pins {
+        findlabel $pin
+        lassign [box values] x1 y1 x2 y2
+        lappend found $pin $x1 $y1 $dir
+    }
+    set ::geo($def,pins) $found
+}
+
+proc generate {device params pins} {
+    set key "$device $params"
+    if {[info exists ::geo(key,$key)]} { return $::geo(key,$key) }
+    load scratch
+    box 0 0 0 0
+    set name g[incr ::count]
+    magic::gencell sg13g2::$device $name {*}$params
+    set def [instance list celldef $name]
+    measure $def $pins
+    set ::geo(key,$key) $def
+    return $def
+}
+
+proc mos {type w l} {
+    generate sg13_lv_$type "w $w l $l nf 1 guard 0 botc 0" {D down G up S down}
+}
+
+proc rppd {w l} {
+    generate rppd "w $w l $l guard 0 bar 0" {R1 up R2 down}
+}
+
+# substrate and well ties, one Metal2 pad each
+proc tap {kind} {
+    set def ${kind}tap_unit
+    if {[info exists ::geo($def,box)]} { return $def }
+    load $def
+    if {$kind eq "p"} {
+        rect psubdiff -0.3 -0.3 0.3 0.3
+        rect metal1 -0.2 -0.2 0.2 0.8
+        rect psubdiffcont -0.08 -0.08 0.08 0.08
+        set ::geo($def,box) {-0.3 -0.3 0.3 0.8}
+    } else {
+        rect nwell -0.8 -0.6 0.8 1.1
+        rect nsubdiff -0.5 -0.3 0.5 0.3
+        rect metal1 -0.2 -0.2 0.2 0.8
+        rect nsubdiffcont -0.08 -0.08 0.08 0.08
+        set ::geo($def,box) {-0.8 -0.6 0.8 1.1}
+    }
+    rect metal2 -0.15 0.4 0.15 0.8
+    rect via1 -0.1 0.5 0.1 0.7
+    set ::geo($def,pins) {T 0 0.6 down}
+    return $def
+}
+
+# MIM capacitor with both plates brought down to Metal2 pads below it
+proc mim {w l} {
+    set def mim_[string map {. p} $w]x[string map {. p} $l]
+    if {[info exists ::geo($def,box)]} { return $def }
+    load $def
+    box 0 0 0 0
+    magic::gencell sg13g2::cap_cmim mim w $w l $l
+    select cell mim
+    lassign [box values] x1 y1 x2 y2
+    set bx [expr {$x1 + 0.7}]
+    set by [expr {$y1 - 1.2}]
+    rect metal5 [expr {$bx - 0.5}] [expr {$by - 0.4}] [expr {$bx + 0.5}] [expr {$y1 + 0.2}]
+    via_stack $bx $by 5
+    set tx [expr {$x2 - 1.0}]
+    set ty [expr {$y1 - 1.4}]
+    rect metal6 [expr {$tx - 0.82}] [expr {$ty - 0.73}] [expr {$tx + 0.82}] [expr {($y1 + $y2) / 2}]
+    rect metal5 [expr {$tx - 0.31}] [expr {$ty - 0.31}] [expr {$tx + 0.31}] [expr {$ty + 0.31}]
+    rect via5 [expr {$tx - 0.31}] [expr {$ty - 0.31}] [expr {$tx + 0.31}] [expr {$ty + 0.31}]
+    via_stack $tx $ty 5
+    set ::geo($def,box) [list $x1 [expr {$ty - 0.8}] $x2 $y2]
+    set ::geo($def,pins) [list B $bx $by down T $tx $ty down]
+    return $def
+}
+
+# vias from Metal2 up to the given metal, stacked on one spot
+proc via_stack {x y upto} {
+    for {set level 2} {$level <= $upto} {incr level} {
+        rect metal$level [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    }
+    for {set level 2} {$level < $upto} {incr level} {
+        rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
+}
+
+# rows
+
+# item: {def {pin net ...}}
+proc n {w l d g s} { list [mos nmos $w $l] [list D $d G $g S $s] }
+proc p {w l d g s} { list [mos pmos $w $l] [list D $d G $g S $s] }
+proc r {w l a b} { list [rppd $w $l] [list R1 $a R2 $b] }
+proc c {w l t b} { list [mim $w $l] [list T $t B $b] }
+
+# a resistor split into segments in series, from a to b, one item a segment
+proc chain {w l segments a b name} {
+    set items {}
+    for {set k 0} {$k < $segments} {incr k} {
+        set from [expr {$k == 0 ? $a : "${name}_$k"}]
+        set to [expr {$k == $segments - 1 ? $b : "${name}_[expr {$k + 1}]"}]
+        if {$k % 2 == 0} {
+            lappend items [r $w [expr {$l / $segments}] $from $to]
+        } else {
+            lappend items [r $w [expr {$l / $segments}] $to $from]
+        }
+    }
+    return $items
+}
+
+proc interleave {first second} {
+    set items {}
+    foreach a $first b $second {
+        if {$a ne ""} { lappend items $a }
+        if {$b ne ""} { lappend items $b }
+    }
+    return $items
+}
+
+# Places a row's items from x = 0 with ties every tap_every um and at both ends.
+# Returns {width height placed}, placed holding {def x pins} with x of the origin.
+proc place_row {kind items} {
+    set x 0.0
+    set placed {}
+    set height 0.0
+    set tie [expr {$kind eq "nmos" ? [tap p] : $kind eq "pmos" ? [tap n] : ""}]
+    set tie_net [expr {$kind eq "pmos" ? "vdda" : "vssa"}]
+    set last -100.0
+    set all $items
+    if {$tie ne ""} { set all [list [list $tie [list T $tie_net]] {*}$items [list $tie [list T $tie_net]]] }
+    foreach item $all {
+        lassign $item def nets
+        if {$tie ne "" && $def ne $tie && $x - $last > $::tap_every} {
+            lassign [place_one [list $tie [list T $tie_net]] $x] x h entry
+            lappend placed $entry
+            set last $x
+        }
+        lassign [place_one $item $x] next h entry
+        if {$def eq $tie} { set last $next }
+        lappend placed $entry
+        set x $next
+        set height [expr {max($height, $h)}]
+    }
+    return [list [expr {$x - $::gap}] $height $placed]
+}
+
+proc place_one {item x} {
+    lassign $item def nets
+    lassign $::geo($def,box) x1 y1 x2 y2
+    set ox [expr {round(($x - $x1) / 0.01) * 0.01}]
+    set pins {}
+    foreach {pin px py dir} $::geo($def,pins) {
+        lappend pins [dict get $nets $pin] [expr {$ox + $px}] [expr {$py - $y1}] $dir
+    }
+    set gap [expr {[string match rppd* $def] ? 1.0 : $::gap}]
+    return [list [expr {$x + $x2 - $x1 + $gap}] [expr {$y2 - $y1}] [list $def $ox [expr {-$y1}] $pins]]
+}
+
+# tracks by the left-edge rule: nets whose spans do not overlap share a track
+proc pack {spans} {
+    set ends {}
+    set assigned {}
+    foreach span [lsort -real -index 1 $spans] {
+        lassign $span net low high
+        set slot -1
+        for {set k 0} {$k < [llength $ends]} {incr k} {
+            if {[lindex $ends $k] + 0.4 < $low} { set slot $k; break }
+        }
+        if {$slot < 0} { set slot [llength $ends]; lappend ends $high } else { lset ends $slot $high }
+        lappend assigned $net $slot
+    }
+    return [list [llength $ends] $assigned]
+}
+
+# Draws one block of rows at x0, y0. rows: list of {kind items}. spined: nets that need a
+# spine in any case (ports and shared nets). Returns {width spines}, spines a dict net -> {x ylow yhigh}.
+proc draw_block {x0 y0 rows spined} {
+    set placed_rows {}
+    set width 0.0
+    foreach row $rows {
+        lassign $row kind items
+        lassign [place_row $kind $items] w h placed
+        lappend placed_rows [list $kind $h $placed]
+        set width [expr {max($width, $w)}]
+    }
+    set count [llength $placed_rows]
+    load $::top
+    set track {}
+
+    # terminals by channel: channel k lies below row k
+    set spans {}
+    for {set k 0} {$k <= $count} {incr k} {
+        foreach half {0 1} { dict set spans $k $half {} }
+    }
+    for {set k 0} {$k < $count} {incr k} {
+        foreach entry [lindex $placed_rows $k 2] {
+            foreach {net px py dir} [lindex $entry 3] {
+                set channel [expr {$dir eq "up" ? $k + 1 : $k}]
+                set half [expr {$dir eq "up" ? 0 : 1}]
+                set terms [dict get $spans $channel $half]
+                dict lappend terms $net $px
+                dict set spans $channel $half $terms
+            }
+        }
+    }
+
+    # nets on more than one track get a spine
+    set segments {}
+    dict for {channel halves} $spans {
+        dict for {half terms} $halves {
+            dict for {net xs} $terms { dict incr segments $net }
+        }
+    }
+    set spine_nets {}
+    dict for {net number} $segments {
+        if {$number > 1 || $net in $spined} { lappend spine_nets $net }
+    }
+    foreach net $spined { if {$net ni $spine_nets} { lappend spine_nets $net } }
+    set spine_x {}
+    set k 0
+    foreach net $spine_nets {
+        dict set spine_x $net [expr {$x0 + $width + 1.0 + $k * $::pitch}]
+        incr k
+    }
+
+    # tracks and row heights
+    set y $y0
+    set track_y {}
+    set row_y {}
+    for {set k 0} {$k <= $count} {incr k} {
+        set y [expr {$y + $::margin}]
+        foreach half {0 1} {
+            set list {}
+            dict for {net xs} [dict get $spans $k $half] {
+                set low [expr {$x0 + [tcl::mathfunc::min {*}$xs] - 0.15}]
+                set high [expr {$x0 + [tcl::mathfunc::max {*}$xs] + 0.15}]
+                if {[dict exists $spine_x $net]} { set high [expr {[dict get $spine_x $net] + 0.15}] }
+                if {$high - $low < 0.8} { set high [expr {$low + 0.8}] }
+                lappend list [list $net $low $high]
+            }
+            lassign [pack $list] tracks assigned
+            foreach span $list {
+                lassign $span net low high
+                set ty [expr {$y + [dict get $assigned $net] * $::pitch + 0.1}]
+                dict lappend track_y $net $ty
+                rect metal3 $low [expr {$ty - 0.1}] $high [expr {$ty + 0.1}]
+                if {[dict exists $spine_x $net]} {
+                    set sx [dict get $spine_x $net]
+                    rect via3 [expr {$sx - 0.1}] [expr {$ty - 0.1}] [expr {$sx + 0.1}] [expr {$ty + 0.1}]
+                }
+                dict set track $k $half $net $ty
+            }
+            set y [expr {$y + $tracks * $::pitch}]
+        }
+        set y [expr {$y + $::margin - $::pitch + 0.2}]
+        if {$k < $count} {
+            lappend row_y $y
+            set y [expr {$y + [lindex $placed_rows $k 1]}]
+        }
+    }
+
+    # devices, wells and stubs
+    for {set k 0} {$k < $count} {incr k} {
+        lassign [lindex $placed_rows $k] kind h placed
+        set ry [lindex $row_y $k]
+        load $::top
+        if {$kind eq "pmos"} {
+            rect nwell [expr {$x0 - 0.3}] [expr {$ry - 0.3}] [expr {$x0 + $width + 0.3}] [expr {$ry + $h + 0.3}]
+        }
+        foreach entry $placed {
+            lassign $entry def ox oy pins
+            box [um [expr {$x0 + $ox}]] [um [expr {$ry + $oy}]] [um [expr {$x0 + $ox}]] [um [expr {$ry + $oy}]]
+            getcell $def child 0 0
+            foreach {net px py dir} $pins {
+                set channel [expr {$dir eq "up" ? $k + 1 : $k}]
+                set half [expr {$dir eq "up" ? 0 : 1}]
+                set ty [dict get $track $channel $half $net]
+                set x [expr {$x0 + $px}]
+                set y [expr {$ry + $py}]
+                rect metal2 [expr {$x - 0.1}] [expr {min($y, $ty - 0.15)}] [expr {$x + 0.1}] [expr {max($y, $ty + 0.15)}]
+                rect via2 [expr {$x - 0.1}] [expr {$ty - 0.1}] [expr {$x + 0.1}] [expr {$ty + 0.1}]
+            }
+        }
+    }
+
+    # spines
+    set spines {}
+    foreach net $spine_nets {
+        set sx [dict get $spine_x $net]
+        set ys [expr {[dict exists $track_y $net] ? [dict get $track_y $net] : [list $y0]}]
+        set low [tcl::mathfunc::min {*}$ys]
+        set high [tcl::mathfunc::max {*}$ys]
+        dict set spines $net [list $sx $low $high]
+    }
+    return [list [expr {$width + 1.0 + [llength $spine_nets] * $::pitch}] $spines [expr {$y - $y0}]]
+}
+
+# leaf cells: each returns rows {kind items}, nets named as in the flattened schematic
+
+proc preamp {net} {
+    set pair {}
+    foreach side {a b b a a b b a} {
+        lappend pair [expr {$side eq "a" ? [n 5 0.5 [$net pn] [$net inp] [$net pre_tail]] : [n 5 0.5 [$net pp] [$net inn] [$net pre_tail]]}]
+    }
+    set dummy [n 5 0.5 vssa vssa vssa]
+    set tail {}
+    for {set k 0} {$k < 4} {incr k} { lappend tail [n 4 1 [$net pre_tail] [$net nbias] vssa] }
+    set loads [interleave [chain 1 138 6 [$net pre_load] [$net pn] [$net pre_r1]] [chain 1 138 6 [$net pre_load] [$net pp] [$net pre_r2]]]
+    return [list \
+        [list nmos [list $dummy {*}$pair $dummy {*}$tail]] \
+        [list other [list {*}$loads [c 3.6 3.6 [$net pn] vssa] [c 3.6 3.6 [$net pp] vssa]]] \
+        [list pmos [list [p 4 0.2 [$net pre_load] [$net pd] vdda]]]]
+}
+
+proc strongarm {net} {
+    set nmos [list \
+        [n 1 0.13 [$net sb] [$net rb] [$net sa_xp]] \
+        [n 1.5 0.15 [$net sa_xp] [$net pp] [$net sa_tl]] \
+        [n 1.5 0.15 [$net sa_xn] [$net pn] [$net sa_tl]] \
+        [n 2 0.13 [$net sa_tl] [$net lclk] vssa] \
+        [n 1.5 0.15 [$net sa_xn] [$net pn] [$net sa_tl]] \
+        [n 1.5 0.15 [$net sa_xp] [$net pp] [$net sa_tl]] \
+        [n 1 0.13 [$net rb] [$net sb] [$net sa_xn]]]
+    set pmos [list \
+        [p 0.5 0.13 [$net sa_xp] [$net lclk] vdda] \
+        [p 0.5 0.13 [$net sb] [$net lclk] vdda] \
+        [p 1 0.13 [$net sb] [$net rb] vdda] \
+        [p 1 0.13 [$net rb] [$net sb] vdda] \
+        [p 0.5 0.13 [$net rb] [$net lclk] vdda] \
+        [p 0.5 0.13 [$net sa_xn] [$net lclk] vdda]]
+    return [list $nmos $pmos]
+}
+
+proc sr_latch {net} {
+    set nmos [list \
+        [n 0.5 0.13 [$net out] [$net sr_qb] vssa] \
+        [n 0.4 0.13 [$net sr_q] [$net sr_r] vssa] \
+        [n 0.4 0.13 [$net sr_q] [$net sr_qb] vssa] \
+        [n 0.4 0.13 [$net sr_s] [$net sb] vssa] \
+        [n 0.4 0.13 [$net sr_q] [$net pd] vssa] \
+        [n 0.4 0.13 [$net sr_r] [$net rb] vssa] \
+        [n 0.4 0.13 [$net sr_qb] [$net sr_q] vssa] \
+        [n 0.4 0.13 [$net sr_qb] [$net sr_s] vssa] \
+        [n 0.5 0.13 [$net sr_dummy] [$net sr_q] vssa]]
+    set pmos [list \
+        [p 1 0.13 [$net out] [$net sr_qb] vdda] \
+        [p 1 0.13 [$net sr_m1] [$net sr_r] [$net sr_m0]] \
+        [p 1 0.13 [$net sr_q] [$net sr_qb] [$net sr_m1]] \
+        [p 0.8 0.13 [$net sr_s] [$net sb] vdda] \
+        [p 1 0.13 [$net sr_m0] [$net pd] vdda] \
+        [p 0.8 0.13 [$net sr_r] [$net rb] vdda] \
+        [p 1 0.13 [$net sr_qb] [$net sr_q] [$net sr_m2]] \
+        [p 1 0.13 [$net sr_m2] [$net sr_s] vdda] \
+        [p 1 0.13 [$net sr_dummy] [$net sr_q] vdda]]
+    return [list $nmos $pmos]
+}
+
+proc comp_clkbuf {net} {
+    set nmos [list \
+        [n 0.3 0.13 [$net clk_n1] [$net clk] vssa] \
+        [n 0.3 0.13 [$net clk_n1] [$net pd] vssa] \
+        [n 0.3 0.13 [$net clk_n2] [$net clk_n1] vssa] \
+        [n 1 0.13 [$net lclk] [$net clk_n2] vssa]]
+    set pmos [list \
+        [p 1 0.13 [$net clk_n1] [$net clk] [$net clk_m1]] \
+        [p 1 0.13 [$net clk_m1] [$net pd] vdda] \
+        [p 0.6 0.13 [$net clk_n2] [$net clk_n1] vdda] \
+        [p 2 0.13 [$net lclk] [$net clk_n2] vdda]]
+    return [list $nmos $pmos]
+}
+
+# Trim DAC, drawn from cells/trim_dac.sch as of this commit: 5-bit binary unit array of
+# w=1 l=2 mirrors and w=1 l=0.5 cascodes, with 0.5/0.13 steering pairs and a 0.5 um x 1040 um
+# rppd reference. Sizes live here only, so a change of the cell is a change of this procedure.
+proc trim_dac {net} {
+    set t [list [$net t0] [$net t1] [$net t2] [$net t3] [$net t4]]
+    set inverters {}
+    set pmos {}
+    foreach bit {4 3 2 1 0} {
+        set in [lindex $t $bit]
+        lappend inverters [n 0.3 0.13 [$net trim_t${bit}b] $in vssa] [n 0.3 0.13 [$net trim_t${bit}i] [$net trim_t${bit}b] vssa]
+        lappend pmos [p 0.6 0.13 [$net trim_t${bit}b] $in vdda] [p 0.6 0.13 [$net trim_t${bit}i] [$net trim_t${bit}b] vdda]
+    }
+    lappend inverters [n 0.3 0.13 [$net trim_pdb] [$net pd] vssa] [n 1 0.13 [$net trim_x] [$net trim_pdb] [$net trim_r]]
+    lappend pmos [p 0.6 0.13 [$net trim_pdb] [$net pd] vdda] \
+        [p 1 2 [$net trim_pb] [$net trim_pb] vdda] [p 1 2 [$net trim_y] [$net trim_pb] vdda]
+
+    # steering pairs, p side then n side of each bit
+    set switches {}
+    foreach bit {0 1 2 3} {
+        lappend switches \
+            [n 0.5 0.13 [$net trim_a$bit] [$net trim_t${bit}i] [$net trim_k$bit]] \
+            [n 0.5 0.13 [$net pp] [$net trim_t4i] [$net trim_a$bit]] \
+            [n 0.5 0.13 [$net trim_c$bit] [$net trim_t${bit}b] [$net trim_k$bit]] \
+            [n 0.5 0.13 [$net pn] [$net trim_t4b] [$net trim_c$bit]]
+    }
+    lappend switches [n 0.5 0.13 [$net pn] [$net trim_t4b] [$net trim_kx]]
+
+    # unit mirrors and cascodes, binary weights spread over the row
+    set dummy_l2 [n 1 2 vssa vssa vssa]
+    set dummy_l05 [n 1 0.5 vssa vssa vssa]
+    set order {3 2 3 1 3 2 3 0 3 2 3 1 3 2 3}
+    set mirrors [list $dummy_l2]
+    set cascodes [list $dummy_l05]
+    foreach bit $order {
+        lappend mirrors [n 1 2 [$net trim_u$bit] [$net trim_x] vssa]
+        lappend cascodes [n 1 0.5 [$net trim_k$bit] [$net trim_y] [$net trim_u$bit]]
+    }
+    lappend mirrors [n 1 2 [$net trim_ux] [$net trim_x] vssa] $dummy_l2
+    lappend cascodes [n 1 0.5 [$net trim_kx] [$net trim_y] [$net trim_ux]] \
+        [n 1 0.5 [$net trim_y] [$net trim_y] [$net trim_z]] $dummy_l05
+    set bias [list $dummy_l2]
+    for {set k 0} {$k < 9} {incr k} { lappend bias [n 1 2 [$net trim_x] [$net trim_x] vssa] }
+    lappend bias [n 1 2 [$net trim_pb] [$net trim_x] vssa] [n 1 2 [$net trim_z] [$net trim_z] vssa] $dummy_l2
+
+    set reference [chain 0.5 1040 20 vref [$net trim_r] [$net trim_r1]]
+    return [list $inverters $switches $mirrors $cascodes $bias $pmos $reference]
+}
+
+# one comparator: nets outside its ports take the prefix
+proc comparator_rows {prefix ports} {
+    set ::portmap $ports
+    set ::prefix $prefix
+    proc ::net {name} {
+        if {[dict exists $::portmap $name]} { return [dict get $::portmap $name] }
+        if {$name in {vdda vssa nbias pd vref clk}} { return $name }
+        return ${::prefix}_$name
+    }
+    lassign [preamp net] pair loads header
+    lassign [strongarm net] sa_n sa_p
+    lassign [sr_latch net] sr_n sr_p
+    lassign [comp_clkbuf net] clk_n clk_p
+    lassign [trim_dac net] inverters switches mirrors cascodes bias trim_p reference
+    return [list \
+        $pair \
+        [list nmos [list {*}$clk_n {*}$sa_n {*}$sr_n]] \
+        [list nmos $switches] \
+        [list nmos $inverters] \
+        [list nmos $cascodes] \
+        [list nmos $mirrors] \
+        [list nmos $bias] \
+        [list pmos [list {*}[lindex $header 1] {*}$clk_p {*}$sa_p {*}$sr_p {*}$trim_p]] \
+        $loads \
+        [list other $reference]]
+}
+
+proc preamp_rows {} {
+    set ::portmap {}
+    proc ::net {name} {
+        return [string map {pn outn pp outp pre_ ""} $name]
+    }
+    return [preamp net]
+}
+
+# spines, bus and pins
+
+proc spine {x low high} {
+    rect metal4 [expr {$x - 0.1}] [expr {$low - 0.15}] [expr {$x + 0.1}] [expr {$high + 0.15}]
+}
+
+proc pin {name layer x1 y1 x2 y2 index} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+    port make $index
+}
+
+random seed 1
+load $top
+
+if {$top eq "preamp"} {
+    set ports {inp inn outp outn nbias pd vdda vssa}
+    lassign [draw_block 0 0 [preamp_rows] $ports] width spines
+    set bottom -1.0
+    dict for {net span} $spines {
+        lassign $span x low high
+        if {$net ni $ports} { spine $x $low $high }
+    }
+    foreach net $ports {
+        lassign [dict get $spines $net] x low high
+        spine $x $bottom $high
+        pin $net metal4 [expr {$x - 0.1}] [expr {$bottom - 0.15}] [expr {$x + 0.1}] [expr {$bottom + 0.25}] [expr {[lsearch $ports $net] + 1}]
+    }
+} else {
+    set ports {tmp tmn thp thn tlp tln clk trim_hi4 trim_hi3 trim_hi2 trim_hi1 trim_hi0
+        trim_mid4 trim_mid3 trim_mid2 trim_mid1 trim_mid0 trim_lo4 trim_lo3 trim_lo2 trim_lo1 trim_lo0
+        c_hi c_mid c_lo nbias pd vref vdda vssa}
+    set shared {clk nbias pd vref vdda vssa}
+    set bus_y {}
+    set k 0
+    foreach net $shared {
+        dict set bus_y $net [expr {-1.0 - $k * $pitch}]
+        incr k
+    }
+    set bottom [expr {-1.0 - $k * $pitch - 0.4}]
+    set x0 0.0
+    set left {}
+    foreach {name plus minus} {hi thn thp mid tmn tmp lo tln tlp} {
+        set map [dict create inp $plus inn $minus out c_$name]
+        foreach bit {4 3 2 1 0} { dict set map t$bit trim_$name$bit }
+        set local [list $plus $minus c_$name {*}[lmap bit {4 3 2 1 0} {set _ trim_$name$bit}]]
+        lassign [draw_block $x0 0 [comparator_rows $name $map] [list {*}$local {*}$shared]] width spines
+        dict for {net span} $spines {
+            lassign $span x low high
+            if {$net in $shared} {
+                spine $x [dict get $bus_y $net] $high
+                set y [dict get $bus_y $net]
+                rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+            } elseif {$net in $local} {
+                spine $x $bottom $high
+                dict set left $net $x
+            } else {
+                spine $x $low $high
+            }
+        }
+        set x0 [expr {$x0 + $width + 2.0}]
+    }
+    foreach net $shared {
+        set y [dict get $bus_y $net]
+        rect metal3 -1.0 [expr {$y - 0.1}] [expr {$x0 - 2.0}] [expr {$y + 0.1}]
+        pin $net metal3 -1.0 [expr {$y - 0.1}] -0.6 [expr {$y + 0.1}] [expr {[lsearch $ports $net] + 1}]
+    }
+    dict for {net x} $left {
+        pin $net metal4 [expr {$x - 0.1}] [expr {$bottom - 0.15}] [expr {$x + 0.1}] [expr {$bottom + 0.25}] [expr {[lsearch $ports $net] + 1}]
+    }
+}
+
+load $top
+select top cell
+puts "$top: [box values]"
+file mkdir $out
+gds write $out/$top.gds
+quit -noprompt
