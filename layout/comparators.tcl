@@ -53,7 +53,7 @@ proc generate {device params pins} {
 }
 
 proc mos {type w l} {
-    generate sg13_lv_$type "w $w l $l nf 1 guard 0 botc 0" {D down G up S down}
+    generate sg13_lv_$type "w $w l $l nf 1 guard 0 botc 0 viagate 0" {D down G up S down}
 }
 
 proc rppd {w l} {
@@ -96,7 +96,7 @@ proc mim {w l} {
     set by [expr {$y1 - 1.2}]
     rect metal5 [expr {$bx - 0.5}] [expr {$by - 0.4}] [expr {$bx + 0.5}] [expr {$y1 + 0.2}]
     via_stack $bx $by 5
-    set tx [expr {$x2 - 1.0}]
+    set tx [expr {$x2 - 1.62}]
     set ty [expr {$y1 - 1.4}]
     rect metal6 [expr {$tx - 0.82}] [expr {$ty - 0.73}] [expr {$tx + 0.82}] [expr {($y1 + $y2) / 2}]
     rect metal5 [expr {$tx - 0.31}] [expr {$ty - 0.31}] [expr {$tx + 0.31}] [expr {$ty + 0.31}]
@@ -182,7 +182,7 @@ proc place_one {item x} {
     set ox [expr {round(($x - $x1) / 0.01) * 0.01}]
     set pins {}
     foreach {pin px py dir} $::geo($def,pins) {
-        lappend pins [dict get $nets $pin] [expr {$ox + $px}] [expr {$py - $y1}] $dir
+        lappend pins [dict get $nets $pin] [expr {$ox + $px}] [expr {$py - $y1}] $dir $pin
     }
     set gap [expr {[string match rppd* $def] ? 1.0 : $::gap}]
     return [list [expr {$x + $x2 - $x1 + $gap}] [expr {$y2 - $y1}] [list $def $ox [expr {-$y1}] $pins]]
@@ -226,7 +226,7 @@ proc draw_block {x0 y0 rows spined} {
     }
     for {set k 0} {$k < $count} {incr k} {
         foreach entry [lindex $placed_rows $k 2] {
-            foreach {net px py dir} [lindex $entry 3] {
+            foreach {net px py dir pin} [lindex $entry 3] {
                 set channel [expr {$dir eq "up" ? $k + 1 : $k}]
                 set half [expr {$dir eq "up" ? 0 : 1}]
                 set terms [dict get $spans $channel $half]
@@ -303,12 +303,21 @@ proc draw_block {x0 y0 rows spined} {
             lassign $entry def ox oy pins
             box [um [expr {$x0 + $ox}]] [um [expr {$ry + $oy}]] [um [expr {$x0 + $ox}]] [um [expr {$ry + $oy}]]
             getcell $def child 0 0
-            foreach {net px py dir} $pins {
+            foreach {net px py dir pin} $pins {
                 set channel [expr {$dir eq "up" ? $k + 1 : $k}]
                 set half [expr {$dir eq "up" ? 0 : 1}]
                 set ty [dict get $track $channel $half $net]
                 set x [expr {$x0 + $px}]
                 set y [expr {$ry + $py}]
+                # the generator's Via1 on a gate sits too close to the contacts of a narrow device,
+                # so the gate is lifted on Metal1 first, and narrow contacts get Metal1 for area
+                if {$pin eq "G"} {
+                    rect metal1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$y + 0.65}]
+                    rect via1 [expr {$x - 0.1}] [expr {$y + 0.35}] [expr {$x + 0.1}] [expr {$y + 0.55}]
+                    set y [expr {$y + 0.3}]
+                } elseif {$pin in {D S}} {
+                    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.35}] [expr {$x + 0.15}] $y
+                }
                 rect metal2 [expr {$x - 0.1}] [expr {min($y, $ty - 0.15)}] [expr {$x + 0.1}] [expr {max($y, $ty + 0.15)}]
                 rect via2 [expr {$x - 0.1}] [expr {$ty - 0.1}] [expr {$x + 0.1}] [expr {$ty + 0.1}]
             }
