@@ -55,6 +55,14 @@ build/layout/comparators.spice: layout/flatten.py $(addprefix build/xschem/,$(ad
 	@mkdir -p $(dir $@)
 	$(PYTHON) layout/flatten.py comparators $@ $(filter-out layout/flatten.py,$^)
 
+# latch-up tie distance and wide-metal spacing on the core
+rules: build/layout/comparators.gds
+	$(PYTHON_EXE) layout/rules.py $<
+
+# layout picture for the documents
+doc/comparators.png: build/layout/comparators.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@
+
 # xschem comments out the top cell's .subckt and .ends, so put them back
 build/xschem/%.spice: cells/%.sch
 	@mkdir -p $(dir $@) $(HOME)/.xschem
