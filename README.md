@@ -59,6 +59,7 @@ After pd falls the sequencer raises wake for eight cycles. The sampler then hold
 | Folder | Contents |
 |---|---|
 | cells/ | xschem leaf cells, one block a file, with the reason for each size beside the device |
+| layout/ | the Magic script that draws the comparator core, its LVS netlist flattener, the rules script and the picture script |
 | spice/ | the SPICE levels above them: sampler, cdac, comparator, comparators and the top level livtri |
 | rtl/ | sar_logic.sv, its d_cosim wrapper and its self-checking bench |
 | livtri/ | the measurement procedures of the command benches (trim search, conversion log, wake-up time) |
