@@ -248,6 +248,9 @@ proc draw_block {x0 y0 rows spined} {
         if {$number > 1 || $net in $spined} { lappend spine_nets $net }
     }
     foreach net $spined { if {$net ni $spine_nets} { lappend spine_nets $net } }
+    # nbias is a slow diode-connected node, so its spine sits between the supplies, away from clocks
+    set quiet [lmap net {vdda nbias vssa} { expr {$net in $spine_nets ? $net : [continue]} }]
+    set spine_nets [list {*}$quiet {*}[lmap net $spine_nets { expr {$net in $quiet ? [continue] : $net} }]]
     set spine_x {}
     set k 0
     foreach net $spine_nets {
@@ -526,9 +529,11 @@ if {$top eq "preamp"} {
         trim_mid4 trim_mid3 trim_mid2 trim_mid1 trim_mid0 trim_lo4 trim_lo3 trim_lo2 trim_lo1 trim_lo0
         c_hi c_mid c_lo nbias pd vref vdda vssa}
     set shared {clk nbias pd vref vdda vssa}
+    # bus order from the bottom: nbias shielded by the supplies from the clock
+    set bus_order {vref vssa nbias vdda pd clk}
     set bus_y {}
     set k 0
-    foreach net $shared {
+    foreach net $bus_order {
         dict set bus_y $net [expr {-1.0 - $k * $pitch}]
         incr k
     }
