@@ -47,3 +47,6 @@ make rules
 `make rules` runs `layout/rules.py`, which measures LU.b (every N+ area outside an NWell
 within 20 um of a contacted P+ tie) and the wide-metal spacing classes on the GDS. The farthest
 N+ point of the core is 8.5 um from a tie.
+
+The routing is a first cut: the latch nets carry 60 to 120 fF of wire, and the extracted core
+does not decide yet (see layout-wiring-load.md).
