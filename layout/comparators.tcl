@@ -149,11 +149,13 @@ proc interleave {first second} {
     return $items
 }
 
-# Places a row's items from x = 0 with ties every tap_every um and at both ends.
-# Returns {width height placed}, placed holding {def x pins} with x of the origin.
-proc place_row {kind items} {
+# Places a row's items from x = 0 with ties every tap_every um and at both ends. An item
+# {anchor NAME} moves x on to the anchor's place, the furthest any row reached it on the first pass.
+# Returns {width height placed reached}, placed holding {def x pins} with x of the origin.
+proc place_row {kind items anchors} {
     set x 0.0
     set placed {}
+    set reached {}
     set height 0.0
     set tie [expr {$kind eq "nmos" ? [tap p] : $kind eq "pmos" ? [tap n] : ""}]
     set tie_net [expr {$kind eq "pmos" ? "vdda" : "vssa"}]
@@ -162,6 +164,11 @@ proc place_row {kind items} {
     if {$tie ne ""} { set all [list [list $tie [list T $tie_net]] {*}$items [list $tie [list T $tie_net]]] }
     foreach item $all {
         lassign $item def nets
+        if {$def eq "anchor"} {
+            if {[dict exists $anchors $nets]} { set x [expr {max($x, [dict get $anchors $nets])}] }
+            dict set reached $nets $x
+            continue
+        }
         if {$tie ne "" && $def ne $tie && $x - $last > $::tap_every} {
             lassign [place_one [list $tie [list T $tie_net]] $x] x h entry
             lappend placed $entry
@@ -173,7 +180,7 @@ proc place_row {kind items} {
         set x $next
         set height [expr {max($height, $h)}]
     }
-    return [list [expr {$x - $::gap}] $height $placed]
+    return [list [expr {$x - $::gap}] $height $placed $reached]
 }
 
 proc place_one {item x} {
@@ -204,16 +211,27 @@ proc pack {spans} {
     return [list [llength $ends] $assigned]
 }
 
-# Draws one block of rows at x0, y0. rows: list of {kind items}. spined: nets that need a
-# spine in any case (ports and shared nets). Returns {width spines}, spines a dict net -> {x ylow yhigh}.
-proc draw_block {x0 y0 rows spined} {
-    set placed_rows {}
-    set width 0.0
-    foreach row $rows {
-        lassign $row kind items
-        lassign [place_row $kind $items] w h placed
-        lappend placed_rows [list $kind $h $placed]
-        set width [expr {max($width, $w)}]
+# Draws one block of rows at x0, y0. rows: list of {kind items}. spined: nets that get a spine
+# right of the block (ports and shared nets). Every other net that lands on more than one track
+# is strapped by a local Metal4 spine near the middle of its terminals, first come first served
+# in the order of the nets in first. Returns {width spines height}, spines a dict net -> {x ylow yhigh}
+# of the spines right of the block.
+proc draw_block {x0 y0 rows spined {first {}}} {
+    set anchors {}
+    foreach pass {1 2} {
+        set placed_rows {}
+        set width 0.0
+        set found {}
+        foreach row $rows {
+            lassign $row kind items
+            lassign [place_row $kind $items $anchors] w h placed reached
+            lappend placed_rows [list $kind $h $placed]
+            set width [expr {max($width, $w)}]
+            dict for {name x} $reached {
+                if {![dict exists $found $name] || [dict get $found $name] < $x} { dict set found $name $x }
+            }
+        }
+        set anchors $found
     }
     set count [llength $placed_rows]
     load $::top
@@ -224,6 +242,7 @@ proc draw_block {x0 y0 rows spined} {
     for {set k 0} {$k <= $count} {incr k} {
         foreach half {0 1} { dict set spans $k $half {} }
     }
+    set obstacles {}
     for {set k 0} {$k < $count} {incr k} {
         foreach entry [lindex $placed_rows $k 2] {
             foreach {net px py dir pin} [lindex $entry 3] {
@@ -232,22 +251,28 @@ proc draw_block {x0 y0 rows spined} {
                 set terms [dict get $spans $channel $half]
                 dict lappend terms $net $px
                 dict set spans $channel $half $terms
+                # the via stacks of a capacitor carry Metal4
+                if {[string match mim_* [lindex $entry 0]]} { lappend obstacles [list $k [expr {$x0 + $px}]] }
             }
         }
     }
 
-    # nets on more than one track get a spine
+    # channels and terminal places of every net
     set segments {}
+    set channels {}
+    set places {}
     dict for {channel halves} $spans {
         dict for {half terms} $halves {
-            dict for {net xs} $terms { dict incr segments $net }
+            dict for {net xs} $terms {
+                dict incr segments $net
+                dict lappend channels $net $channel
+                dict lappend places $net {*}$xs
+            }
         }
     }
-    set spine_nets {}
-    dict for {net number} $segments {
-        if {$number > 1 || $net in $spined} { lappend spine_nets $net }
-    }
-    foreach net $spined { if {$net ni $spine_nets} { lappend spine_nets $net } }
+
+    # spines right of the block
+    set spine_nets $spined
     # nbias is a slow diode-connected node, so its spine sits between the supplies, away from clocks
     set quiet [lmap net {vdda nbias vssa} { expr {$net in $spine_nets ? $net : [continue]} }]
     set spine_nets [list {*}$quiet {*}[lmap net $spine_nets { expr {$net in $quiet ? [continue] : $net} }]]
@@ -256,6 +281,38 @@ proc draw_block {x0 y0 rows spined} {
     foreach net $spine_nets {
         dict set spine_x $net [expr {$x0 + $width + 1.0 + $k * $::pitch}]
         incr k
+    }
+
+    # local spines, on a column grid inside the block
+    set local {}
+    foreach net [list {*}$first {*}[lsort [dict keys $segments]]] {
+        if {$net in $spined || $net in $local || ![dict exists $segments $net] || [dict get $segments $net] < 2} { continue }
+        lappend local $net
+    }
+    set columns {}
+    foreach net $local {
+        set low [tcl::mathfunc::min {*}[dict get $channels $net]]
+        set high [tcl::mathfunc::max {*}[dict get $channels $net]]
+        set xs [dict get $places $net]
+        set middle [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+        set home [expr {round($middle / $::pitch)}]
+        for {set step 0} {$step < 400} {incr step} {
+            set column [expr {$home + ($step % 2 ? ($step + 1) / 2 : -$step / 2)}]
+            set x [expr {$x0 + $column * $::pitch}]
+            if {$x < $x0 || $x > $x0 + $width} { continue }
+            set free 1
+            foreach used $columns {
+                lassign $used other_low other_high other_x
+                if {$other_low <= $high && $low <= $other_high && abs($other_x - $x) < $::pitch - 0.01} { set free 0; break }
+            }
+            foreach obstacle $obstacles {
+                lassign $obstacle row ox
+                if {$low <= $row && $row < $high && abs($ox - $x) < 0.65} { set free 0; break }
+            }
+            if {$free} { break }
+        }
+        lappend columns [list $low $high $x]
+        dict set spine_x $net $x
     }
 
     # tracks and row heights
@@ -269,7 +326,10 @@ proc draw_block {x0 y0 rows spined} {
             dict for {net xs} [dict get $spans $k $half] {
                 set low [expr {$x0 + [tcl::mathfunc::min {*}$xs] - 0.15}]
                 set high [expr {$x0 + [tcl::mathfunc::max {*}$xs] + 0.15}]
-                if {[dict exists $spine_x $net]} { set high [expr {[dict get $spine_x $net] + 0.15}] }
+                if {[dict exists $spine_x $net]} {
+                    set low [expr {min($low, [dict get $spine_x $net] - 0.15)}]
+                    set high [expr {max($high, [dict get $spine_x $net] + 0.15)}]
+                }
                 if {$high - $low < 0.8} { set high [expr {$low + 0.8}] }
                 lappend list [list $net $low $high]
             }
@@ -329,18 +389,23 @@ proc draw_block {x0 y0 rows spined} {
 
     # spines
     set spines {}
-    foreach net $spine_nets {
+    foreach net [list {*}$spine_nets {*}$local] {
         set sx [dict get $spine_x $net]
         set ys [expr {[dict exists $track_y $net] ? [dict get $track_y $net] : [list $y0]}]
         set low [tcl::mathfunc::min {*}$ys]
         set high [tcl::mathfunc::max {*}$ys]
-        dict set spines $net [list $sx $low $high]
+        if {$net in $local} {
+            spine $sx $low $high
+        } else {
+            dict set spines $net [list $sx $low $high]
+        }
     }
     return [list [expr {$width + 1.0 + [llength $spine_nets] * $::pitch}] $spines [expr {$y - $y0}]]
 }
 
 # leaf cells: each returns rows {kind items}, nets named as in the flattened schematic
 
+# rows: the loads, the pair row (capacitors either side of the pair, then the tail) and the header
 proc preamp {net} {
     set pair {}
     foreach side {a b b a a b b a} {
@@ -350,12 +415,12 @@ proc preamp {net} {
     set tail {}
     for {set k 0} {$k < 4} {incr k} { lappend tail [n 4 1 [$net pre_tail] [$net nbias] vssa] }
     set loads [interleave [chain 1 138 6 [$net pre_load] [$net pn] [$net pre_r1]] [chain 1 138 6 [$net pre_load] [$net pp] [$net pre_r2]]]
-    return [list \
-        [list nmos [list $dummy {*}$pair $dummy {*}$tail]] \
-        [list other [list {*}$loads [c 3.6 3.6 [$net pn] vssa] [c 3.6 3.6 [$net pp] vssa]]] \
-        [list pmos [list [p 4 0.2 [$net pre_load] [$net pd] vdda]]]]
+    return [list $loads \
+        [list [c 3.6 3.6 [$net pn] vssa] {anchor core} $dummy {*}$pair $dummy [c 3.6 3.6 [$net pp] vssa] {*}$tail] \
+        [p 4 0.2 [$net pre_load] [$net pd] vdda]]
 }
 
+# rows: NMOS and PMOS, each mirrored about the middle, sb side first
 proc strongarm {net} {
     set nmos [list \
         [n 1 0.13 [$net sb] [$net rb] [$net sa_xp]] \
@@ -375,28 +440,28 @@ proc strongarm {net} {
     return [list $nmos $pmos]
 }
 
+# The input inverters sit either side of the StrongARM, so that sb and rb see equal wire.
+# Returns {sb_n rb_n core_n sb_p rb_p core_p}.
 proc sr_latch {net} {
-    set nmos [list \
-        [n 0.5 0.13 [$net out] [$net sr_qb] vssa] \
+    set core_n [list \
         [n 0.4 0.13 [$net sr_q] [$net sr_r] vssa] \
         [n 0.4 0.13 [$net sr_q] [$net sr_qb] vssa] \
-        [n 0.4 0.13 [$net sr_s] [$net sb] vssa] \
         [n 0.4 0.13 [$net sr_q] [$net pd] vssa] \
-        [n 0.4 0.13 [$net sr_r] [$net rb] vssa] \
         [n 0.4 0.13 [$net sr_qb] [$net sr_q] vssa] \
         [n 0.4 0.13 [$net sr_qb] [$net sr_s] vssa] \
+        [n 0.5 0.13 [$net out] [$net sr_qb] vssa] \
         [n 0.5 0.13 [$net sr_dummy] [$net sr_q] vssa]]
-    set pmos [list \
-        [p 1 0.13 [$net out] [$net sr_qb] vdda] \
+    set core_p [list \
         [p 1 0.13 [$net sr_m1] [$net sr_r] [$net sr_m0]] \
         [p 1 0.13 [$net sr_q] [$net sr_qb] [$net sr_m1]] \
-        [p 0.8 0.13 [$net sr_s] [$net sb] vdda] \
         [p 1 0.13 [$net sr_m0] [$net pd] vdda] \
-        [p 0.8 0.13 [$net sr_r] [$net rb] vdda] \
         [p 1 0.13 [$net sr_qb] [$net sr_q] [$net sr_m2]] \
         [p 1 0.13 [$net sr_m2] [$net sr_s] vdda] \
+        [p 1 0.13 [$net out] [$net sr_qb] vdda] \
         [p 1 0.13 [$net sr_dummy] [$net sr_q] vdda]]
-    return [list $nmos $pmos]
+    return [list \
+        [n 0.4 0.13 [$net sr_s] [$net sb] vssa] [n 0.4 0.13 [$net sr_r] [$net rb] vssa] $core_n \
+        [p 0.8 0.13 [$net sr_s] [$net sb] vdda] [p 0.8 0.13 [$net sr_r] [$net rb] vdda] $core_p]
 }
 
 proc comp_clkbuf {net} {
@@ -461,7 +526,9 @@ proc trim_dac {net} {
     return [list $inverters $switches $mirrors $cascodes $bias $pmos $reference]
 }
 
-# one comparator: nets outside its ports take the prefix
+# One comparator: nets outside its ports take the prefix. The trim DAC fills the bottom rows, the
+# loads, pair and latches the top ones, so the latch nets stay within the top two rows and pp, pn
+# within the pair row and the one above it.
 proc comparator_rows {prefix ports} {
     set ::portmap $ports
     set ::prefix $prefix
@@ -470,22 +537,27 @@ proc comparator_rows {prefix ports} {
         if {$name in {vdda vssa nbias pd vref clk}} { return $name }
         return ${::prefix}_$name
     }
-    lassign [preamp net] pair loads header
+    lassign [preamp net] loads pair header
     lassign [strongarm net] sa_n sa_p
-    lassign [sr_latch net] sr_n sr_p
+    lassign [sr_latch net] sr_sn sr_rn sr_n sr_sp sr_rp sr_p
     lassign [comp_clkbuf net] clk_n clk_p
     lassign [trim_dac net] inverters switches mirrors cascodes bias trim_p reference
     return [list \
-        $pair \
-        [list nmos [list {*}$clk_n {*}$sa_n {*}$sr_n]] \
-        [list nmos $switches] \
-        [list nmos $inverters] \
-        [list nmos $cascodes] \
-        [list nmos $mirrors] \
+        [list other $reference] \
         [list nmos $bias] \
-        [list pmos [list {*}[lindex $header 1] {*}$clk_p {*}$sa_p {*}$sr_p {*}$trim_p]] \
-        $loads \
-        [list other $reference]]
+        [list nmos $mirrors] \
+        [list nmos $cascodes] \
+        [list nmos $inverters] \
+        [list pmos $trim_p] \
+        [list other $loads] \
+        [list nmos [list {*}$switches {*}$pair]] \
+        [list nmos [list {*}$clk_n {anchor core} $sr_sn {anchor sa} {*}$sa_n {anchor sr} $sr_rn {*}$sr_n]] \
+        [list pmos [list {*}$clk_p {anchor core} $sr_sp {anchor sa} {*}$sa_p {anchor sr} $sr_rp {*}$sr_p $header]]]
+}
+
+# latch and preamp output nets, strapped first so that their spines stay in the middle
+proc critical_nets {} {
+    lmap name {sb rb sa_xp sa_xn pp pn lclk sr_s sr_r sr_q sr_qb} { net $name }
 }
 
 proc preamp_rows {} {
@@ -493,7 +565,8 @@ proc preamp_rows {} {
     proc ::net {name} {
         return [string map {pn outn pp outp pre_ ""} $name]
     }
-    return [preamp net]
+    lassign [preamp net] loads pair header
+    return [list [list other $loads] [list nmos $pair] [list pmos [list $header]]]
 }
 
 # spines, bus and pins
@@ -544,7 +617,8 @@ if {$top eq "preamp"} {
         set map [dict create inp $plus inn $minus out c_$name]
         foreach bit {4 3 2 1 0} { dict set map t$bit trim_$name$bit }
         set local [list $plus $minus c_$name {*}[lmap bit {4 3 2 1 0} {set _ trim_$name$bit}]]
-        lassign [draw_block $x0 0 [comparator_rows $name $map] [list {*}$local {*}$shared]] width spines
+        set rows [comparator_rows $name $map]
+        lassign [draw_block $x0 0 $rows [list {*}$local {*}$shared] [critical_nets]] width spines
         dict for {net span} $spines {
             lassign $span x low high
             if {$net in $shared} {
