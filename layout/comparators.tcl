@@ -213,10 +213,11 @@ proc pack {spans} {
 
 # Draws one block of rows at x0, y0. rows: list of {kind items}. spined: nets that get a spine
 # right of the block (ports and shared nets). Every other net that lands on more than one track
-# is strapped by a local Metal4 spine near the middle of its terminals, first come first served
-# in the order of the nets in first. Returns {width spines height}, spines a dict net -> {x ylow yhigh}
-# of the spines right of the block.
-proc draw_block {x0 y0 rows spined {first {}}} {
+# is strapped by a local Metal4 spine near the median of its terminals. The nets in bundle get
+# their spines first, and in every channel half they take adjacent tracks in the order given,
+# between a vssa and a vdda shield, so that both sides of a pair see the same neighbours.
+# Returns {width spines height}, spines a dict net -> {x ylow yhigh} of the spines right of the block.
+proc draw_block {x0 y0 rows spined {bundle {}}} {
     set anchors {}
     foreach pass {1 2} {
         set placed_rows {}
@@ -285,7 +286,7 @@ proc draw_block {x0 y0 rows spined {first {}}} {
 
     # local spines, on a column grid inside the block
     set local {}
-    foreach net [list {*}$first {*}[lsort [dict keys $segments]]] {
+    foreach net [list {*}$bundle {*}[lsort [dict keys $segments]]] {
         if {$net in $spined || $net in $local || ![dict exists $segments $net] || [dict get $segments $net] < 2} { continue }
         lappend local $net
     }
@@ -293,8 +294,8 @@ proc draw_block {x0 y0 rows spined {first {}}} {
     foreach net $local {
         set low [tcl::mathfunc::min {*}[dict get $channels $net]]
         set high [tcl::mathfunc::max {*}[dict get $channels $net]]
-        set xs [dict get $places $net]
-        set middle [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+        set xs [lsort -real [dict get $places $net]]
+        set middle [expr {([lindex $xs [expr {([llength $xs] - 1) / 2}]] + [lindex $xs [expr {[llength $xs] / 2}]]) / 2.0}]
         set home [expr {round($middle / $::pitch)}]
         for {set step 0} {$step < 400} {incr step} {
             set column [expr {$home + ($step % 2 ? ($step + 1) / 2 : -$step / 2)}]
@@ -333,7 +334,28 @@ proc draw_block {x0 y0 rows spined {first {}}} {
                 if {$high - $low < 0.8} { set high [expr {$low + 0.8}] }
                 lappend list [list $net $low $high]
             }
-            lassign [pack $list] tracks assigned
+            set bundled [lmap span $list { expr {[lindex $span 0] in $bundle ? $span : [continue]} }]
+            if {[llength $bundled] > 0} {
+                set low [tcl::mathfunc::min {*}[lmap span $bundled { lindex $span 1 }]]
+                set high [tcl::mathfunc::max {*}[lmap span $bundled { lindex $span 2 }]]
+                foreach shield {vssa vdda} {
+                    set at [lsearch -index 0 $list $shield]
+                    if {$at >= 0} {
+                        lassign [lindex $list $at] _ other_low other_high
+                        lset list $at [list $shield [expr {min($low, $other_low)}] [expr {max($high, $other_high)}]]
+                    } else {
+                        lappend list [list $shield $low [expr {max($high, [dict get $spine_x $shield] + 0.15)}]]
+                    }
+                }
+                set order [list vssa {*}[lmap net $bundle { expr {[lsearch -index 0 $bundled $net] >= 0 ? $net : [continue]} }] vdda]
+                lassign [pack [lmap span $list { expr {[lindex $span 0] in $order ? [continue] : $span} }]] tracks assigned
+                foreach net $order {
+                    dict set assigned $net $tracks
+                    incr tracks
+                }
+            } else {
+                lassign [pack $list] tracks assigned
+            }
             foreach span $list {
                 lassign $span net low high
                 set ty [expr {$y + [dict get $assigned $net] * $::pitch + 0.1}]
@@ -414,9 +436,13 @@ proc preamp {net} {
     set dummy [n 5 0.5 vssa vssa vssa]
     set tail {}
     for {set k 0} {$k < 4} {incr k} { lappend tail [n 4 1 [$net pre_tail] [$net nbias] vssa] }
-    set loads [interleave [chain 1 138 6 [$net pre_load] [$net pn] [$net pre_r1]] [chain 1 138 6 [$net pre_load] [$net pp] [$net pre_r2]]]
-    return [list $loads \
-        [list [c 3.6 3.6 [$net pn] vssa] {anchor core} $dummy {*}$pair $dummy [c 3.6 3.6 [$net pp] vssa] {*}$tail] \
+    # segments folded so that both outputs end in the middle of the row and pre_load at its ends
+    set first [chain 1 138 6 [$net pre_load] [$net pn] [$net pre_r1]]
+    set second [chain 1 138 6 [$net pre_load] [$net pp] [$net pre_r2]]
+    set loads [interleave [lmap k {0 1 2 5 4 3} { lindex $first $k }] [lmap k {3 4 5 2 1 0} { lindex $second $k }]]
+    return [list [list {anchor loads} {*}$loads] \
+        [list {anchor loads} [c 3.6 3.6 [$net pn] vssa] $dummy {anchor sr} [lindex $pair 0] {anchor sa} {*}[lrange $pair 1 end] $dummy [c 3.6 3.6 [$net pp] vssa]] \
+        $tail \
         [p 4 0.2 [$net pre_load] [$net pd] vdda]]
 }
 
@@ -494,16 +520,19 @@ proc trim_dac {net} {
     lappend pmos [p 0.6 0.13 [$net trim_pdb] [$net pd] vdda] \
         [p 1 2 [$net trim_pb] [$net trim_pb] vdda] [p 1 2 [$net trim_y] [$net trim_pb] vdda]
 
-    # steering pairs, p side then n side of each bit
-    set switches {}
+    # steering pairs, the pn side and the pp side apart so that each sits beside its own load
+    set to_pn {}
+    set to_pp {}
     foreach bit {0 1 2 3} {
-        lappend switches \
-            [n 0.5 0.13 [$net trim_a$bit] [$net trim_t${bit}i] [$net trim_k$bit]] \
-            [n 0.5 0.13 [$net pp] [$net trim_t4i] [$net trim_a$bit]] \
-            [n 0.5 0.13 [$net trim_c$bit] [$net trim_t${bit}b] [$net trim_k$bit]] \
-            [n 0.5 0.13 [$net pn] [$net trim_t4b] [$net trim_c$bit]]
+        lappend to_pn \
+            [n 0.5 0.13 [$net pn] [$net trim_t4b] [$net trim_c$bit]] \
+            [n 0.5 0.13 [$net trim_c$bit] [$net trim_t${bit}b] [$net trim_k$bit]]
+        lappend to_pp \
+            [n 0.5 0.13 [$net trim_k$bit] [$net trim_t${bit}i] [$net trim_a$bit]] \
+            [n 0.5 0.13 [$net trim_a$bit] [$net trim_t4i] [$net pp]]
     }
-    lappend switches [n 0.5 0.13 [$net pn] [$net trim_t4b] [$net trim_kx]]
+    set to_pn [list [n 0.5 0.13 [$net pn] [$net trim_t4b] [$net trim_kx]] {*}$to_pn]
+    set switches [list $to_pn $to_pp]
 
     # unit mirrors and cascodes, binary weights spread over the row
     set dummy_l2 [n 1 2 vssa vssa vssa]
@@ -537,7 +566,7 @@ proc comparator_rows {prefix ports} {
         if {$name in {vdda vssa nbias pd vref clk}} { return $name }
         return ${::prefix}_$name
     }
-    lassign [preamp net] loads pair header
+    lassign [preamp net] loads pair tail header
     lassign [strongarm net] sa_n sa_p
     lassign [sr_latch net] sr_sn sr_rn sr_n sr_sp sr_rp sr_p
     lassign [comp_clkbuf net] clk_n clk_p
@@ -550,14 +579,14 @@ proc comparator_rows {prefix ports} {
         [list nmos $inverters] \
         [list pmos $trim_p] \
         [list other $loads] \
-        [list nmos [list {*}$switches {*}$pair]] \
-        [list nmos [list {*}$clk_n {anchor core} $sr_sn {anchor sa} {*}$sa_n {anchor sr} $sr_rn {*}$sr_n]] \
-        [list pmos [list {*}$clk_p {anchor core} $sr_sp {anchor sa} {*}$sa_p {anchor sr} $sr_rp {*}$sr_p $header]]]
+        [list nmos [list {*}[lindex $switches 0] {*}$pair {*}[lindex $switches 1] {*}$tail]] \
+        [list nmos [list {*}$clk_n {anchor sr} $sr_sn {anchor sa} {*}$sa_n $sr_rn {*}$sr_n]] \
+        [list pmos [list {*}$clk_p {anchor sr} $sr_sp {anchor sa} {*}$sa_p $sr_rp {*}$sr_p $header]]]
 }
 
-# latch and preamp output nets, strapped first so that their spines stay in the middle
-proc critical_nets {} {
-    lmap name {sb rb sa_xp sa_xn pp pn lclk sr_s sr_r sr_q sr_qb} { net $name }
+# latch and preamp outputs, shielded in mirror order
+proc bundle_nets {} {
+    lmap name {sb sa_xp pp pn sa_xn rb} { net $name }
 }
 
 proc preamp_rows {} {
@@ -565,8 +594,8 @@ proc preamp_rows {} {
     proc ::net {name} {
         return [string map {pn outn pp outp pre_ ""} $name]
     }
-    lassign [preamp net] loads pair header
-    return [list [list other $loads] [list nmos $pair] [list pmos [list $header]]]
+    lassign [preamp net] loads pair tail header
+    return [list [list other $loads] [list nmos [list {*}$pair {*}$tail]] [list pmos [list $header]]]
 }
 
 # spines, bus and pins
@@ -618,7 +647,7 @@ if {$top eq "preamp"} {
         foreach bit {4 3 2 1 0} { dict set map t$bit trim_$name$bit }
         set local [list $plus $minus c_$name {*}[lmap bit {4 3 2 1 0} {set _ trim_$name$bit}]]
         set rows [comparator_rows $name $map]
-        lassign [draw_block $x0 0 $rows [list {*}$local {*}$shared] [critical_nets]] width spines
+        lassign [draw_block $x0 0 $rows [list {*}$local {*}$shared] [bundle_nets]] width spines
         dict for {net span} $spines {
             lassign $span x low high
             if {$net in $shared} {
