@@ -5,28 +5,37 @@
 The core is drawn by `layout/comparators.tcl`, which `make layout` runs in Magic in batch mode.
 It writes `build/layout/comparators.gds`, and `layout/flatten.py` writes the flat netlist that
 LVS holds it to (`build/layout/comparators.spice`, from the xschem netlists and the two SPICE
-levels, without the wire loads). The core measures 334 x 214 um (71,500 um²).
+levels, without the wire loads). The core measures 213 x 188 um (40,000 um²).
 
-The three comparators (hi, mid, lo) sit side by side, each in ten rows from the bottom:
+The three comparators (hi, mid, lo) sit side by side, each in ten rows from the bottom. The trim
+DAC fills the lower rows, and the preamp, StrongARM and SR latch the upper ones, so the latch
+nets stay within the top two rows:
 
 | Row | Contents |
 |---|---|
-| 1 | preamp pair, four fingers a side as a b b a a b b a with a dummy at each end, and the four tail fingers |
-| 2 | clock buffer, StrongARM (M4 M1 M2 M3 M2 M1 M5) and SR latch NMOS, mirrored about the middle |
-| 3 | trim DAC steering pairs |
-| 4 | trim DAC inverters and MS |
-| 5, 6 | trim cascodes and unit mirrors, binary weights spread as 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3, dummies at both ends |
-| 7 | trim bias mirror (MD x9, MUB, MDB) |
-| 8 | every PMOS of the comparator, in one NWell |
-| 9 | preamp loads, six 23 um rppd segments a side interleaved, and the two MIM capacitors |
-| 10 | trim reference, twenty 52 um rppd segments |
+| 1 | trim reference, twenty 52 um rppd segments |
+| 2 | trim bias mirror (MD x9, MUB, MDB) |
+| 3, 4 | trim unit mirrors and cascodes, binary weights spread as 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3, dummies at both ends |
+| 5 | trim inverters and MS |
+| 6 | trim PMOS, in their own NWell |
+| 7 | preamp loads, six 23 um rppd segments a side interleaved, folded so that both outputs end in the middle |
+| 8 | pn steering switches, pn capacitor, preamp pair (a b b a a b b a with a dummy at each end), pp capacitor, pp steering switches, tail |
+| 9 | clock buffer, SR input inverter for sb, StrongARM (M4 M1 M2 M3 M2 M1 M5), SR input inverter for rb, rest of the SR latch |
+| 10 | the PMOS of row 9 above their NMOS, and the preamp header |
+
+The StrongARM in rows 9 and 10 starts above the second finger of the pair, so that pp and pn
+reach its gates on equal paths.
 
 Every device comes from Magic's IHP generator with one finger (multi-finger devices are drawn
 as parallel fingers, which LVS merges). Gates and resistor tops leave upwards on Metal2, and
 drains, sources, resistor bottoms, ties and capacitors downwards, into Metal3 tracks in the
-channels between the rows. Metal4 spines to the right of each comparator join a net's tracks,
-and a Metal3 bus below the core carries clk, nbias, pd, vref, vdda and vssa. Substrate ties sit
-at both ends of every NMOS row and at most 14 um apart, and NWell ties likewise in the PMOS row.
+channels between the rows. A net that lands on more than one track is strapped by a Metal4
+spine near the median of its terminals. Only ports and shared nets have spines at the right
+of their comparator, and a Metal3 bus below the core carries clk, nbias, pd, vref, vdda and
+vssa. In every channel half, sb, xp, pp, pn, xn and rb take adjacent tracks in that order,
+between a vssa and a vdda track, so both sides of each pair have the same neighbours.
+Substrate ties sit at both ends of every NMOS row and at most 14 um apart, and NWell ties
+likewise in the PMOS rows.
 
 Magic leaves EXTBlock out of its rppd GDS, so `layout/extblock.py` copies each resistor's pSD
 onto 111/0 after the write. The trim DAC sizes live in the `trim_dac` procedure only.
@@ -48,5 +57,20 @@ make rules
 within 20 um of a contacted P+ tie) and the wide-metal spacing classes on the GDS. The farthest
 N+ point of the core is 8.5 um from a tie.
 
-The routing is a first cut: the latch nets carry 60 to 120 fF of wire, and the extracted core
-does not decide yet (see layout-wiring-load.md).
+## Wiring load
+
+From `signoff extract signoff/livtri_core.toml comparators`, the sum of Magic's wire and
+coupling capacitance on each net (device capacitance is in the device models). The three
+comparators are drawn alike and give the same figures.
+
+| Net pair | Extracted (fF) |
+|---|---|
+| sb, rb | 15.6, 15.7 |
+| StrongARM xp, xn | 6.5, 8.5 |
+| preamp pp, pn | 28.3, 26.6 |
+| SR latch s, r | 16.1, 9.6 |
+| SR latch q, qb | 17.5, 16.3 |
+| lclk | 16.0 |
+
+About 8 fF of pp and pn is the pair's own drain and source metal against pre_tail, and 7 to 8 fF
+is the vssa shield. See layout-wiring-load.md for the first cut, which had 60 to 120 fF here.
