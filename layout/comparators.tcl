@@ -3,8 +3,8 @@
 # Every device sits in a row, bottom-aligned. Gates and resistor tops leave upwards on Metal2,
 # drains, sources, resistor bottoms, taps and capacitors downwards. Each channel between two
 # rows holds Metal3 tracks, the lower half for the row below and the upper half for the row
-# above, so Metal2 stubs never meet. Metal4 spines right of each comparator join a net's
-# tracks, and a Metal3 bus below the core carries the shared nets.
+# above, so Metal2 stubs never meet. Local Metal4 spines join an internal net's tracks, spines
+# right of each comparator carry the ports, and a Metal3 bus below the core the shared nets.
 
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 set top [expr {[info exists env(LAYOUT_TOP)] ? $env(LAYOUT_TOP) : "comparators"}]
@@ -617,10 +617,6 @@ if {$top eq "preamp"} {
     set ports {inp inn outp outn nbias pd vdda vssa}
     lassign [draw_block 0 0 [preamp_rows] $ports] width spines
     set bottom -1.0
-    dict for {net span} $spines {
-        lassign $span x low high
-        if {$net ni $ports} { spine $x $low $high }
-    }
     foreach net $ports {
         lassign [dict get $spines $net] x low high
         spine $x $bottom $high
@@ -654,11 +650,9 @@ if {$top eq "preamp"} {
                 spine $x [dict get $bus_y $net] $high
                 set y [dict get $bus_y $net]
                 rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-            } elseif {$net in $local} {
+            } else {
                 spine $x $bottom $high
                 dict set left $net $x
-            } else {
-                spine $x $low $high
             }
         }
         set x0 [expr {$x0 + $width + 2.0}]
