@@ -74,3 +74,22 @@ comparators are drawn alike and give the same figures.
 
 About 8 fF of pp and pn is the pair's own drain and source metal against pre_tail, and 7 to 8 fF
 is the vssa shield. See layout-wiring-load.md for the first cut, which had 60 to 120 fF here.
+
+## Trim on the extracted core
+
+`signoff sim signoff/livtri_core.toml trim --corner tt --samples 2 -j 2` (11.7 min wall,
+23.2 min CPU) trims every comparator in both samples:
+
+| Figure | tt, two samples |
+|---|---|
+| offset_mv | 0.44 to 0.66 (at most 1.9) |
+| offset_raw_mv | 9.04 |
+| raw_hi_mv, raw_mid_mv, raw_lo_mv | 3.0 to 9.0, 6.8 to 7.9, 4.7 to 9.0 |
+| trim_step_mv, trim_step_max_mv | 0.75 to 0.79, 0.97 |
+| trim_range_down_mv, trim_range_up_mv | 11.4 to 11.5, 9.06 to 9.17 |
+| outer_residuals_outward | 1 |
+
+The raw offset is positive in all six comparators, about +7 mV on average, so most of it is
+systematic and comes from the layout (the schematic gives 0.0 mV at tt). It takes 7 mV of the
+upward trim range, which leaves little at slow_cold, where the schematic range is only -7.3 to
++6.8 mV. The unequal couplings in layout-latch-symmetry.md are the first suspects.
