@@ -150,10 +150,12 @@ proc interleave {first second} {
 }
 
 # Places a row's items from x = 0 with ties every tap_every um and at both ends. An item
-# {anchor NAME} moves x on to the anchor's place, the furthest any row reached it on the first pass.
-# Returns {width height placed reached}, placed holding {def x pins} with x of the origin.
+# {anchor NAME} marks the middle of the gap before the next item and moves it on to the furthest
+# place any row reached on the first pass, and {tap} puts a tie there. Returns
+# {width height placed reached}, placed holding {def x pins} with x of the origin.
 proc place_row {kind items anchors} {
     set x 0.0
+    set last_gap 0.0
     set placed {}
     set reached {}
     set height 0.0
@@ -165,8 +167,16 @@ proc place_row {kind items anchors} {
     foreach item $all {
         lassign $item def nets
         if {$def eq "anchor"} {
-            if {[dict exists $anchors $nets]} { set x [expr {max($x, [dict get $anchors $nets])}] }
-            dict set reached $nets $x
+            set middle [expr {$x - $last_gap / 2}]
+            if {[dict exists $anchors $nets]} { set middle [expr {max($middle, [dict get $anchors $nets])}] }
+            set x [expr {$middle + $last_gap / 2}]
+            dict set reached $nets $middle
+            continue
+        }
+        if {$def eq "tap"} {
+            lassign [place_one [list $tie [list T $tie_net]] $x] x h entry
+            lappend placed $entry
+            set last $x
             continue
         }
         if {$tie ne "" && $def ne $tie && $x - $last > $::tap_every} {
@@ -176,6 +186,7 @@ proc place_row {kind items anchors} {
         }
         lassign [place_one $item $x] next h entry
         if {$def eq $tie} { set last $next }
+        set last_gap [expr {[string match rppd* $def] ? 1.0 : $::gap}]
         lappend placed $entry
         set x $next
         set height [expr {max($height, $h)}]
@@ -211,13 +222,38 @@ proc pack {spans} {
     return [list [llength $ends] $assigned]
 }
 
+proc channel_range {channels net} {
+    set used [dict get $channels $net]
+    list [tcl::mathfunc::min {*}$used] [tcl::mathfunc::max {*}$used]
+}
+
+proc median {values} {
+    set sorted [lsort -real $values]
+    set count [llength $sorted]
+    expr {([lindex $sorted [expr {($count - 1) / 2}]] + [lindex $sorted [expr {$count / 2}]]) / 2.0}
+}
+
+proc column_free {x low high columns obstacles} {
+    foreach used $columns {
+        lassign $used other_low other_high other_x
+        if {$other_low <= $high && $low <= $other_high && abs($other_x - $x) < $::pitch - 0.01} { return 0 }
+    }
+    foreach obstacle $obstacles {
+        lassign $obstacle row ox
+        if {$low <= $row && $row < $high && abs($ox - $x) < 0.65} { return 0 }
+    }
+    return 1
+}
+
 # Draws one block of rows at x0, y0. rows: list of {kind items}. spined: nets that get a spine
 # right of the block (ports and shared nets). Every other net that lands on more than one track
 # is strapped by a local Metal4 spine near the median of its terminals. The nets in bundle get
 # their spines first, and in every channel half they take adjacent tracks in the order given,
 # between a vssa and a vdda shield, so that both sides of a pair see the same neighbours.
+# When the rows mark an axis anchor, the spines of the centered nets sit on it and those of each
+# mirror pair either side of it, and no other spine comes near them.
 # Returns {width spines height}, spines a dict net -> {x ylow yhigh} of the spines right of the block.
-proc draw_block {x0 y0 rows spined {bundle {}}} {
+proc draw_block {x0 y0 rows spined {bundle {}} {mirror {}} {centered {}}} {
     set anchors {}
     foreach pass {1 2} {
         set placed_rows {}
@@ -290,27 +326,52 @@ proc draw_block {x0 y0 rows spined {bundle {}}} {
         if {$net in $spined || $net in $local || ![dict exists $segments $net] || [dict get $segments $net] < 2} { continue }
         lappend local $net
     }
+    set axis [expr {[dict exists $anchors axis] ? $x0 + [dict get $anchors axis] : ""}]
     set columns {}
+    set window -1.0
+    set group {}
+    if {$axis ne ""} {
+        foreach net $centered {
+            if {$net ni $local} { continue }
+            lassign [channel_range $channels $net] low high
+            lappend columns [list $low $high $axis]
+            lappend group $low $high
+            dict set spine_x $net $axis
+            set window [expr {max($window, 0.0)}]
+        }
+        foreach {left right} $mirror {
+            if {$left ni $local || $right ni $local} { continue }
+            lassign [channel_range $channels $left] low high
+            lassign [channel_range $channels $right] other_low other_high
+            set low [expr {min($low, $other_low)}]
+            set high [expr {max($high, $other_high)}]
+            set home [expr {max(1, round(abs([median [dict get $places $left]] + $x0 - $axis) / $::pitch))}]
+            for {set step 0} {$step < 400} {incr step} {
+                set k [expr {$home + ($step % 2 ? ($step + 1) / 2 : -$step / 2)}]
+                if {$k < 1} { continue }
+                set offset [expr {$k * $::pitch}]
+                if {[column_free [expr {$axis - $offset}] $low $high $columns $obstacles] &&
+                    [column_free [expr {$axis + $offset}] $low $high $columns $obstacles]} { break }
+            }
+            if {[median [dict get $places $left]] + $x0 > $axis} { lassign [list $left $right] right left }
+            lappend columns [list $low $high [expr {$axis - $offset}]] [list $low $high [expr {$axis + $offset}]]
+            lappend group $low $high
+            dict set spine_x $left [expr {$axis - $offset}]
+            dict set spine_x $right [expr {$axis + $offset}]
+            set window [expr {max($window, $offset)}]
+        }
+    }
     foreach net $local {
-        set low [tcl::mathfunc::min {*}[dict get $channels $net]]
-        set high [tcl::mathfunc::max {*}[dict get $channels $net]]
-        set xs [lsort -real [dict get $places $net]]
-        set middle [expr {([lindex $xs [expr {([llength $xs] - 1) / 2}]] + [lindex $xs [expr {[llength $xs] / 2}]]) / 2.0}]
-        set home [expr {round($middle / $::pitch)}]
+        if {[dict exists $spine_x $net]} { continue }
+        lassign [channel_range $channels $net] low high
+        set home [expr {round([median [dict get $places $net]] / $::pitch)}]
         for {set step 0} {$step < 400} {incr step} {
             set column [expr {$home + ($step % 2 ? ($step + 1) / 2 : -$step / 2)}]
             set x [expr {$x0 + $column * $::pitch}]
             if {$x < $x0 || $x > $x0 + $width} { continue }
-            set free 1
-            foreach used $columns {
-                lassign $used other_low other_high other_x
-                if {$other_low <= $high && $low <= $other_high && abs($other_x - $x) < $::pitch - 0.01} { set free 0; break }
-            }
-            foreach obstacle $obstacles {
-                lassign $obstacle row ox
-                if {$low <= $row && $row < $high && abs($ox - $x) < 0.65} { set free 0; break }
-            }
-            if {$free} { break }
+            if {$window >= 0 && abs($x - $axis) < $window + 1.5 * $::pitch &&
+                [tcl::mathfunc::min {*}$group] <= $high && $low <= [tcl::mathfunc::max {*}$group]} { continue }
+            if {[column_free $x $low $high $columns $obstacles]} { break }
         }
         lappend columns [list $low $high $x]
         dict set spine_x $net $x
@@ -332,7 +393,22 @@ proc draw_block {x0 y0 rows spined {bundle {}}} {
                     set high [expr {max($high, [dict get $spine_x $net] + 0.15)}]
                 }
                 if {$high - $low < 0.8} { set high [expr {$low + 0.8}] }
+                if {$axis ne "" && $net in $centered} {
+                    lassign [list [expr {min($low, 2 * $axis - $high)}] [expr {max($high, 2 * $axis - $low)}]] low high
+                }
                 lappend list [list $net $low $high]
+            }
+            # both sides of a mirror pair get the same span, reflected
+            foreach {left right} [expr {$axis eq "" ? {} : $mirror}] {
+                set at [lsearch -index 0 $list $left]
+                set other [lsearch -index 0 $list $right]
+                if {$at < 0 || $other < 0} { continue }
+                lassign [lindex $list $at] _ low high
+                lassign [lindex $list $other] _ other_low other_high
+                set low [expr {min($low, 2 * $axis - $other_high)}]
+                set high [expr {max($high, 2 * $axis - $other_low)}]
+                lset list $at [list $left $low $high]
+                lset list $other [list $right [expr {2 * $axis - $high}] [expr {2 * $axis - $low}]]
             }
             set bundled [lmap span $list { expr {[lindex $span 0] in $bundle ? $span : [continue]} }]
             if {[llength $bundled] > 0} {
@@ -430,8 +506,11 @@ proc draw_block {x0 y0 rows spined {bundle {}}} {
 # rows: the loads, the pair row (capacitors either side of the pair, then the tail) and the header
 proc preamp {net} {
     set pair {}
-    foreach side {a b b a a b b a} {
-        lappend pair [expr {$side eq "a" ? [n 5 0.5 [$net pn] [$net inp] [$net pre_tail]] : [n 5 0.5 [$net pp] [$net inn] [$net pre_tail]]}]
+    foreach side {a b b a b a a b} k {0 1 2 3 4 5 6 7} {
+        set out [expr {$side eq "a" ? [$net pn] : [$net pp]}]
+        set in [expr {$side eq "a" ? [$net inp] : [$net inn]}]
+        # the right half is flipped, drain on the right
+        lappend pair [expr {$k < 4 ? [n 5 0.5 $out $in [$net pre_tail]] : [n 5 0.5 [$net pre_tail] $in $out]}]
     }
     set dummy [n 5 0.5 vssa vssa vssa]
     set tail {}
@@ -440,54 +519,63 @@ proc preamp {net} {
     set first [chain 1 138 6 [$net pre_load] [$net pn] [$net pre_r1]]
     set second [chain 1 138 6 [$net pre_load] [$net pp] [$net pre_r2]]
     set loads [interleave [lmap k {0 1 2 5 4 3} { lindex $first $k }] [lmap k {3 4 5 2 1 0} { lindex $second $k }]]
-    return [list [list {anchor loads} {*}$loads] \
-        [list {anchor loads} [c 3.6 3.6 [$net pn] vssa] $dummy {anchor sr} [lindex $pair 0] {anchor sa} {*}[lrange $pair 1 end] $dummy [c 3.6 3.6 [$net pp] vssa]] \
+    return [list [list {*}[lrange $loads 0 5] {anchor axis} {*}[lrange $loads 6 end]] \
+        [list [c 3.6 3.6 [$net pn] vssa] $dummy {*}[lrange $pair 0 3] {anchor axis} {*}[lrange $pair 4 end] $dummy [c 3.6 3.6 [$net pp] vssa]] \
         $tail \
         [p 4 0.2 [$net pre_load] [$net pd] vdda]]
 }
 
-# rows: NMOS and PMOS, each mirrored about the middle, sb side first
+# Rows: NMOS and PMOS, each a mirror image about the axis with the sides swapped (sb for rb, xp
+# for xn, pp for pn), so every wire on one side has its twin on the other. The right half is
+# flipped, and the tail device is split in two for the same reason.
 proc strongarm {net} {
     set nmos [list \
         [n 1 0.13 [$net sb] [$net rb] [$net sa_xp]] \
         [n 1.5 0.15 [$net sa_xp] [$net pp] [$net sa_tl]] \
         [n 1.5 0.15 [$net sa_xn] [$net pn] [$net sa_tl]] \
-        [n 2 0.13 [$net sa_tl] [$net lclk] vssa] \
-        [n 1.5 0.15 [$net sa_xn] [$net pn] [$net sa_tl]] \
-        [n 1.5 0.15 [$net sa_xp] [$net pp] [$net sa_tl]] \
-        [n 1 0.13 [$net rb] [$net sb] [$net sa_xn]]]
+        [n 1 0.13 [$net sa_tl] [$net lclk] vssa] \
+        {anchor axis} \
+        [n 1 0.13 vssa [$net lclk] [$net sa_tl]] \
+        [n 1.5 0.15 [$net sa_tl] [$net pp] [$net sa_xp]] \
+        [n 1.5 0.15 [$net sa_tl] [$net pn] [$net sa_xn]] \
+        [n 1 0.13 [$net sa_xn] [$net sb] [$net rb]]]
     set pmos [list \
         [p 0.5 0.13 [$net sa_xp] [$net lclk] vdda] \
         [p 0.5 0.13 [$net sb] [$net lclk] vdda] \
         [p 1 0.13 [$net sb] [$net rb] vdda] \
-        [p 1 0.13 [$net rb] [$net sb] vdda] \
-        [p 0.5 0.13 [$net rb] [$net lclk] vdda] \
-        [p 0.5 0.13 [$net sa_xn] [$net lclk] vdda]]
+        {anchor axis} \
+        [p 1 0.13 vdda [$net sb] [$net rb]] \
+        [p 0.5 0.13 vdda [$net lclk] [$net rb]] \
+        [p 0.5 0.13 vdda [$net lclk] [$net sa_xn]]]
     return [list $nmos $pmos]
 }
 
-# The input inverters sit either side of the StrongARM, so that sb and rb see equal wire.
-# Returns {sb_n rb_n core_n sb_p rb_p core_p}.
+# The input inverters sit either side of the StrongARM, and the NOR latch is split so that the
+# half driven by s sits beside the sb inverter and the half driven by r beside the rb one. Only q
+# and qb cross the StrongARM, and they settle after the decision.
+# Returns {left_n sb_n rb_n right_n left_p sb_p rb_p right_p}.
 proc sr_latch {net} {
-    set core_n [list \
-        [n 0.4 0.13 [$net sr_q] [$net sr_r] vssa] \
-        [n 0.4 0.13 [$net sr_q] [$net sr_qb] vssa] \
-        [n 0.4 0.13 [$net sr_q] [$net pd] vssa] \
+    set left_n [list \
+        [n 0.5 0.13 [$net sr_dummy] [$net sr_q] vssa] \
         [n 0.4 0.13 [$net sr_qb] [$net sr_q] vssa] \
-        [n 0.4 0.13 [$net sr_qb] [$net sr_s] vssa] \
-        [n 0.5 0.13 [$net out] [$net sr_qb] vssa] \
-        [n 0.5 0.13 [$net sr_dummy] [$net sr_q] vssa]]
-    set core_p [list \
-        [p 1 0.13 [$net sr_m1] [$net sr_r] [$net sr_m0]] \
-        [p 1 0.13 [$net sr_q] [$net sr_qb] [$net sr_m1]] \
-        [p 1 0.13 [$net sr_m0] [$net pd] vdda] \
+        [n 0.4 0.13 [$net sr_qb] [$net sr_s] vssa]]
+    set right_n [list \
+        [n 0.4 0.13 vssa [$net sr_r] [$net sr_q]] \
+        [n 0.4 0.13 vssa [$net sr_qb] [$net sr_q]] \
+        [n 0.4 0.13 [$net sr_q] [$net pd] vssa] \
+        [n 0.5 0.13 [$net out] [$net sr_qb] vssa]]
+    set left_p [list \
+        [p 1 0.13 [$net sr_dummy] [$net sr_q] vdda] \
         [p 1 0.13 [$net sr_qb] [$net sr_q] [$net sr_m2]] \
-        [p 1 0.13 [$net sr_m2] [$net sr_s] vdda] \
-        [p 1 0.13 [$net out] [$net sr_qb] vdda] \
-        [p 1 0.13 [$net sr_dummy] [$net sr_q] vdda]]
+        [p 1 0.13 [$net sr_m2] [$net sr_s] vdda]]
+    set right_p [list \
+        [p 1 0.13 [$net sr_m0] [$net sr_r] [$net sr_m1]] \
+        [p 1 0.13 [$net sr_m1] [$net sr_qb] [$net sr_q]] \
+        [p 1 0.13 [$net sr_m0] [$net pd] vdda] \
+        [p 1 0.13 [$net out] [$net sr_qb] vdda]]
     return [list \
-        [n 0.4 0.13 [$net sr_s] [$net sb] vssa] [n 0.4 0.13 [$net sr_r] [$net rb] vssa] $core_n \
-        [p 0.8 0.13 [$net sr_s] [$net sb] vdda] [p 0.8 0.13 [$net sr_r] [$net rb] vdda] $core_p]
+        $left_n [n 0.4 0.13 [$net sr_s] [$net sb] vssa] [n 0.4 0.13 vssa [$net rb] [$net sr_r]] $right_n \
+        $left_p [p 0.8 0.13 [$net sr_s] [$net sb] vdda] [p 0.8 0.13 vdda [$net rb] [$net sr_r]] $right_p]
 }
 
 proc comp_clkbuf {net} {
@@ -568,7 +656,7 @@ proc comparator_rows {prefix ports} {
     }
     lassign [preamp net] loads pair tail header
     lassign [strongarm net] sa_n sa_p
-    lassign [sr_latch net] sr_sn sr_rn sr_n sr_sp sr_rp sr_p
+    lassign [sr_latch net] sr_left_n sr_sn sr_rn sr_right_n sr_left_p sr_sp sr_rp sr_right_p
     lassign [comp_clkbuf net] clk_n clk_p
     lassign [trim_dac net] inverters switches mirrors cascodes bias trim_p reference
     return [list \
@@ -580,13 +668,17 @@ proc comparator_rows {prefix ports} {
         [list pmos $trim_p] \
         [list other $loads] \
         [list nmos [list {*}[lindex $switches 0] {*}$pair {*}[lindex $switches 1] {*}$tail]] \
-        [list nmos [list {*}$clk_n {anchor sr} $sr_sn {anchor sa} {*}$sa_n $sr_rn {*}$sr_n]] \
-        [list pmos [list {*}$clk_p {anchor sr} $sr_sp {anchor sa} {*}$sa_p $sr_rp {*}$sr_p $header]]]
+        [list nmos [list {*}$clk_n {*}$sr_left_n tap $sr_sn {*}$sa_n $sr_rn tap {*}$sr_right_n]] \
+        [list pmos [list {*}$clk_p {*}$sr_left_p tap $sr_sp {*}$sa_p $sr_rp tap {*}$sr_right_p $header]]]
 }
 
 # latch and preamp outputs, shielded in mirror order
 proc bundle_nets {} {
-    lmap name {sb sa_xp pp pn sa_xn rb} { net $name }
+    lmap name {sr_s sb sa_xp pp pn sa_xn rb sr_r} { net $name }
+}
+
+proc mirror_nets {} {
+    lmap name {sb rb sa_xp sa_xn pp pn sr_s sr_r} { net $name }
 }
 
 proc preamp_rows {} {
@@ -643,7 +735,7 @@ if {$top eq "preamp"} {
         foreach bit {4 3 2 1 0} { dict set map t$bit trim_$name$bit }
         set local [list $plus $minus c_$name {*}[lmap bit {4 3 2 1 0} {set _ trim_$name$bit}]]
         set rows [comparator_rows $name $map]
-        lassign [draw_block $x0 0 $rows [list {*}$local {*}$shared] [bundle_nets]] width spines
+        lassign [draw_block $x0 0 $rows [list {*}$local {*}$shared] [bundle_nets] [mirror_nets] [list [net lclk]]] width spines
         dict for {net span} $spines {
             lassign $span x low high
             if {$net in $shared} {
