@@ -233,10 +233,10 @@ proc median {values} {
     expr {([lindex $sorted [expr {($count - 1) / 2}]] + [lindex $sorted [expr {$count / 2}]]) / 2.0}
 }
 
-proc column_free {x low high columns obstacles} {
+proc column_free {x low high columns obstacles {clearance 1}} {
     foreach used $columns {
         lassign $used other_low other_high other_x
-        if {$other_low <= $high && $low <= $other_high && abs($other_x - $x) < $::pitch - 0.01} { return 0 }
+        if {$other_low <= $high && $low <= $other_high && abs($other_x - $x) < $clearance * $::pitch - 0.01} { return 0 }
     }
     foreach obstacle $obstacles {
         lassign $obstacle row ox
@@ -348,10 +348,10 @@ proc draw_block {x0 y0 rows spined {bundle {}} {mirror {}} {centered {}}} {
             set home [expr {max(1, round(abs([median [dict get $places $left]] + $x0 - $axis) / $::pitch))}]
             for {set step 0} {$step < 400} {incr step} {
                 set k [expr {$home + ($step % 2 ? ($step + 1) / 2 : -$step / 2)}]
-                if {$k < 1} { continue }
+                if {$k < 2} { continue }
                 set offset [expr {$k * $::pitch}]
-                if {[column_free [expr {$axis - $offset}] $low $high $columns $obstacles] &&
-                    [column_free [expr {$axis + $offset}] $low $high $columns $obstacles]} { break }
+                if {[column_free [expr {$axis - $offset}] $low $high $columns $obstacles 2] &&
+                    [column_free [expr {$axis + $offset}] $low $high $columns $obstacles 2]} { break }
             }
             if {[median [dict get $places $left]] + $x0 > $axis} { lassign [list $left $right] right left }
             lappend columns [list $low $high [expr {$axis - $offset}]] [list $low $high [expr {$axis + $offset}]]
@@ -380,6 +380,7 @@ proc draw_block {x0 y0 rows spined {bundle {}} {mirror {}} {centered {}}} {
     # tracks and row heights
     set y $y0
     set track_y {}
+    set bundle_y {}
     set row_y {}
     for {set k 0} {$k <= $count} {incr k} {
         set y [expr {$y + $::margin}]
@@ -436,6 +437,7 @@ proc draw_block {x0 y0 rows spined {bundle {}} {mirror {}} {centered {}}} {
                 lassign $span net low high
                 set ty [expr {$y + [dict get $assigned $net] * $::pitch + 0.1}]
                 dict lappend track_y $net $ty
+                if {$net in $bundle} { dict lappend bundle_y "$k $half" $ty }
                 rect metal3 $low [expr {$ty - 0.1}] $high [expr {$ty + 0.1}]
                 if {[dict exists $spine_x $net]} {
                     set sx [dict get $spine_x $net]
@@ -479,7 +481,13 @@ proc draw_block {x0 y0 rows spined {bundle {}} {mirror {}} {centered {}}} {
                 } elseif {$pin in {D S}} {
                     rect metal1 [expr {$x - 0.15}] [expr {$y - 0.35}] [expr {$x + 0.15}] $y
                 }
-                rect metal2 [expr {$x - 0.1}] [expr {min($y, $ty - 0.15)}] [expr {$x + 0.1}] [expr {max($y, $ty + 0.15)}]
+                # A bundle stub runs across the whole bundle, so that the nets of a pair cross the same
+                # tracks and carry the same stub length whatever their place in the stack.
+                set reach $ty
+                if {$net in $bundle} {
+                    set reach [expr {$half == 0 ? [tcl::mathfunc::max {*}[dict get $bundle_y "$channel $half"]] : [tcl::mathfunc::min {*}[dict get $bundle_y "$channel $half"]]}]
+                }
+                rect metal2 [expr {$x - 0.1}] [expr {min($y, $ty - 0.15, $reach - 0.15)}] [expr {$x + 0.1}] [expr {max($y, $ty + 0.15, $reach + 0.15)}]
                 rect via2 [expr {$x - 0.1}] [expr {$ty - 0.1}] [expr {$x + 0.1}] [expr {$ty + 0.1}]
             }
         }
@@ -490,6 +498,10 @@ proc draw_block {x0 y0 rows spined {bundle {}} {mirror {}} {centered {}}} {
     foreach net [list {*}$spine_nets {*}$local] {
         set sx [dict get $spine_x $net]
         set ys [expr {[dict exists $track_y $net] ? [dict get $track_y $net] : [list $y0]}]
+        set at [lsearch $mirror $net]
+        if {$at >= 0 && [dict exists $track_y [lindex $mirror [expr {$at ^ 1}]]]} {
+            lappend ys {*}[dict get $track_y [lindex $mirror [expr {$at ^ 1}]]]
+        }
         set low [tcl::mathfunc::min {*}$ys]
         set high [tcl::mathfunc::max {*}$ys]
         if {$net in $local} {
