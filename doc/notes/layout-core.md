@@ -5,7 +5,7 @@
 The core is drawn by `layout/comparators.tcl`, which `make layout` runs in Magic in batch mode.
 It writes `build/layout/comparators.gds`, and `layout/flatten.py` writes the flat netlist that
 LVS holds it to (`build/layout/comparators.spice`, from the xschem netlists and the two SPICE
-levels, without the wire loads). The core measures 213 x 188 um (40,000 um²).
+levels, without the wire loads). The core measures 213 x 194 um (41,400 um²).
 
 The three comparators (hi, mid, lo) sit side by side, each in ten rows from the bottom. The trim
 DAC fills the lower rows, and the preamp, StrongARM and SR latch the upper ones, so the latch
@@ -18,22 +18,30 @@ nets stay within the top two rows:
 | 3, 4 | trim unit mirrors and cascodes, binary weights spread as 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3, dummies at both ends |
 | 5 | trim inverters and MS |
 | 6 | trim PMOS, in their own NWell |
-| 7 | preamp loads, six 23 um rppd segments a side interleaved, folded so that both outputs end in the middle |
-| 8 | pn steering switches, pn capacitor, preamp pair (a b b a a b b a with a dummy at each end), pp capacitor, pp steering switches, tail |
-| 9 | clock buffer, SR input inverter for sb, StrongARM (M4 M1 M2 M3 M2 M1 M5), SR input inverter for rb, rest of the SR latch |
+| 7 | preamp loads, six 23 um rppd segments a side interleaved, folded so that both outputs end on the axis |
+| 8 | pn steering switches, pn capacitor, preamp pair (a b b a \| b a a b with a dummy at each end), pp capacitor, pp steering switches, tail |
+| 9 | clock buffer, the SR half driven by s, tie, SR input inverter for sb, StrongARM (M4 M1 M2 M3 \| M3 M1 M2 M5), SR input inverter for rb, tie, the SR half driven by r |
 | 10 | the PMOS of row 9 above their NMOS, and the preamp header |
 
-The StrongARM in rows 9 and 10 starts above the second finger of the pair, so that pp and pn
-reach its gates on equal paths.
+Rows 7 to 10 share one axis (the `axis` anchor, marked \| above). About it, the StrongARM, the
+SR input inverters and the preamp pair are mirror images with the sides swapped: sb for rb,
+xp for xn, pp for pn, s for r. The right half is drawn flipped (drain and source exchanged),
+and the StrongARM tail device is split in two so that it is symmetric too. The NOR latch is split
+so that the half driven by s sits beside the sb inverter and the half driven by r beside the rb
+one. Only q and qb cross the StrongARM, and they switch after the decision.
 
 Every device comes from Magic's IHP generator with one finger (multi-finger devices are drawn
 as parallel fingers, which LVS merges). Gates and resistor tops leave upwards on Metal2, and
 drains, sources, resistor bottoms, ties and capacitors downwards, into Metal3 tracks in the
 channels between the rows. A net that lands on more than one track is strapped by a Metal4
-spine near the median of its terminals. Only ports and shared nets have spines at the right
+spine near the median of its terminals. The lclk spine sits on the axis, and the spines of sb
+and rb, xp and xn, pp and pn, s and r at mirror places either side of it, with the same vertical
+extent and at least two pitches from any other spine. No other spine comes near them. Only ports and shared nets have spines at the right
 of their comparator, and a Metal3 bus below the core carries clk, nbias, pd, vref, vdda and
-vssa. In every channel half, sb, xp, pp, pn, xn and rb take adjacent tracks in that order,
-between a vssa and a vdda track, so both sides of each pair have the same neighbours.
+vssa. In every channel half, s, sb, xp, pp, pn, xn, rb and r take adjacent tracks in that
+order, between a vssa and a vdda track, so both sides of each pair have the same neighbours.
+Their Metal2 stubs run across the whole bundle, so both nets of a pair cross the same tracks
+whatever their place in the stack. The lclk tracks reach as far right of the axis as left.
 Substrate ties sit at both ends of every NMOS row and at most 14 um apart, and NWell ties
 likewise in the PMOS rows.
 
@@ -65,15 +73,17 @@ comparators are drawn alike and give the same figures.
 
 | Net pair | Extracted (fF) |
 |---|---|
-| sb, rb | 15.6, 15.7 |
-| StrongARM xp, xn | 6.5, 8.5 |
-| preamp pp, pn | 28.3, 26.6 |
-| SR latch s, r | 16.1, 9.6 |
-| SR latch q, qb | 17.5, 16.3 |
-| lclk | 16.0 |
+| sb, rb | 18.4, 18.5 |
+| StrongARM xp, xn | 11.6, 11.7 |
+| preamp pp, pn | 33.4, 34.8 |
+| SR latch s, r | 12.1, 12.0 |
+| SR latch q, qb | 23.5, 26.2 |
+| lclk | 30.5 |
 
-About 8 fF of pp and pn is the pair's own drain and source metal against pre_tail, and 7 to 8 fF
-is the vssa shield. See layout-wiring-load.md for the first cut, which had 60 to 120 fF here.
+About 13 fF of pp and pn is the pair's own drain and source metal against pre_tail and the
+other output, and 12 to 13 fF is the supply shields. pn carries about 1.4 fF more than pp
+because the pn side of the trim DAC has one more steering switch (MEX). See
+layout-wiring-load.md for the first cut, which had 60 to 120 fF here.
 
 ## Trim on the extracted core
 
