@@ -150,8 +150,8 @@ proc interleave {first second} {
 }
 
 # Places a row's items from x = 0 with ties every tap_every um and at both ends. An item
-# {anchor NAME} marks the middle of the gap before the next item and moves it on to the furthest
-# place any row reached on the first pass, and {tap} puts a tie there. Returns
+# {anchor NAME} marks the middle of the gap before the next item and moves it, and everything
+# placed before it, on to the furthest place any row reached on the first pass. {tap} puts a tie there. Returns
 # {width height placed reached}, placed holding {def x pins} with x of the origin.
 proc place_row {kind items anchors} {
     set x 0.0
@@ -168,7 +168,12 @@ proc place_row {kind items anchors} {
         lassign $item def nets
         if {$def eq "anchor"} {
             set middle [expr {$x - $last_gap / 2}]
-            if {[dict exists $anchors $nets]} { set middle [expr {max($middle, [dict get $anchors $nets])}] }
+            if {[dict exists $anchors $nets]} {
+                set shift [expr {round(max(0.0, [dict get $anchors $nets] - $middle) / 0.01) * 0.01}]
+                set placed [lmap entry $placed { shift_entry $entry $shift }]
+                set middle [expr {$middle + $shift}]
+                set last [expr {$last + $shift}]
+            }
             set x [expr {$middle + $last_gap / 2}]
             dict set reached $nets $middle
             continue
@@ -192,6 +197,13 @@ proc place_row {kind items anchors} {
         set height [expr {max($height, $h)}]
     }
     return [list [expr {$x - $::gap}] $height $placed $reached]
+}
+
+proc shift_entry {entry shift} {
+    lassign $entry def ox oy pins
+    set moved {}
+    foreach {net px py dir pin} $pins { lappend moved $net [expr {$px + $shift}] $py $dir $pin }
+    list $def [expr {$ox + $shift}] $oy $moved
 }
 
 proc place_one {item x} {

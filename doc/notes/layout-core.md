@@ -5,7 +5,7 @@
 The core is drawn by `layout/comparators.tcl`, which `make layout` runs in Magic in batch mode.
 It writes `build/layout/comparators.gds`, and `layout/flatten.py` writes the flat netlist that
 LVS holds it to (`build/layout/comparators.spice`, from the xschem netlists and the two SPICE
-levels, without the wire loads). The core measures 213 x 194 um (41,400 um²).
+levels, without the wire loads). The core measures 213 x 192 um (40,900 um²).
 
 The three comparators (hi, mid, lo) sit side by side, each in ten rows from the bottom. The trim
 DAC fills the lower rows, and the preamp, StrongARM and SR latch the upper ones, so the latch
@@ -23,7 +23,8 @@ nets stay within the top two rows:
 | 9 | clock buffer, the SR half driven by s, tie, SR input inverter for sb, StrongARM (M4 M1 M2 M3 \| M3 M1 M2 M5), SR input inverter for rb, tie, the SR half driven by r |
 | 10 | the PMOS of row 9 above their NMOS, and the preamp header |
 
-Rows 7 to 10 share one axis (the `axis` anchor, marked \| above). About it, the StrongARM, the
+Rows 7 to 10 share one axis (the `axis` anchor, marked \| above). An anchor moves the whole
+row, not only the items after it, so both halves of each row sit against the axis. About it, the StrongARM, the
 SR input inverters and the preamp pair are mirror images with the sides swapped: sb for rb,
 xp for xn, pp for pn, s for r. The right half is drawn flipped (drain and source exchanged),
 and the StrongARM tail device is split in two so that it is symmetric too. The NOR latch is split
@@ -73,33 +74,33 @@ comparators are drawn alike and give the same figures.
 
 | Net pair | Extracted (fF) |
 |---|---|
-| sb, rb | 18.4, 18.5 |
-| StrongARM xp, xn | 11.6, 11.7 |
-| preamp pp, pn | 33.4, 34.8 |
-| SR latch s, r | 12.1, 12.0 |
-| SR latch q, qb | 23.5, 26.2 |
-| lclk | 30.5 |
+| sb, rb | 13.0, 13.0 |
+| StrongARM xp, xn | 8.5, 8.5 |
+| preamp pp, pn | 27.5, 29.1 |
+| SR latch s, r | 8.2, 7.7 |
+| SR latch q, qb | 19.6, 20.5 |
+| lclk | 20.1 |
 
-About 13 fF of pp and pn is the pair's own drain and source metal against pre_tail and the
-other output, and 12 to 13 fF is the supply shields. pn carries about 1.4 fF more than pp
+About 10 fF of pp and pn is the pair's own drain and source metal against pre_tail and the
+other output, and 10 to 11 fF is the supply shields. pn carries about 1.6 fF more than pp
 because the pn side of the trim DAC has one more steering switch (MEX). See
 layout-wiring-load.md for the first cut, which had 60 to 120 fF here.
 
 ## Trim on the extracted core
 
-`signoff sim signoff/livtri_core.toml trim --corner tt --samples 2 -j 2` (11.7 min wall,
-23.2 min CPU) trims every comparator in both samples:
+`signoff sim signoff/livtri_core.toml trim --corner tt --samples 2 -j 2` (13 min wall, about
+26 min CPU) trims every comparator in both samples. It ran on the mirrored rows before the load
+row was centred on the axis, where the threshold at code 16 without mismatch was +0.48 mV
+(+0.22 mV now):
 
 | Figure | tt, two samples |
 |---|---|
-| offset_mv | 0.44 to 0.66 (at most 1.9) |
-| offset_raw_mv | 9.04 |
-| raw_hi_mv, raw_mid_mv, raw_lo_mv | 3.0 to 9.0, 6.8 to 7.9, 4.7 to 9.0 |
-| trim_step_mv, trim_step_max_mv | 0.75 to 0.79, 0.97 |
-| trim_range_down_mv, trim_range_up_mv | 11.4 to 11.5, 9.06 to 9.17 |
+| offset_mv | 0.61 to 0.66 (at most 1.9) |
+| offset_raw_mv | 3.42 to 4.17 |
+| raw_hi_mv, raw_mid_mv, raw_lo_mv | 2.8 to 4.2, 0.6 to 3.4, -0.7 to 1.4 |
+| trim_step_mv, trim_step_max_mv | 0.61, 0.61 to 0.83 |
+| trim_range_down_mv, trim_range_up_mv | 10.6 to 11.1, 10.2 to 10.4 |
 | outer_residuals_outward | 1 |
 
-The raw offset is positive in all six comparators, about +7 mV on average, so most of it is
-systematic and comes from the layout (the schematic gives 0.0 mV at tt). It takes 7 mV of the
-upward trim range, which leaves little at slow_cold, where the schematic range is only -7.3 to
-+6.8 mV. The unequal couplings in layout-latch-symmetry.md are the first suspects.
+Before the mirrored rows the raw offsets were 3.0 to 9.0, 6.8 to 7.9 and 4.7 to 9.0 mV, about
++7 mV of it systematic. layout-systematic-offset.md has the cause.

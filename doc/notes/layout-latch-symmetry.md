@@ -20,3 +20,5 @@ StrongARM. sb and rb are now 15.6 and 15.7 fF in all three comparators.
 Still unequal: sb couples 3.6 fF to lclk against 0.5 fF on rb, and rb 3.3 fF to the SR node s,
 against nothing on sb to r. Both come from nets that cross the StrongARM from one side (lclk
 from the clock buffer on the left, s from the sb inverter to the SR core on the right).
+
+Both were removed later by mirroring the latch rows about one axis (layout-systematic-offset.md).

@@ -38,5 +38,15 @@ are mirror images about it with the sides swapped, the right half flipped and th
 split in two. The NOR latch is split so that s and r stay on their own sides. The lclk spine
 sits on the axis, the spines of each pair at mirror places with the same extent and two pitches
 from any other spine, and the stubs of the bundle nets run across the whole bundle. The sides of
-every pair then match within 0.1 fF on the latch nets, and the threshold at code 16 is +0.48 mV.
-The remaining 1.4 fF on pn comes from the extra steering switch of the trim DAC.
+every pair then match within 0.1 fF on sb, rb, xp and xn, and the threshold at code 16 is
++0.48 mV. An anchor first moved only the items after it, which left the pp end of the load row
+14 um left of the axis. With whole rows moved onto the axis the threshold is +0.22 mV:
+
+| Net pair (fF) | Before | After |
+|---|---|---|
+| sb, rb | 15.6, 15.7 | 13.0, 13.0 |
+| xp, xn | 6.5, 8.5 | 8.5, 8.5 |
+| pp, pn | 28.3, 26.6 | 27.5, 29.1 |
+| s, r | 16.1, 9.6 | 8.2, 7.7 |
+
+The remaining 1.6 fF on pn comes from the extra steering switch of the trim DAC (MEX).
