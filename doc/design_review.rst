@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once by reading and calculation, before any circuit existed, and every finding below changed the plan. A second reading of the plan added the case W1. The numbers in the failing cases are hand and numpy estimates unless the last column names a run. Each finding is covered by the test or run in its last column, or stands in ``signoff/pending``.
+The plan was reviewed once by reading and calculation, before any circuit existed, and every finding below changed the plan. A second reading of the plan added the case W1. After the first circuit converted at tt, a review of its netlists and logs gave the cases C1 to C6, and a reading of the plan as changed by them gave D1 to D5. The numbers in the failing cases are hand and numpy estimates unless the last column names a run. Each finding is covered by the test or run in its last column, or stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -72,3 +72,58 @@ The plan was reviewed once by reading and calculation, before any circuit existe
      - The sampler's only controls were smp and pd, so during the wake count the logic could not hold the top plates on vcmt with the input switches off. With smp low the plates float and the first sampling loads vcmt after the wake divider is off; with smp high the input is connected against the plan.
      - wake is a port of the sampler. While it is high, smp_top and drv_en are high, the input switches are off and the logic holds the main code at mid-scale.
      - ``sampler`` bench checks the wake state (switch gates at 0, smp_top and drv_en at vdd). ``wakeup`` bench.
+   * - C1
+     - high
+     - The whole-circuit decks started with reset released and the SR latches bistable. The operating point failed gmin and source stepping and fell back to a transient operating point, once at tt and without end at fast_hot.
+     - Reset and power-down give every node a defined level (D1), and the decks start in power-down with reset asserted. ngspice's plain Newton iteration still fails, as it does on six inverters in a chain, so completed dynamic gmin stepping is accepted. A nodeset on drv_en at its power-down level lets gmin stepping settle the end-of-sampling interlock loop.
+     - ``convert``, ``wakeup`` and ``powerdown`` fail on failed gmin stepping, source stepping or a transient operating point, and print the method used. A direct operating point stays in ``signoff/pending``.
+   * - C2
+     - high
+     - convert cost 27 CPU minutes at tt and over 40 elsewhere, and the whole CI about 300. 960 of 1400 MOSFETs sat in 80 twelve-device DAC drivers.
+     - One driver per bit and side with scaled output devices, shared enable and power-down gating, remainder drivers with only the devices that they need.
+     - CPU time printed by ``.ci/run`` and recorded per bench in the README.
+   * - C3
+     - medium
+     - The trim step between codes 16 and 17 was 0.18 mV at fast_hot, so the upper residual there was inward.
+     - The trim DAC's first unit is mended.
+     - ``trim_step_low``, ``trim_step_high`` and ``outer_residuals_outward`` at every corner and sample.
+   * - C4
+     - medium
+     - A residual of one trim step is about 1 h at the input on an outer comparator (alpha 0.64).
+     - The trim bench refers each residual to the input through its copy's attenuation.
+     - ``trim`` bench, against 1 LSB.
+   * - C5
+     - low
+     - Power-down current 0.91 uA at fast_hot, over the 0.6 uA budget.
+     - The powerdown bench reads the current of every block. The bias reference device and the preamp pair and tail, each with the supply across it, are cut off in power-down.
+     - ``powerdown`` bench and its split by block.
+   * - C6
+     - high
+     - The outer thresholds sat about 15 h inward at tt, because the step-1 remainder flip shared the clock edge that ends sampling and its drivers had no drv_en.
+     - The remainder drivers take their code only while the shared enable is high and hold their idle level until then.
+     - ``convert`` prints the inward shift of each outer copy that its decisions force (``inward_outer_h``), at every corner. ``cdac`` bench changes the step-1 code on the edge that ends sampling.
+   * - D1
+     - high
+     - Under the first wording of C1, top and bottom plates still floated in power-down, and in reset with pd low the SR latches held.
+     - In power-down smp_top is high, vcmt goes to vssa, every bottom plate and remainder net goes to vssa with drv_en low, and reset acts as power-down on the analog blocks through the pd gate.
+     - Operating point of ``convert``, ``wakeup`` and ``powerdown`` (C1). ``powerdown`` bench.
+   * - D2
+     - high
+     - The sequencer read pd only at clock edges, so with the clock stopped across pd it resumed the old conversion and never raised wake, and a pd pulse shorter than a clock period was missed.
+     - pd enters OFF asynchronously with reset, and its release passes two flip-flops before the wake count.
+     - ``logic`` bench: the clock stopped in a conversion across a 10 us pd, and a pd pulse of a quarter period. Both fail on the earlier sequencer. ``wakeup`` deck with the clock stopped in power-down.
+   * - D3
+     - high
+     - A remainder driver whose output drv_en forced to vssa would move both outer thresholds by 511 h, while all eight bench inputs still pass.
+     - The enable gates the code, never the output: until it rises every remainder driver holds its idle level.
+     - ``convert`` prints ``inward_outer_h`` (C6), which a 511 h shift would fail.
+   * - D4
+     - high
+     - With one twelve-device driver per bit and side the circuit keeps 1139 MOSFETs and convert needs about 22 CPU minutes a corner.
+     - Budgets from device count: 15 CPU minutes a corner, CI within 100 and then 120 CPU minutes.
+     - CPU time printed by ``.ci/run`` and recorded per bench.
+   * - D5
+     - medium
+     - A new power-down state could add top-switch and driver leakage past 1.0 uA.
+     - Devices newly off in power-down are sized for least leakage, and the budget is rebuilt from the measured split by block.
+     - ``powerdown`` bench and its split by block (C5).
