@@ -9,7 +9,7 @@ Vvref vref_s 0 {vref}
 Rvref vref_s vref 50
 
 * vcmt as the bias block gives it
-Vvcmt vcmt_s 0 0.65
+Vvcmt vcmt_s 0 PWL(0 0.65 671.367n 0.65 671.517n 0)
 Rvcmt vcmt_s vcmt 2.5k
 Xcvcmt vcmt 0 cap_cmim w=60u l=50u m=1
 
@@ -63,11 +63,15 @@ Xltln tln 0 cparasitic c=20f
 
 * controls and codes, 150 ps edges
 * precharge to 20 ns, sampling to 104.0 ns, ten conversion steps at 24 MHz, six test steps of 25 ns, power-down
+* sampling ends as in the macro: the step-1 remainder codes change on the clock edge at 104.0 ns,
+* smp_top falls over 400 ps from 104.4 ns as the sampler makes it at tt,
+* then the switches and drv_en follow at the 200 ps minimum gaps
+* power-down holds the step-f codes for 50 ns, then clears them as the sequencer does
 * conversion Vm in h: 0, 256, 128, 192, 224, 208, 200, 204, 206, 205
 * test steps: a p=256 n=512 remainders idle, b dp10 rises (p=768), c remainder step 1,
 * d remainders idle, e remainder step 10, f p=769 n=511 (one LSB through the major carry of n)
-Vdp10 dp10 0 PWL(0 {vdd} 521.367n {vdd} 521.517n 0 546.367n 0 546.517n {vdd})
-Vdp9 dp9 0 PWL(0 0 521.367n 0 521.517n {vdd})
+Vdp10 dp10 0 PWL(0 {vdd} 521.367n {vdd} 521.517n 0 546.367n 0 546.517n {vdd} 721.367n {vdd} 721.517n 0)
+Vdp9 dp9 0 PWL(0 0 521.367n 0 521.517n {vdd} 721.367n {vdd} 721.517n 0)
 Vdp8 dp8 0 PWL(0 0 146.367n 0 146.517n {vdd} 188.033n {vdd} 188.183n 0)
 Vdp7 dp7 0 PWL(0 0 188.033n 0 188.183n {vdd} 521.367n {vdd} 521.517n 0)
 Vdp6 dp6 0 PWL(0 0 229.700n 0 229.850n {vdd} 521.367n {vdd} 521.517n 0)
@@ -75,20 +79,20 @@ Vdp5 dp5 0 PWL(0 0 271.367n 0 271.517n {vdd} 313.033n {vdd} 313.183n 0)
 Vdp4 dp4 0 PWL(0 0 313.033n 0 313.183n {vdd} 354.700n {vdd} 354.850n 0)
 Vdp3 dp3 0 PWL(0 0 354.700n 0 354.850n {vdd} 521.367n {vdd} 521.517n 0)
 Vdp2 dp2 0 PWL(0 0 396.367n 0 396.517n {vdd} 521.367n {vdd} 521.517n 0)
-Vdp1 dp1 0 PWL(0 0 438.033n 0 438.183n {vdd} 521.367n {vdd} 521.517n 0 646.367n 0 646.517n {vdd})
+Vdp1 dp1 0 PWL(0 0 438.033n 0 438.183n {vdd} 521.367n {vdd} 521.517n 0 646.367n 0 646.517n {vdd} 721.367n {vdd} 721.517n 0)
 Vdp0 dp0 0 0
 Vdn10 dn10 0 PWL(0 {vdd} 146.367n {vdd} 146.517n 0 521.367n 0 521.517n {vdd} 646.367n {vdd} 646.517n 0)
-Vdn9 dn9 0 PWL(0 0 146.367n 0 146.517n {vdd} 521.367n {vdd} 521.517n 0 646.367n 0 646.517n {vdd})
-Vdn8 dn8 0 PWL(0 0 146.367n 0 146.517n {vdd} 521.367n {vdd} 521.517n 0 646.367n 0 646.517n {vdd})
-Vdn7 dn7 0 PWL(0 0 188.033n 0 188.183n {vdd} 229.700n {vdd} 229.850n 0 646.367n 0 646.517n {vdd})
-Vdn6 dn6 0 PWL(0 0 229.700n 0 229.850n {vdd} 271.367n {vdd} 271.517n 0 646.367n 0 646.517n {vdd})
-Vdn5 dn5 0 PWL(0 0 271.367n 0 271.517n {vdd} 521.367n {vdd} 521.517n 0 646.367n 0 646.517n {vdd})
-Vdn4 dn4 0 PWL(0 0 313.033n 0 313.183n {vdd} 521.367n {vdd} 521.517n 0 646.367n 0 646.517n {vdd})
-Vdn3 dn3 0 PWL(0 0 354.700n 0 354.850n {vdd} 396.367n {vdd} 396.517n 0 646.367n 0 646.517n {vdd})
-Vdn2 dn2 0 PWL(0 0 396.367n 0 396.517n {vdd} 438.033n {vdd} 438.183n 0 479.700n 0 479.850n {vdd} 521.367n {vdd} 521.517n 0 646.367n 0 646.517n {vdd})
-Vdn1 dn1 0 PWL(0 0 438.033n 0 438.183n {vdd} 479.700n {vdd} 479.850n 0 646.367n 0 646.517n {vdd})
+Vdn9 dn9 0 PWL(0 0 146.367n 0 146.517n {vdd} 521.367n {vdd} 521.517n 0 646.367n 0 646.517n {vdd} 721.367n {vdd} 721.517n 0)
+Vdn8 dn8 0 PWL(0 0 146.367n 0 146.517n {vdd} 521.367n {vdd} 521.517n 0 646.367n 0 646.517n {vdd} 721.367n {vdd} 721.517n 0)
+Vdn7 dn7 0 PWL(0 0 188.033n 0 188.183n {vdd} 229.700n {vdd} 229.850n 0 646.367n 0 646.517n {vdd} 721.367n {vdd} 721.517n 0)
+Vdn6 dn6 0 PWL(0 0 229.700n 0 229.850n {vdd} 271.367n {vdd} 271.517n 0 646.367n 0 646.517n {vdd} 721.367n {vdd} 721.517n 0)
+Vdn5 dn5 0 PWL(0 0 271.367n 0 271.517n {vdd} 521.367n {vdd} 521.517n 0 646.367n 0 646.517n {vdd} 721.367n {vdd} 721.517n 0)
+Vdn4 dn4 0 PWL(0 0 313.033n 0 313.183n {vdd} 521.367n {vdd} 521.517n 0 646.367n 0 646.517n {vdd} 721.367n {vdd} 721.517n 0)
+Vdn3 dn3 0 PWL(0 0 354.700n 0 354.850n {vdd} 396.367n {vdd} 396.517n 0 646.367n 0 646.517n {vdd} 721.367n {vdd} 721.517n 0)
+Vdn2 dn2 0 PWL(0 0 396.367n 0 396.517n {vdd} 438.033n {vdd} 438.183n 0 479.700n 0 479.850n {vdd} 521.367n {vdd} 521.517n 0 646.367n 0 646.517n {vdd} 721.367n {vdd} 721.517n 0)
+Vdn1 dn1 0 PWL(0 0 438.033n 0 438.183n {vdd} 479.700n {vdd} 479.850n 0 646.367n 0 646.517n {vdd} 721.367n {vdd} 721.517n 0)
 Vdn0 dn0 0 0
-Vrhp8 rhp8 0 PWL(0 0 104.700n 0 104.850n {vdd} 146.367n {vdd} 146.517n 0 571.367n 0 571.517n {vdd} 596.367n {vdd} 596.517n 0)
+Vrhp8 rhp8 0 PWL(0 0 104.000n 0 104.150n {vdd} 146.367n {vdd} 146.517n 0 571.367n 0 571.517n {vdd} 596.367n {vdd} 596.517n 0)
 Vrhp7 rhp7 0 PWL(0 0 146.367n 0 146.517n {vdd} 188.033n {vdd} 188.183n 0)
 Vrhp6 rhp6 0 PWL(0 0 188.033n 0 188.183n {vdd} 229.700n {vdd} 229.850n 0)
 Vrhp5 rhp5 0 PWL(0 0 229.700n 0 229.850n {vdd} 271.367n {vdd} 271.517n 0)
@@ -96,8 +100,8 @@ Vrhp4 rhp4 0 PWL(0 0 271.367n 0 271.517n {vdd} 313.033n {vdd} 313.183n 0)
 Vrhp3 rhp3 0 PWL(0 0 313.033n 0 313.183n {vdd} 354.700n {vdd} 354.850n 0)
 Vrhp2 rhp2 0 PWL(0 0 354.700n 0 354.850n {vdd} 396.367n {vdd} 396.517n 0)
 Vrhp1 rhp1 0 PWL(0 0 396.367n 0 396.517n {vdd} 438.033n {vdd} 438.183n 0)
-Vrhp0 rhp0 0 PWL(0 0 438.033n 0 438.183n {vdd} 521.367n {vdd} 521.517n 0 621.367n 0 621.517n {vdd})
-Vrhn8 rhn8 0 PWL(0 0 104.700n 0 104.850n {vdd} 146.367n {vdd} 146.517n 0 571.367n 0 571.517n {vdd} 596.367n {vdd} 596.517n 0)
+Vrhp0 rhp0 0 PWL(0 0 438.033n 0 438.183n {vdd} 521.367n {vdd} 521.517n 0 621.367n 0 621.517n {vdd} 721.367n {vdd} 721.517n 0)
+Vrhn8 rhn8 0 PWL(0 0 104.000n 0 104.150n {vdd} 146.367n {vdd} 146.517n 0 571.367n 0 571.517n {vdd} 596.367n {vdd} 596.517n 0)
 Vrhn7 rhn7 0 PWL(0 0 146.367n 0 146.517n {vdd} 188.033n {vdd} 188.183n 0)
 Vrhn6 rhn6 0 PWL(0 0 188.033n 0 188.183n {vdd} 229.700n {vdd} 229.850n 0)
 Vrhn5 rhn5 0 PWL(0 0 229.700n 0 229.850n {vdd} 271.367n {vdd} 271.517n 0)
@@ -106,7 +110,7 @@ Vrhn3 rhn3 0 PWL(0 0 313.033n 0 313.183n {vdd} 354.700n {vdd} 354.850n 0)
 Vrhn2 rhn2 0 PWL(0 0 354.700n 0 354.850n {vdd} 396.367n {vdd} 396.517n 0)
 Vrhn1 rhn1 0 PWL(0 0 396.367n 0 396.517n {vdd} 438.033n {vdd} 438.183n 0)
 Vrhn0 rhn0 0 PWL(0 0 438.033n 0 438.183n {vdd} 479.700n {vdd} 479.850n 0)
-Vrlp8 rlp8 0 PWL(0 0 104.700n 0 104.850n {vdd} 146.367n {vdd} 146.517n 0 571.367n 0 571.517n {vdd} 596.367n {vdd} 596.517n 0)
+Vrlp8 rlp8 0 PWL(0 0 104.000n 0 104.150n {vdd} 146.367n {vdd} 146.517n 0 571.367n 0 571.517n {vdd} 596.367n {vdd} 596.517n 0)
 Vrlp7 rlp7 0 PWL(0 0 146.367n 0 146.517n {vdd} 188.033n {vdd} 188.183n 0)
 Vrlp6 rlp6 0 PWL(0 0 188.033n 0 188.183n {vdd} 229.700n {vdd} 229.850n 0)
 Vrlp5 rlp5 0 PWL(0 0 229.700n 0 229.850n {vdd} 271.367n {vdd} 271.517n 0)
@@ -114,8 +118,8 @@ Vrlp4 rlp4 0 PWL(0 0 271.367n 0 271.517n {vdd} 313.033n {vdd} 313.183n 0)
 Vrlp3 rlp3 0 PWL(0 0 313.033n 0 313.183n {vdd} 354.700n {vdd} 354.850n 0)
 Vrlp2 rlp2 0 PWL(0 0 354.700n 0 354.850n {vdd} 396.367n {vdd} 396.517n 0)
 Vrlp1 rlp1 0 PWL(0 0 396.367n 0 396.517n {vdd} 438.033n {vdd} 438.183n 0)
-Vrlp0 rlp0 0 PWL(0 0 438.033n 0 438.183n {vdd} 521.367n {vdd} 521.517n 0 621.367n 0 621.517n {vdd})
-Vrln8 rln8 0 PWL(0 0 104.700n 0 104.850n {vdd} 146.367n {vdd} 146.517n 0 571.367n 0 571.517n {vdd} 596.367n {vdd} 596.517n 0)
+Vrlp0 rlp0 0 PWL(0 0 438.033n 0 438.183n {vdd} 521.367n {vdd} 521.517n 0 621.367n 0 621.517n {vdd} 721.367n {vdd} 721.517n 0)
+Vrln8 rln8 0 PWL(0 0 104.000n 0 104.150n {vdd} 146.367n {vdd} 146.517n 0 571.367n 0 571.517n {vdd} 596.367n {vdd} 596.517n 0)
 Vrln7 rln7 0 PWL(0 0 146.367n 0 146.517n {vdd} 188.033n {vdd} 188.183n 0)
 Vrln6 rln6 0 PWL(0 0 188.033n 0 188.183n {vdd} 229.700n {vdd} 229.850n 0)
 Vrln5 rln5 0 PWL(0 0 229.700n 0 229.850n {vdd} 271.367n {vdd} 271.517n 0)
@@ -124,15 +128,17 @@ Vrln3 rln3 0 PWL(0 0 313.033n 0 313.183n {vdd} 354.700n {vdd} 354.850n 0)
 Vrln2 rln2 0 PWL(0 0 354.700n 0 354.850n {vdd} 396.367n {vdd} 396.517n 0)
 Vrln1 rln1 0 PWL(0 0 396.367n 0 396.517n {vdd} 438.033n {vdd} 438.183n 0)
 Vrln0 rln0 0 PWL(0 0 438.033n 0 438.183n {vdd} 479.700n {vdd} 479.850n 0)
-Vsmp_top smp_top 0 PWL(0 {vdd} 104.000n {vdd} 104.150n 0)
-Vdrv_en drv_en 0 PWL(0 {vdd} 20.000n {vdd} 20.150n 0 104.700n 0 104.850n {vdd} 671.367n {vdd} 671.517n 0)
-Vsmp_in smp_in 0 PWL(0 0 20.500n 0 20.650n {vdd} 104.350n {vdd} 104.500n 0 671.867n 0 672.017n {vdd})
+Vsmp_top smp_top 0 PWL(0 {vdd} 104.400n {vdd} 104.800n 0 671.367n 0 671.517n {vdd})
+Vdrv_en drv_en 0 PWL(0 {vdd} 20.000n {vdd} 20.150n 0 104.955n 0 105.105n {vdd} 671.367n {vdd} 671.517n 0)
+Vsmp_in smp_in 0 PWL(0 0 20.500n 0 20.650n {vdd} 104.750n {vdd} 104.900n 0)
 Vpd pd 0 PWL(0 0 671.367n 0 671.517n {vdd})
 
 .control
 set num_threads=1
-save v(tmp) v(tmn) v(thp) v(thn) v(tlp) v(tln) v(bp10) v(bp9) v(vcmt) v(vdda) i(vvref) i(vvdda)
-tran 0.5n 731.367n
+save v(tmp) v(tmn) v(thp) v(thn) v(tlp) v(tln) v(vcmt) v(vdda) i(vvref) i(vvdda)
+save v(bp10) v(bp9) v(bp8) v(bp7) v(bp6) v(bp5) v(bp4) v(bp3) v(bp2) v(bp1) v(bp0) v(bn10) v(bn9) v(bn8) v(bn7) v(bn6) v(bn5) v(bn4) v(bn3) v(bn2) v(bn1) v(bn0)
+save v(xdut.qhp8) v(xdut.qhp7) v(xdut.qhp6) v(xdut.qhp5) v(xdut.qhp4) v(xdut.qhp3) v(xdut.qhp2) v(xdut.qhp1) v(xdut.qhp0) v(xdut.qhn8) v(xdut.qhn7) v(xdut.qhn6) v(xdut.qhn5) v(xdut.qhn4) v(xdut.qhn3) v(xdut.qhn2) v(xdut.qhn1) v(xdut.qhn0) v(xdut.qlp8) v(xdut.qlp7) v(xdut.qlp6) v(xdut.qlp5) v(xdut.qlp4) v(xdut.qlp3) v(xdut.qlp2) v(xdut.qlp1) v(xdut.qlp0) v(xdut.qln8) v(xdut.qln7) v(xdut.qln6) v(xdut.qln5) v(xdut.qln4) v(xdut.qln3) v(xdut.qln2) v(xdut.qln1) v(xdut.qln0)
+tran 0.5n 761.367n
 
 * top plates at the end of sampling
 meas tran tmp_s find v(tmp) at=103.800n
@@ -276,6 +282,14 @@ let copy_hi_9_lsb = (xm_9 - xh_9 - 2 * h) / (2 * h)
 let copy_lo_9_lsb = (xl_9 - xm_9 - 2 * h) / (2 * h)
 let copy_error_lsb = max(max(abs(copy_hi_2_lsb), abs(copy_lo_2_lsb)), max(abs(copy_hi_9_lsb), abs(copy_lo_9_lsb)))
 
+* step-1 remainder shift of the outer copies, whose code changed before smp_top fell
+let xm_1 = (tmn_1 - tmp_1) / alpha_mid
+let xh_1 = (thn_1 - thp_1) / alpha_outer
+let xl_1 = (tln_1 - tlp_1) / alpha_lo
+let rem_loss_hi_h = 512 - (xm_1 - xh_1) / h
+let rem_loss_lo_h = 512 - (xl_1 - xm_1) / h
+let rem_loss_h = max(abs(rem_loss_hi_h), abs(rem_loss_lo_h))
+
 * supply and reference over the ten steps, scaled to 2 MS/s
 meas tran ivref_avg avg i(vvref) from=104.000n to=521.367n
 meas tran ivdda_avg avg i(vvdda) from=104.000n to=521.367n
@@ -284,10 +298,27 @@ let i_vref_ua = -1e6 * ivref_avg
 let i_vdda_ua = -1e6 * ivdda_avg
 let dac_power_uw = (i_vref_ua * 1.0 + i_vdda_ua * vdd_v) * 417.367e-9 * 2e6
 
-* power-down leakage from vdda and vref
-meas tran ipd_ref avg i(vvref) from=701.367n to=731.367n
-meas tran ipd_dda avg i(vvdda) from=701.367n to=731.367n
+* power-down leakage from vdda and vref, codes cleared
+meas tran ipd_ref avg i(vvref) from=731.367n to=761.367n
+meas tran ipd_dda avg i(vvdda) from=731.367n to=761.367n
 let pd_leak_na = -1e9 * (ipd_ref + ipd_dda)
+
+* power-down levels: bottom-plate and remainder nets with the codes held and cleared, top plates on vcmt
+let pd_node = 0
+foreach node bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn10 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 xdut.qhp8 xdut.qhp7 xdut.qhp6 xdut.qhp5 xdut.qhp4 xdut.qhp3 xdut.qhp2 xdut.qhp1 xdut.qhp0 xdut.qhn8 xdut.qhn7 xdut.qhn6 xdut.qhn5 xdut.qhn4 xdut.qhn3 xdut.qhn2 xdut.qhn1 xdut.qhn0 xdut.qlp8 xdut.qlp7 xdut.qlp6 xdut.qlp5 xdut.qlp4 xdut.qlp3 xdut.qlp2 xdut.qlp1 xdut.qlp0 xdut.qln8 xdut.qln7 xdut.qln6 xdut.qln5 xdut.qln4 xdut.qln3 xdut.qln2 xdut.qln1 xdut.qln0
+  meas tran node_held find v($node) at=721.367n
+  meas tran node_clear find v($node) at=761.367n
+  let pd_node = max(pd_node, max(abs(node_held), abs(node_clear)))
+end
+let pd_node_mv = 1e3 * pd_node
+meas tran vcmt_pd find v(vcmt) at=761.367n
+let pd_top = 0
+foreach node tmp tmn thp thn tlp tln
+  meas tran top_pd find v($node) at=761.367n
+  let pd_top = max(pd_top, abs(top_pd - vcmt_pd))
+end
+let pd_top_mv = 1e3 * pd_top
+let pd_vcmt_mv = 1e3 * vcmt_pd
 
 echo "tau_ns = $&tau_ns"
 echo "alpha_mid = $&alpha_mid"
@@ -306,12 +337,18 @@ echo "copy_lo_2_lsb = $&copy_lo_2_lsb"
 echo "copy_hi_9_lsb = $&copy_hi_9_lsb"
 echo "copy_lo_9_lsb = $&copy_lo_9_lsb"
 echo "copy_error_lsb = $&copy_error_lsb"
+echo "rem_loss_hi_h = $&rem_loss_hi_h"
+echo "rem_loss_lo_h = $&rem_loss_lo_h"
+echo "rem_loss_h = $&rem_loss_h"
 echo "top_diff_uv = $&top_diff_uv"
 echo "top_cm_err_mv = $&top_cm_err_mv"
 echo "i_vref_ua = $&i_vref_ua"
 echo "i_vdda_ua = $&i_vdda_ua"
 echo "dac_power_uw = $&dac_power_uw"
 echo "pd_leak_na = $&pd_leak_na"
+echo "pd_node_mv = $&pd_node_mv"
+echo "pd_top_mv = $&pd_top_mv"
+echo "pd_vcmt_mv = $&pd_vcmt_mv"
 .endc
 
 .end
