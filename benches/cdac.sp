@@ -13,6 +13,10 @@ Vvcmt vcmt_s 0 PWL(0 0.65 671.367n 0.65 671.517n 0)
 Rvcmt vcmt_s vcmt 2.5k
 Xcvcmt vcmt 0 cap_cmim w=60u l=50u m=1
 
+* in power-down the bias pulls vcmt to vssa, here fast so that the leakage window starts settled
+Svcmt vcmt 0 pd 0 vcmt_pd
+.model vcmt_pd sw vt=0.6 ron=250 roff=1e12
+
 * input behind 1k, 0.2 V differential at 0.5 V common mode, then mid-input in power-down
 Vinp inp_s 0 PWL(0 0.6 671.367n 0.6 671.867n 0.5)
 Vinn inn_s 0 PWL(0 0.4 671.367n 0.4 671.867n 0.5)

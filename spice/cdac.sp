@@ -20,90 +20,71 @@ Xrhn thn qhn8 qhn7 qhn6 qhn5 qhn4 qhn3 qhn2 qhn1 qhn0 rem_array
 Xrlp tlp qlp8 qlp7 qlp6 qlp5 qlp4 qlp3 qlp2 qlp1 qlp0 rem_array
 Xrln tln qln8 qln7 qln6 qln5 qln4 qln3 qln2 qln1 qln0 rem_array
 
-* main drivers, one unit per 64 units of a copy (bits 10..7), one unit for each lower bit
-Xdp10_0 dp10 drv_en bp10 vref vdda vssa cdac_driver
-Xdp10_1 dp10 drv_en bp10 vref vdda vssa cdac_driver
-Xdp10_2 dp10 drv_en bp10 vref vdda vssa cdac_driver
-Xdp10_3 dp10 drv_en bp10 vref vdda vssa cdac_driver
-Xdp10_4 dp10 drv_en bp10 vref vdda vssa cdac_driver
-Xdp10_5 dp10 drv_en bp10 vref vdda vssa cdac_driver
-Xdp10_6 dp10 drv_en bp10 vref vdda vssa cdac_driver
-Xdp10_7 dp10 drv_en bp10 vref vdda vssa cdac_driver
-Xdp9_0 dp9 drv_en bp9 vref vdda vssa cdac_driver
-Xdp9_1 dp9 drv_en bp9 vref vdda vssa cdac_driver
-Xdp9_2 dp9 drv_en bp9 vref vdda vssa cdac_driver
-Xdp9_3 dp9 drv_en bp9 vref vdda vssa cdac_driver
-Xdp8_0 dp8 drv_en bp8 vref vdda vssa cdac_driver
-Xdp8_1 dp8 drv_en bp8 vref vdda vssa cdac_driver
-Xdp7 dp7 drv_en bp7 vref vdda vssa cdac_driver
-Xdp6 dp6 drv_en bp6 vref vdda vssa cdac_driver
-Xdp5 dp5 drv_en bp5 vref vdda vssa cdac_driver
-Xdp4 dp4 drv_en bp4 vref vdda vssa cdac_driver
-Xdp3 dp3 drv_en bp3 vref vdda vssa cdac_driver
-Xdp2 dp2 drv_en bp2 vref vdda vssa cdac_driver
-Xdp1 dp1 drv_en bp1 vref vdda vssa cdac_driver
-Xdp0 dp0 drv_en bp0 vref vdda vssa cdac_driver
-Xdn10_0 dn10 drv_en bn10 vref vdda vssa cdac_driver
-Xdn10_1 dn10 drv_en bn10 vref vdda vssa cdac_driver
-Xdn10_2 dn10 drv_en bn10 vref vdda vssa cdac_driver
-Xdn10_3 dn10 drv_en bn10 vref vdda vssa cdac_driver
-Xdn10_4 dn10 drv_en bn10 vref vdda vssa cdac_driver
-Xdn10_5 dn10 drv_en bn10 vref vdda vssa cdac_driver
-Xdn10_6 dn10 drv_en bn10 vref vdda vssa cdac_driver
-Xdn10_7 dn10 drv_en bn10 vref vdda vssa cdac_driver
-Xdn9_0 dn9 drv_en bn9 vref vdda vssa cdac_driver
-Xdn9_1 dn9 drv_en bn9 vref vdda vssa cdac_driver
-Xdn9_2 dn9 drv_en bn9 vref vdda vssa cdac_driver
-Xdn9_3 dn9 drv_en bn9 vref vdda vssa cdac_driver
-Xdn8_0 dn8 drv_en bn8 vref vdda vssa cdac_driver
-Xdn8_1 dn8 drv_en bn8 vref vdda vssa cdac_driver
-Xdn7 dn7 drv_en bn7 vref vdda vssa cdac_driver
-Xdn6 dn6 drv_en bn6 vref vdda vssa cdac_driver
-Xdn5 dn5 drv_en bn5 vref vdda vssa cdac_driver
-Xdn4 dn4 drv_en bn4 vref vdda vssa cdac_driver
-Xdn3 dn3 drv_en bn3 vref vdda vssa cdac_driver
-Xdn2 dn2 drv_en bn2 vref vdda vssa cdac_driver
-Xdn1 dn1 drv_en bn1 vref vdda vssa cdac_driver
-Xdn0 dn0 drv_en bn0 vref vdda vssa cdac_driver
+* driver enable: drv_en gated by pd, shared by every driver
+Xen drv_en pd en en_b pd_buf vdda vssa driver_enable
 
-* remainder drivers
-* rhp and rln drive vref when set, rhn and rlp drive vssa when set (code on db, d tied high)
-Xrhp8 rhp8 vssa qhp8 pd vref vdda vssa rem_driver
-Xrhp7 rhp7 vssa qhp7 pd vref vdda vssa rem_driver
-Xrhp6 rhp6 vssa qhp6 pd vref vdda vssa rem_driver
-Xrhp5 rhp5 vssa qhp5 pd vref vdda vssa rem_driver
-Xrhp4 rhp4 vssa qhp4 pd vref vdda vssa rem_driver
-Xrhp3 rhp3 vssa qhp3 pd vref vdda vssa rem_driver
-Xrhp2 rhp2 vssa qhp2 pd vref vdda vssa rem_driver
-Xrhp1 rhp1 vssa qhp1 pd vref vdda vssa rem_driver
-Xrhp0 rhp0 vssa qhp0 pd vref vdda vssa rem_driver
-Xrhn8 vdda rhn8 qhn8 pd vref vdda vssa rem_driver
-Xrhn7 vdda rhn7 qhn7 pd vref vdda vssa rem_driver
-Xrhn6 vdda rhn6 qhn6 pd vref vdda vssa rem_driver
-Xrhn5 vdda rhn5 qhn5 pd vref vdda vssa rem_driver
-Xrhn4 vdda rhn4 qhn4 pd vref vdda vssa rem_driver
-Xrhn3 vdda rhn3 qhn3 pd vref vdda vssa rem_driver
-Xrhn2 vdda rhn2 qhn2 pd vref vdda vssa rem_driver
-Xrhn1 vdda rhn1 qhn1 pd vref vdda vssa rem_driver
-Xrhn0 vdda rhn0 qhn0 pd vref vdda vssa rem_driver
-Xrlp8 vdda rlp8 qlp8 pd vref vdda vssa rem_driver
-Xrlp7 vdda rlp7 qlp7 pd vref vdda vssa rem_driver
-Xrlp6 vdda rlp6 qlp6 pd vref vdda vssa rem_driver
-Xrlp5 vdda rlp5 qlp5 pd vref vdda vssa rem_driver
-Xrlp4 vdda rlp4 qlp4 pd vref vdda vssa rem_driver
-Xrlp3 vdda rlp3 qlp3 pd vref vdda vssa rem_driver
-Xrlp2 vdda rlp2 qlp2 pd vref vdda vssa rem_driver
-Xrlp1 vdda rlp1 qlp1 pd vref vdda vssa rem_driver
-Xrlp0 vdda rlp0 qlp0 pd vref vdda vssa rem_driver
-Xrln8 rln8 vssa qln8 pd vref vdda vssa rem_driver
-Xrln7 rln7 vssa qln7 pd vref vdda vssa rem_driver
-Xrln6 rln6 vssa qln6 pd vref vdda vssa rem_driver
-Xrln5 rln5 vssa qln5 pd vref vdda vssa rem_driver
-Xrln4 rln4 vssa qln4 pd vref vdda vssa rem_driver
-Xrln3 rln3 vssa qln3 pd vref vdda vssa rem_driver
-Xrln2 rln2 vssa qln2 pd vref vdda vssa rem_driver
-Xrln1 rln1 vssa qln1 pd vref vdda vssa rem_driver
-Xrln0 rln0 vssa qln0 pd vref vdda vssa rem_driver
+* main drivers, one per bit and side, output scaled to 64 units of a copy on bits 10..7
+Xdp10 dp10 en en_b pd_buf bp10 vref vdda vssa cdac_driver_8x
+Xdp9 dp9 en en_b pd_buf bp9 vref vdda vssa cdac_driver_4x
+Xdp8 dp8 en en_b pd_buf bp8 vref vdda vssa cdac_driver_2x
+Xdp7 dp7 en en_b pd_buf bp7 vref vdda vssa cdac_driver
+Xdp6 dp6 en en_b pd_buf bp6 vref vdda vssa cdac_driver
+Xdp5 dp5 en en_b pd_buf bp5 vref vdda vssa cdac_driver
+Xdp4 dp4 en en_b pd_buf bp4 vref vdda vssa cdac_driver
+Xdp3 dp3 en en_b pd_buf bp3 vref vdda vssa cdac_driver
+Xdp2 dp2 en en_b pd_buf bp2 vref vdda vssa cdac_driver
+Xdp1 dp1 en en_b pd_buf bp1 vref vdda vssa cdac_driver
+Xdp0 dp0 en en_b pd_buf bp0 vref vdda vssa cdac_driver
+Xdn10 dn10 en en_b pd_buf bn10 vref vdda vssa cdac_driver_8x
+Xdn9 dn9 en en_b pd_buf bn9 vref vdda vssa cdac_driver_4x
+Xdn8 dn8 en en_b pd_buf bn8 vref vdda vssa cdac_driver_2x
+Xdn7 dn7 en en_b pd_buf bn7 vref vdda vssa cdac_driver
+Xdn6 dn6 en en_b pd_buf bn6 vref vdda vssa cdac_driver
+Xdn5 dn5 en en_b pd_buf bn5 vref vdda vssa cdac_driver
+Xdn4 dn4 en en_b pd_buf bn4 vref vdda vssa cdac_driver
+Xdn3 dn3 en en_b pd_buf bn3 vref vdda vssa cdac_driver
+Xdn2 dn2 en en_b pd_buf bn2 vref vdda vssa cdac_driver
+Xdn1 dn1 en en_b pd_buf bn1 vref vdda vssa cdac_driver
+Xdn0 dn0 en en_b pd_buf bn0 vref vdda vssa cdac_driver
+
+* remainder drivers, the code passes once en is high
+* rhp and rln rise to vref when set (idle vssa), rhn and rlp fall to vssa when set (idle vref)
+Xrhp8 rhp8 en en_b qhp8 vref vdda vssa rem_driver_rise
+Xrhp7 rhp7 en en_b qhp7 vref vdda vssa rem_driver_rise
+Xrhp6 rhp6 en en_b qhp6 vref vdda vssa rem_driver_rise
+Xrhp5 rhp5 en en_b qhp5 vref vdda vssa rem_driver_rise
+Xrhp4 rhp4 en en_b qhp4 vref vdda vssa rem_driver_rise
+Xrhp3 rhp3 en en_b qhp3 vref vdda vssa rem_driver_rise
+Xrhp2 rhp2 en en_b qhp2 vref vdda vssa rem_driver_rise
+Xrhp1 rhp1 en en_b qhp1 vref vdda vssa rem_driver_rise
+Xrhp0 rhp0 en en_b qhp0 vref vdda vssa rem_driver_rise
+Xrhn8 rhn8 en en_b pd_buf qhn8 vref vdda vssa rem_driver_fall
+Xrhn7 rhn7 en en_b pd_buf qhn7 vref vdda vssa rem_driver_fall
+Xrhn6 rhn6 en en_b pd_buf qhn6 vref vdda vssa rem_driver_fall
+Xrhn5 rhn5 en en_b pd_buf qhn5 vref vdda vssa rem_driver_fall
+Xrhn4 rhn4 en en_b pd_buf qhn4 vref vdda vssa rem_driver_fall
+Xrhn3 rhn3 en en_b pd_buf qhn3 vref vdda vssa rem_driver_fall
+Xrhn2 rhn2 en en_b pd_buf qhn2 vref vdda vssa rem_driver_fall
+Xrhn1 rhn1 en en_b pd_buf qhn1 vref vdda vssa rem_driver_fall
+Xrhn0 rhn0 en en_b pd_buf qhn0 vref vdda vssa rem_driver_fall
+Xrlp8 rlp8 en en_b pd_buf qlp8 vref vdda vssa rem_driver_fall
+Xrlp7 rlp7 en en_b pd_buf qlp7 vref vdda vssa rem_driver_fall
+Xrlp6 rlp6 en en_b pd_buf qlp6 vref vdda vssa rem_driver_fall
+Xrlp5 rlp5 en en_b pd_buf qlp5 vref vdda vssa rem_driver_fall
+Xrlp4 rlp4 en en_b pd_buf qlp4 vref vdda vssa rem_driver_fall
+Xrlp3 rlp3 en en_b pd_buf qlp3 vref vdda vssa rem_driver_fall
+Xrlp2 rlp2 en en_b pd_buf qlp2 vref vdda vssa rem_driver_fall
+Xrlp1 rlp1 en en_b pd_buf qlp1 vref vdda vssa rem_driver_fall
+Xrlp0 rlp0 en en_b pd_buf qlp0 vref vdda vssa rem_driver_fall
+Xrln8 rln8 en en_b qln8 vref vdda vssa rem_driver_rise
+Xrln7 rln7 en en_b qln7 vref vdda vssa rem_driver_rise
+Xrln6 rln6 en en_b qln6 vref vdda vssa rem_driver_rise
+Xrln5 rln5 en en_b qln5 vref vdda vssa rem_driver_rise
+Xrln4 rln4 en en_b qln4 vref vdda vssa rem_driver_rise
+Xrln3 rln3 en en_b qln3 vref vdda vssa rem_driver_rise
+Xrln2 rln2 en en_b qln2 vref vdda vssa rem_driver_rise
+Xrln1 rln1 en en_b qln1 vref vdda vssa rem_driver_rise
+Xrln0 rln0 en en_b qln0 vref vdda vssa rem_driver_rise
 
 * top-plate switches
 Xsm tmp tmn smp_top vcmt vdda vssa top_switch
@@ -139,7 +120,11 @@ Xwbn3 bn3 vssa cparasitic c=25f
 Xwbn2 bn2 vssa cparasitic c=25f
 Xwbn1 bn1 vssa cparasitic c=25f
 Xwbn0 bn0 vssa cparasitic c=25f
-Xwen drv_en vssa cparasitic c=60f
+Xwen drv_en vssa cparasitic c=20f
+Xwpd pd vssa cparasitic c=20f
+Xwenp en vssa cparasitic c=60f
+Xwenb en_b vssa cparasitic c=60f
+Xwpdb pd_buf vssa cparasitic c=60f
 Xwsmp smp_top vssa cparasitic c=20f
 
 .ends cdac
