@@ -17,11 +17,11 @@ C {lab_pin.sym} 20 -190 0 1 {name=l1 lab=vdda}
 C {lab_pin.sym} -20 -160 0 0 {name=l2 lab=d}
 C {lab_pin.sym} 20 -160 0 1 {name=l3 lab=vdda}
 T {turns Mp off, a single device so Mp is off before Mn is on} -20 -215 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 -160 0 0 {name=M2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 -160 0 0 {name=M2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -190 0 1 {name=l4 lab=vdda}
 C {lab_pin.sym} 140 -160 0 0 {name=l5 lab=en}
 C {lab_pin.sym} 180 -160 0 1 {name=l6 lab=vdda}
-T {holds Mp off while en is low} 140 -215 0 0 0.2 0.2 {}
+T {turns Mp off when en falls, and holds it off} 140 -215 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -60 0 0 {name=M3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 -60 0 0 {name=l7 lab=d}
 C {lab_pin.sym} 20 -30 0 1 {name=l8 lab=en_b}
