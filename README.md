@@ -31,7 +31,8 @@ Every figure below comes from the schematic (xschem leaf cells with the kit's ju
 | Input switch Ron, worst over 0 to 1 V | < 100 Ohm | 32 Ohm | 55 Ohm | 25 Ohm | sampler bench, CI run |
 | End-of-sampling gaps, smp_top to switches and switches to drv_en | ≥ 200 ps | 722 and 798 ps | 988 and 1070 ps | 581 and 645 ps | sampler bench, CI run |
 | Input settling time constant | ≤ 8 ns | 7.2 ns | 8.0 ns | 6.5 ns | sampler bench, CI run |
-| DAC top-plate time constant after an MSB step | ≤ 3 ns | 1.14 ns | 1.44 ns | 0.82 ns | cdac bench, CI run |
+| DAC top-plate time constant after an MSB step | ≤ 3 ns | 1.14 ns | 1.45 ns | 0.82 ns | cdac bench, `signoff sim` |
+| Remainder step lost when its code changes before smp_top falls, worse outer copy | ≤ 1 h (row proposed) | 0.010 h | 0.028 h | 0.022 h | cdac bench, `signoff sim` |
 | Preamp tail and pair margins at 0.60 to 0.70 V | ≥ 50 mV | 179 and 309 mV | 121 and 309 mV | 237 and 330 mV | comparator bench, CI run |
 | Latch decision for 0.4 mV | ≤ 8 ns | 0.67 ns | 1.37 ns | 0.45 ns | comparator bench, CI run |
 | Comparator input noise, an estimate from .noise | ≤ 200 uV rms | 142 uV | 109 uV | 174 uV | comparator_noise bench, CI run |
