@@ -52,7 +52,7 @@ N 20 110 20 130 {}
 N 180 130 180 110 {}
 N 20 110 180 110 {}
 N 180 110 400 110 {}
-T {Main DAC driver for bits 7 to 0, output devices of 1 units of 64 caps a copy} -360 -300 0 0 0.2 0.2 {}
+T {Main DAC driver for bits 7 to 0, output devices of one unit of 64 caps a copy} -360 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 -110 0 0 {name=Mp l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 -140 0 1 {name=l19 lab=vref}
 C {lab_pin.sym} 440 -110 0 1 {name=l20 lab=vref}
