@@ -17,8 +17,10 @@ for name, code in trim_codes.items():
     figure(f"trim_{name}", code)
 
 inputs = [vin for _, vin in adc.eight_inputs()]
-output = spice.run(top.deck(bench.header, bench.netlist, inputs, trim_codes), bench.folder, "convert", minutes=75,
-                   direct_op=True)
+# the input common mode, moved by a crossing run (--at vcm_in=0.45)
+common_mode = float(os.environ.get("SIGNOFF_VCM_IN", top.VCM_IN))
+deck = top.deck(bench.header, bench.netlist, inputs, trim_codes, common_mode)
+output = spice.run(deck, bench.folder, "convert", minutes=75, direct_op=True)
 print(f"operating point: {spice.operating_point_method(output)}")
 conversions, _ = adc.read_log(output)
 if len(conversions) < len(inputs):

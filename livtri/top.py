@@ -25,13 +25,14 @@ def pins(prefix, width):
     return " ".join(f"{prefix}{bit}" for bit in range(width - 1, -1, -1))
 
 
-def deck(header, netlist, inputs, codes):
-    """Eight conversions (or as many as inputs) after the wake-up count, with the given trim codes."""
+def deck(header, netlist, inputs, codes, common_mode=VCM_IN):
+    """Eight conversions (or as many as inputs) after the wake-up count, with the given trim codes,
+    around the given input common mode."""
     count = len(inputs)
     # each input changes just after the previous sampling ends, and settles during that conversion
     points = {"p": [], "n": []}
     for side, sign in (("p", 1), ("n", -1)):
-        level = [VCM_IN + sign * vin / 2 for vin in inputs]
+        level = [common_mode + sign * vin / 2 for vin in inputs]
         points[side].append(f"0 {level[0]:.7f}")
         for j in range(1, count):
             start = edge(sampling_edge(j - 1) + 2) + 3e-9

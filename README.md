@@ -18,27 +18,63 @@ Every figure below comes from the schematic (xschem leaf cells with the kit's ju
 
 | Figure | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
-| Conversion error, eight inputs after trim | ±2 LSB | 1 LSB | not measured: no result within 55 minutes | not measured: the run stops at its initial point | convert bench, `signoff sim` and the CI run |
-| Supply power at 2 MS/s, vdda and vref | ≤ 250 uW | 171 uW | | | convert bench at tt |
-| Comparator offset after trim at 27 C, worst of three | ≤ 1.9 mV | 0.79 mV (16 mismatch samples) | 0.66 mV | 0.35 mV | trim bench, CI run |
-| Comparator offset before trim, worst of three | reported | 4.65 mV (16 samples) | 0.04 mV | 0.18 mV | trim bench, CI run |
-| Wake-up, pd release to the first in-spec sampling | ≤ 1.0 us (0.5 stretch) | 0.343 us | 0.343 us | 0.343 us | wakeup bench: tt and fast_hot from the CI run of the deck that started in power-down, slow_cold from `signoff sim` of the present deck, which fails at fast_hot |
-| Top-plate common mode at the end of the first sampling | 0.65 V | 0.652 V | 0.653 V | 0.652 V | wakeup bench, CI run |
-| Bias start-up current, lower of ramp and release | ≥ 1 uA | 4.99 uA | 2.94 uA | 7.57 uA | bias bench, CI run |
-| Power-down current, vdda and vref, clock stopped | ≤ 1.0 uA at fast_hot | | | 0.91 uA | powerdown bench, CI run |
-| Trim step, least and most of three | 0.6 to 0.7 mV | 0.66 mV | 0.70 mV | 0.18 to 0.66 mV | trim bench, CI run |
-| Trim range from code 16, down and up | ≥ 9.6 and 9.0 mV | 10.8 and 10.2 mV | 11.3 and 10.6 mV | 10.2 and 10.1 mV | trim bench, CI run |
-| Input switch Ron, worst over 0 to 1 V | < 100 Ohm | 32 Ohm | 55 Ohm | 25 Ohm | sampler bench, CI run |
-| End-of-sampling gaps, smp_top to switches and switches to drv_en | ≥ 200 ps | 722 and 798 ps | 988 and 1070 ps | 581 and 645 ps | sampler bench, CI run |
-| Input settling time constant | ≤ 8 ns | 7.2 ns | 8.0 ns | 6.5 ns | sampler bench, CI run |
-| DAC top-plate time constant after an MSB step | ≤ 3 ns | 1.14 ns | 1.45 ns | 0.82 ns | cdac bench, `signoff sim` |
-| Remainder step lost when its code changes before smp_top falls, worse outer copy | ≤ 1 h (row proposed) | 0.010 h | 0.028 h | 0.022 h | cdac bench, `signoff sim` |
-| Preamp tail and pair margins at 0.60 to 0.70 V | ≥ 50 mV | 179 and 309 mV | 121 and 309 mV | 237 and 330 mV | comparator bench, CI run |
-| Latch decision for 0.4 mV | ≤ 8 ns | 0.67 ns | 1.37 ns | 0.45 ns | comparator bench, CI run |
-| Comparator input noise, an estimate from .noise | ≤ 200 uV rms | 142 uV | 109 uV | 174 uV | comparator_noise bench, CI run |
-| Logic bench failures and unknown outputs after reset | 0 | 0 and 0 | | | logic bench, Icarus |
+| Conversion error, eight inputs after trim | ±2 LSB | 1 LSB | 1 LSB | 1 LSB | convert, run A |
+| Inward shift of the outer thresholds that the decisions force | ≤ 2 h (1 LSB) | 0 h | 0.5 h | 1 h | convert, run A |
+| Supply power at 2 MS/s, vdda and vref | ≤ 250 uW at tt | 135 uW | 94 uW | 195 uW | convert, run A |
+| Operating point of the whole circuit | no fallback past dynamic gmin stepping | gmin stepping | gmin stepping | gmin stepping | convert, run A |
+TRIM_ROWS
+| Wake-up, pd release to the first in-spec sampling | ≤ 1.0 us (0.5 stretch) | 0.439 us | 0.439 us | 0.439 us | wakeup, run B |
+| Top-plate common mode at the end of the first sampling | 0.65 V | 0.653 V | 0.652 V | 0.652 V | wakeup, run B |
+| Bias start-up current, lower of ramp and release | ≥ 1 uA | 4.80 uA | 2.76 uA | 7.36 uA | bias, run C |
+| vcmt error 300 ns after release, 18 pF on it | ≤ 10 mV | 0.29 mV | 1.86 mV | 2.16 mV | bias, run C |
+| Power-down current, vdda and vref, clock stopped | ≤ 1.0 uA at fast_hot (budget 0.6) | | | 0.376 uA | powerdown, run D |
+| Input switch Ron, worst over 0 to 1 V | < 100 Ohm | 32 Ohm | 55 Ohm | 25 Ohm | sampler, run C |
+| End-of-sampling gaps, smp_top to switches and switches to drv_en | ≥ 200 ps | 689 and 798 ps | 937 and 1069 ps | 558 and 645 ps | sampler, run C |
+| Input settling time constant | ≤ 8 ns | 7.2 ns | 8.0 ns | 6.5 ns | sampler, run C |
+| DAC top-plate time constant after an MSB step | ≤ 3 ns | 1.14 ns | 1.45 ns | 0.82 ns | cdac, run C |
+| Step-1 remainder step lost when its code arrives on the edge that ends sampling, worse outer copy | ≤ 1 h | 0.010 h | 0.028 h | 0.022 h | cdac, run C |
+| Preamp tail and pair margins at 0.60 to 0.70 V | ≥ 50 mV | 179 and 293 mV | 120 and 293 mV | 236 and 315 mV | comparator, run C |
+| Latch decision for 0.4 mV | ≤ 8 ns | 0.67 ns | 1.38 ns | 0.45 ns | comparator, run C |
+| Comparator input noise, an estimate from .noise | ≤ 200 uV rms | 143 uV | 110 uV | 174 uV | comparator_noise, run C |
+| Logic bench failures and unknown outputs after reset | 0 | 0 and 0 | | | logic, run C |
 
-"CI run" is `signoff run signoff/livtri.toml` in a clean clone (`.ci/run`), whose runs lie in build/signoff/livtri/spec. The block benches use a bench current source for nbias where they stand alone, so the comparator bench's own trim step (0.45 mV at slow_cold) differs from the trim bench's, which runs on the real bias.
+The runs, each of this tree's schematic:
+
+| Run | Command |
+|---|---|
+| A | `signoff sim signoff/livtri.toml convert --corner tt,slow_cold,fast_hot --samples 0 -j 3` |
+| B | `signoff sim signoff/livtri.toml wakeup --corner tt,slow_cold,fast_hot -j 3` |
+| C | `signoff sim signoff/livtri.toml sampler cdac comparator comparator_noise bias logic -j 4` |
+| D | `signoff sim signoff/livtri.toml powerdown --corner fast_hot` |
+TRIM_RUN
+
+The block benches use a bench current source for nbias where they stand alone, so the comparator bench's own trim step differs from the trim bench's, which runs on the real bias.
+
+In every conversion of run A the decisions fit outer thresholds within 1 h of Vm ± Vr. One early wrong decision is undone by a later step: at slow_cold, the input 0.25 LSB above 255/256 (x = -511.5 h) makes the lower comparator read 0 in step 1 against its threshold at -512 h, so Vm(2) goes to -768 h. Step 2 reads 011, which moves Vm back up, and the code ends at 256, the ideal one. The codes off by 1 LSB (127 for 128 at tt, 768 for 767 at slow_cold and fast_hot, 1022 for 1021 at fast_hot) come from an outer comparator whose residual offset after trim at 27 C is 0.5 to 1 h inward at its threshold.
+
+### Power-down current by block
+
+| Block | fast_hot, nA |
+|---|---|
+| comparators, vdda and vref | 214 |
+| cdac, vdda and vref | 81 |
+| sampler | 52 |
+| bias | 24 |
+| pd gate | 4 |
+| Total | 376 |
+
+From run D. The bias reference device and the preamp pair and tail, which held 0.3 uA between them, are cut off in power-down (see the note on power-down leakage).
+
+### CPU time on one core
+
+| Bench | tt | slow_cold | fast_hot | Budget | Run |
+|---|---|---|---|---|---|
+| convert, with its trim search | 15.3 min (three corners 45.9 min) | | | 15 min | A |
+| wakeup | 4.5 min (three corners 13.5 min) | | | 6 min | B |
+| block benches, all six at three corners | 3.0 min in all | | | | C |
+CPU_TRIM
+
+The whole circuit has 853 MOSFETs (1403 before one driver per DAC bit and side). The per-corner figures of runs A and B are their three-corner CPU time shared by three, since the runs went in parallel.
 
 ## Ports
 
