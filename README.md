@@ -22,7 +22,6 @@ Every figure below comes from the schematic (xschem leaf cells with the kit's ju
 | Inward shift of the outer thresholds that the decisions force | ≤ 2 h (1 LSB) | 0 h | 0.5 h | 1 h | convert, run A |
 | Supply power at 2 MS/s, vdda and vref | ≤ 250 uW at tt | 135 uW | 94 uW | 195 uW | convert, run A |
 | Operating point of the whole circuit | no fallback past dynamic gmin stepping | gmin stepping | gmin stepping | gmin stepping | convert, run A |
-TRIM_ROWS
 | Wake-up, pd release to the first in-spec sampling | ≤ 1.0 us (0.5 stretch) | 0.439 us | 0.439 us | 0.439 us | wakeup, run B |
 | Top-plate common mode at the end of the first sampling | 0.65 V | 0.653 V | 0.652 V | 0.652 V | wakeup, run B |
 | Bias start-up current, lower of ramp and release | ≥ 1 uA | 4.80 uA | 2.76 uA | 7.36 uA | bias, run C |
@@ -46,7 +45,6 @@ The runs, each of this tree's schematic:
 | B | `signoff sim signoff/livtri.toml wakeup --corner tt,slow_cold,fast_hot -j 3` |
 | C | `signoff sim signoff/livtri.toml sampler cdac comparator comparator_noise bias logic -j 4` |
 | D | `signoff sim signoff/livtri.toml powerdown --corner fast_hot` |
-TRIM_RUN
 
 The block benches use a bench current source for nbias where they stand alone, so the comparator bench's own trim step differs from the trim bench's, which runs on the real bias.
 
@@ -72,7 +70,6 @@ From run D. The bias reference device and the preamp pair and tail, which held 0
 | convert, with its trim search | 15.3 min (three corners 45.9 min) | | | 15 min | A |
 | wakeup | 4.5 min (three corners 13.5 min) | | | 6 min | B |
 | block benches, all six at three corners | 3.0 min in all | | | | C |
-CPU_TRIM
 
 The whole circuit has 853 MOSFETs (1403 before one driver per DAC bit and side). The per-corner figures of runs A and B are their three-corner CPU time shared by three, since the runs went in parallel.
 
