@@ -7,7 +7,7 @@ Each of the three comparators is a resistively loaded NMOS preamp driving a Stro
 | Cell | Ports | Contents |
 |---|---|---|
 | preamp | inp inn outp outn nbias vdda vssa | pair w=20u l=0.5u ng=4, tail of four w=4u l=1u units (20 uA), rppd loads w=1u l=138u (36 kOhm), cap_cmim 3.6 x 3.6 um on each output |
-| trim_dac | t4 t3 t2 t1 t0 outp outn pd vref vdda vssa | rppd w=0.5u l=1040u from vref into a diode of nine units (w=1u l=2u), cascoded binary mirrors, series switches to outp or outn |
+| trim_dac | t4 t3 t2 t1 t0 outp outn pd vref vdda vssa | rppd w=0.5u l=1060u from vref into a diode of nine units (w=1u l=2u), cascoded binary mirrors, one switch each to outp, outn or vdda, NOR gates for the switch gates |
 | strongarm | inp inn lclk sb rb vdda vssa | input pair w=3u l=0.15u ng=2, evaluates while lclk is high |
 | sr_latch | sb rb out vdda vssa | input inverters, NOR pair, output driver and a dummy driver |
 | comp_clkbuf | clk pd lclk vdda vssa | lclk = NOR(clk, pd), then two inverters |
@@ -31,21 +31,20 @@ The pair runs in weak inversion so that its Vgs stays low and the tail keeps its
 
 ## Trim DAC
 
-The trim code is offset binary with code 16 neutral. For t4 high the magnitude bits t3..t0 steer m units to outp. For t4 low the inverted bits plus one extra unit steer 16 - m units to outn. Each path is two series NMOS switches, so no XNOR gates are needed, and a bit whose paths are both open simply carries no current.
+The trim code is offset binary with code 16 neutral. Each bit k has a cascoded mirror of 2^k units and three switches, all scaled with the bit: to outp when t4 and the bit are high, to outn when both are low, and to vdda otherwise. The extra unit goes to outn when t4 is low and to vdda when it is high. So for t4 high the bits t3..t0 steer m units to outp, and for t4 low the inverted bits plus the extra unit steer 16 - m units to outn. NOR gates make the switch gates from the pins and one inverter on each pin.
 
 A higher code pulls more current from outp, which the preamp reads as a lower inp. So a higher code moves the threshold, referred to v(inp) - v(inn), up by one step. Code 0 gives -16 steps, code 31 gives +15 steps.
 
-The unit current is (vref - Vx) / R / 9, where Vx is the Vgs of the diode (0.15 V at fast_hot, 0.23 V at tt, 0.31 V at slow_cold). The mirror outputs are cascoded with a gate bias y = Vx + Vgs taken from a replica stack fed by one mirrored unit, so every mirror drain sits at Vx like the diode. The DAC draws 1.45 uA from vref and about 0.3 uA from vdda at code 16, plus up to 16 units (2.6 uA) from the preamp load at the end codes.
+Two rules keep the steps even (see comparator-trim-switches.md and comparator-trim-cascode-bias.md):
 
-The step is I_unit / gm. With the real constant-gm bias, gm goes as 1/R_bias and the rppd spread cancels, which leaves (1 - Vx) and the mirror ratio as the corner error. The bench stand-in is a fixed 5 uA, so its gm does not follow rppd and the bench step moves more than the real one.
+- Each path is a single switch between an output and its mirror. An output sees either a conducting path, whose load is in proportion to its current, or an off drain, and both outputs carry the same off drains (a dummy on outp matches the extra unit's switch). The kickback of the latch therefore meets equal loads at code 16 and loads in proportion to the trim current elsewhere.
+- A bit that is not steered to an output goes to vdda, so no mirror drain or cascode ever collapses, and a code change does not kick the diode x or the cascode bias y.
 
-| Corner | Bench step (mV) | gm relative to tt, bench | Step with gm as 1/R (mV, estimate) |
-|---|---|---|---|
-| tt | 0.642 | 1.00 | 0.642 |
-| slow_cold | 0.453 | 1.11 | 0.55 |
-| fast_hot | 0.858 | 0.96 | 0.74 |
+The diode of nine units (w = 1 um, l = 2 um) takes its current from vref through R1 (rppd w = 0.5 um, l = 947 um), less what R2 (l = 2706 um, from x to vssa) draws, so the unit current is (vref - 1.35 Vx) / R1 / 9, where Vx is the diode's Vgs (0.16 V at fast_hot, 0.23 V at tt, 0.32 V at slow_cold). The mirror outputs are cascoded with a gate bias y = Vx + Vgs from a replica stack of four units, so every mirror drain sits at Vx like the diode. The DAC draws about 1.6 uA from vref and about 3.2 uA from vdda at every code (16 units and the replica).
 
-The estimate scales the bench step by the bench gm and by the rppd corner (1.1 at wcs, 0.9 at bcs). It comes out at -14% and +16%, outside the ±10% goal, and the range at slow_cold (-7.3 to +6.8 mV on the bench, about -8.8 to +8.3 mV estimated) is short of -9.6 to +9.0 mV. Most of what is left is the Vx term (about ±10%), with 2 to 5% from the mirror. This is open. A diode in deeper weak inversion, or a partial cancellation of Vx, is the next thing to try, and the bias block's own bench should confirm the gm tracking.
+The step is I_unit / gm. With R1 alone (l = 1060 um) a unit gave 4.08 to 4.17 mV at the preamp output at all three corners, and the step still spread from 0.604 mV at fast_hot to 0.690 mV at slow_cold, because the preamp gain runs from 5.9 at slow_cold to 6.8 at fast_hot. R2 makes the unit current fall faster with Vx, that is at slow_cold, which takes out most of that spread for 2.7 mm more rppd in each comparator.
+
+The step also varies from code to code in a mismatch sample, because a unit mirror (w = 1 um, l = 2 um, weak inversion) has a current mismatch of about 8% (1 sigma). A step that moves one unit varies by that much, and the step at a major carry (7 to 8, 23 to 24) by about four times that. Larger mirrors would slow the diode node, which must settle within the eight wake-up cycles.
 
 ## Results
 
