@@ -12,7 +12,7 @@ from livtri import spice, top
 from livtri.bench import Bench, figure
 
 bench = Bench()
-trim_codes, _, _ = bench.trimmed()
+trim_codes = bench.trimmed()
 for name, code in trim_codes.items():
     figure(f"trim_{name}", code)
 

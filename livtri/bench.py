@@ -9,6 +9,9 @@ from . import core, spice, trim
 TRIM_TEMP = 27
 TRIM_VDD = 1.2
 
+# a higher trim code raises the comparator's threshold
+RISING = True
+
 
 class Bench:
     def __init__(self):
@@ -22,18 +25,18 @@ class Bench:
             sys.exit("the cell netlist is empty")
         self.vdd = spice.corner_vdd(self.header)
 
+    def trim_header(self):
+        """This corner's process and sample at 27 C and 1.2 V, where the codes are found."""
+        return spice.header_at(self.header, temp=TRIM_TEMP, vdd=TRIM_VDD)
+
+    def core(self, header, name):
+        return core.Core(header, self.netlist, self.folder, name, spice.corner_vdd(header))
+
     def trimmed(self):
-        """Trim codes found by bisection at 27 C and 1.2 V on this corner's process and sample."""
-        header = spice.header_at(self.header, temp=TRIM_TEMP, vdd=TRIM_VDD)
-        run = core.runner(header, self.netlist, self.folder / "trim27", TRIM_VDD)
-        return trim.search(run, rising=RISING)
-
-    def core_runner(self):
-        return core.runner(self.header, self.netlist, self.folder / "corner", self.vdd)
-
-
-# a higher trim code raises the comparator's threshold
-RISING = True
+        """Trim codes found at 27 C and 1.2 V on this corner's process and sample."""
+        with self.core(self.trim_header(), "trim27") as run:
+            codes, _, _ = trim.search(run.decide, RISING)
+        return codes
 
 
 def figure(name, value):

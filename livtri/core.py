@@ -1,87 +1,219 @@
-"""Runs of the three-comparator core on its own, for the trim search."""
+"""The three-comparator core with its bias in one interactive ngspice run, one decision a clock cycle."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
 
 from . import spice
-from .trim import COMPARATORS
+from .trim import CODES, COMPARATORS
 
 VCM = 0.65          # top-plate common mode
 SOURCE_OHMS = 1000  # top plates seen through the DAC
 TOPS = {"hi": ("thp", "thn"), "mid": ("tmp", "tmn"), "lo": ("tlp", "tln")}
+MAX_CYCLES = 400
+
+# The latch evaluates in the second half of a cycle. Its decision is read, and the next code and
+# input are applied, this long before the cycle ends, which leaves the preamp and the trim DAC
+# about 22 ns to settle before the next falling edge.
+READ_BEFORE_END = 2e-9
+EDGE = 0.2e-9
+
+# A tran step of 2 ns ran 3.6 times faster than 1 ns but moved one threshold by 16 uV.
+STEP = 1e-9
+
+# Trapezoidal integration runs the core 20 to 30% faster at slow_cold than gear.
+OPTIONS = "method=trap reltol=1e-4"
+
+# Now and then a resumed run stops with too small a time step at a clock edge or a latch decision,
+# where a batch run of the same sources passes. The state of the core hardly outlives a cycle, so a
+# fresh run that warms up on the previous cycle's settings takes over, at most this many times a cycle.
+RESTARTS = 2
+
+ERRORS = re.compile(r"(?im)^.*(error|aborted|timestep too small|singular matrix|no such vector|could not find).*$")
 
 
-def deck(header, netlist, plan):
-    """A transient with one warm-up cycle, then one cycle for each (code, input) of the plan.
-    Every comparator keeps one trim code through a run."""
-    cycles = {len(steps) for steps in plan.values()}
-    if len(cycles) != 1:
-        raise spice.SimulationError(f"every comparator needs the same number of cycles: {cycles}")
-    count = cycles.pop()
-    period = spice.PERIOD
+class Stalled(spice.SimulationError):
+    pass
+
+
+def deck(header, netlist, settings, vdd):
+    """The core with its trim pins and top plates on PWL sources that the run alters from cycle to cycle."""
     lines = [
         "* Livtri comparator core, trim run",
         header,
         f".include {netlist}",
-        spice.level("comparator"),
         spice.level("comparators"),
-        ".options method=gear reltol=1e-4",
+        f".options {OPTIONS}",
         "vdda vdda 0 {vdd}",
         "vvref vref_source 0 {vref}",
         "rvref vref_source vref 50",
         "vpd pd 0 0",
         "vwake wake 0 0",
-        f"vclk clk_source 0 pulse({{vdd}} 0 {period / 2} 0.5n 0.5n {period / 2 - 0.5e-9} {period})",
+        f"vclk clk_source 0 pulse({{vdd}} 0 {spice.PERIOD / 2} 0.5n 0.5n {spice.PERIOD / 2 - 0.5e-9} {spice.PERIOD})",
         "rclk clk_source clk 50",
         "xbias nbias vcmt pd wake vref vdda 0 bias",
     ]
-    trims = []
+    values = sources(settings, vdd)
     for name in COMPARATORS:
-        codes = {code for code, _ in plan[name]}
-        if len(codes) != 1:
-            raise spice.SimulationError(f"{name}: one trim code a run, not {sorted(codes)}")
-        code = codes.pop()
         for bit in range(5):
-            lines.append(f"vtrim_{name}{bit} trim_{name}{bit} 0 {{{'vdd' if code >> bit & 1 else 0}}}")
-        trims.append(" ".join(f"trim_{name}{bit}" for bit in range(4, -1, -1)))
-        negative, positive = TOPS[name]
-        for node, sign in ((positive, 1), (negative, -1)):
-            points = []
-            for k, (_, value) in enumerate([plan[name][0], *plan[name]]):
-                volts = VCM + sign * value / 2
-                start = k * period
-                points.append(f"{start + (0.2e-9 if k else 0):.6e} {volts:.7f}")
-                points.append(f"{start + period - 0.2e-9:.6e} {volts:.7f}")
-            lines.append(f"v{node} {node}_source 0 pwl({' '.join(points)})")
+            lines.append(f"vtrim_{name}{bit} trim_{name}{bit} 0 pwl(0 {values[f'vtrim_{name}{bit}']})")
+        for node in TOPS[name]:
+            lines.append(f"v{node} {node}_source 0 pwl(0 {values[f'v{node}']})")
             lines.append(f"r{node} {node}_source {node} {SOURCE_OHMS}")
+    trims = [" ".join(f"trim_{name}{bit}" for bit in range(4, -1, -1)) for name in COMPARATORS]
     lines.append("xcore tmp tmn thp thn tlp tln clk " + " ".join(trims) + " c_hi c_mid c_lo nbias pd vref vdda 0 comparators")
-    lines += [f".tran 1n {(count + 1) * period:.6e}", ".control", "set num_threads=1", "save c_hi c_mid c_lo", "run"]
-    for k in range(count):
-        at = (k + 2) * period - 2e-9
-        for name in COMPARATORS:
-            lines.append(f"meas tran d_{name}_{k} find v(c_{name}) at={at:.6e}")
-    lines += [".endc", ".end", ""]
+    lines += [".end", ""]
     return "\n".join(lines)
 
 
-def runner(header, netlist, folder, vdd):
-    """A run function for the trim search: decisions of every comparator at every cycle."""
-    counter = [0]
+def sources(settings, vdd):
+    """Every source value as it is written in the deck and in alter commands."""
+    values = {}
+    for name in COMPARATORS:
+        code, value = settings[name]
+        if not 0 <= code < CODES or abs(value) > 0.1:
+            raise spice.SimulationError(f"{name}: no such setting, code {code}, input {value}")
+        for bit in range(5):
+            values[f"vtrim_{name}{bit}"] = f"{vdd if code >> bit & 1 else 0}"
+        positive, negative = TOPS[name][1], TOPS[name][0]
+        values[f"v{positive}"] = f"{VCM + value / 2:.9f}"
+        values[f"v{negative}"] = f"{VCM - value / 2:.9f}"
+    return values
 
-    def run(plan):
-        counter[0] += 1
-        output = spice.run(deck(header, netlist, plan), folder, f"core{counter[0]:03d}")
-        found = spice.values(output)
-        decided = {}
-        for name in COMPARATORS:
-            answers = []
-            for k in range(len(plan[name])):
-                key = f"d_{name}_{k}"
-                if key not in found:
-                    raise spice.SimulationError(f"run {counter[0]}: no {key} in the output")
-                volts = found[key]
-                if 0.2 * vdd < volts < 0.8 * vdd:
-                    raise spice.SimulationError(f"run {counter[0]}: {key} = {volts:.3f} V is no logic level")
-                answers.append(volts > vdd / 2)
-            decided[name] = answers
+
+def read_decisions(text, vdd, at):
+    """Decisions from the printout of one cycle, which must have stopped at `at`."""
+    found = spice.values(text)
+    if "t_now" not in found or abs(found["t_now"] - at) > 1e-12:
+        raise spice.SimulationError(f"the cycle stopped at {found.get('t_now')} s, not at {at} s")
+    decided = {}
+    for name in COMPARATORS:
+        volts = found.get(f"d_{name}")
+        if volts is None or 0.2 * vdd < volts < 0.8 * vdd:
+            raise spice.SimulationError(f"c_{name} = {volts} is no logic level")
+        decided[name] = volts > vdd / 2
+    return decided
+
+
+class Core:
+    """decide({name: (code, input)}) runs one clock cycle and returns {name: True where the input is above the
+    threshold}. A run starts with one warm-up cycle on the settings of the cycle before, or on its own."""
+
+    def __init__(self, header, netlist, folder, name, vdd):
+        self.header = header
+        self.netlist = netlist
+        self.folder = Path(folder)
+        self.name = name
+        self.vdd = vdd
+        self.cycles = 0
+        self.runs = 0
+        self.in_run = 0
+        self.process = None
+        self.log = None
+        self.values = {}
+        self.last = None
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *_):
+        self.close()
+
+    def decide(self, settings):
+        if self.cycles >= MAX_CYCLES:
+            raise spice.SimulationError(f"{self.name}: more than {MAX_CYCLES} cycles")
+        for attempt in range(RESTARTS + 1):
+            try:
+                decided = self._cycle(settings)
+                break
+            except Stalled:
+                self.close()
+                if attempt == RESTARTS:
+                    raise
+        self.cycles += 1
+        self.last = settings
         return decided
 
-    run.count = counter
-    return run
+    def close(self):
+        if self.process is None:
+            return
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+            self.log.write(self.process.stdout.read())
+        except (BrokenPipeError, ValueError):
+            pass
+        finally:
+            self.process.wait()
+            self.log.close()
+            self.process = None
+
+    def _cycle(self, settings):
+        values = sources(settings, self.vdd)
+        if self.process is None:
+            self._start(self.last or settings)
+        now = _read_time(self.in_run - 1)
+        # A step in a DC source has once stopped the run with too small a time step some 20 ns later,
+        # while the same inputs as ramps ran, so each change is a ramp from now.
+        changes = [f"alter @{source}[pwl] = [ 0 {self.values[source]} {now:.6e} {self.values[source]} "
+                   f"{now + EDGE:.6e} {value} ]" for source, value in values.items() if self.values[source] != value]
+        if changes:
+            self._send(changes)
+        self.values = values
+        at = _read_time(self.in_run)
+        answer = self._send([f"stop when time = {at:.6e}", "resume",
+                             *(f"let d_{name} = v(c_{name})[length(time) - 1]" for name in COMPARATORS),
+                             "let t_now = time[length(time) - 1]",
+                             "print t_now " + " ".join(f"d_{name}" for name in COMPARATORS)])
+        self._check(answer)
+        self.in_run += 1
+        try:
+            return read_decisions(answer, self.vdd, at)
+        except spice.SimulationError as error:
+            raise spice.SimulationError(f"{self.name}, cycle {self.cycles}: {error}") from None
+
+    def _start(self, settings):
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.runs += 1
+        name = self.name if self.runs == 1 else f"{self.name}_{self.runs}"
+        path = self.folder / f"{name}.sp"
+        path.write_text(deck(self.header, self.netlist, settings, self.vdd))
+        self.values = sources(settings, self.vdd)
+        self.log = open(self.folder / f"{name}.log", "w")
+        environment = dict(os.environ, OMP_NUM_THREADS="1")
+        # ngspice buffers a pipe in blocks, so stdbuf makes it hand over each line as it comes
+        self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", path.name], cwd=self.folder, env=environment,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        end = (MAX_CYCLES + 2) * spice.PERIOD
+        self.in_run = 0
+        # cycle 0 of a run is the warm-up
+        self._check(self._send(["save c_hi c_mid c_lo", f"stop when time = {_read_time(-1):.6e}", f"tran {STEP:g} {end:.6e}"]))
+
+    def _send(self, commands):
+        marker = f"@@ {self.name} {self.cycles} {len(commands)}"
+        try:
+            self.process.stdin.write("\n".join(commands) + f"\necho {marker}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            pass
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                return "".join(lines)
+            lines.append(line)
+        self.log.flush()
+        raise spice.SimulationError(f"{self.name}: ngspice ended early, see {self.log.name}")
+
+    def _check(self, text):
+        bad = ERRORS.search(text)
+        if bad:
+            self.log.flush()
+            kind = Stalled if "timestep too small" in bad[0].lower() else spice.SimulationError
+            raise kind(f"{self.name}: ngspice failed ({bad[0].strip()}), see {self.log.name}")
+
+
+def _read_time(cycle):
+    # decision k of a run is read near the end of its cycle k + 1, after the warm-up
+    return (cycle + 2) * spice.PERIOD - READ_BEFORE_END

@@ -29,3 +29,13 @@ def test_header_moves_temperature_and_supply():
         spice.header_at(".param vdd=1.2\n", temp=27)
     with pytest.raises(spice.SimulationError):
         spice.corner_vdd(".temp 27\n")
+
+
+def test_alpha_read_and_garbled():
+    from livtri import attenuation
+    output = "a_hi = 6.342e-01\na_mid = 9.279e-01\na_lo = 6.342e-01\n"
+    assert attenuation.read(output) == pytest.approx({"hi": 0.6342, "mid": 0.9279, "lo": 0.6342})
+    with pytest.raises(spice.SimulationError):
+        attenuation.read(output.replace("a_lo = 6.342e-01", "a_lo = 1.9e+00"))
+    with pytest.raises(spice.SimulationError):
+        attenuation.read("a_hi = 6.342e-01\na_mid = 9.279e-01\n")

@@ -2,70 +2,212 @@ import pytest
 
 from livtri import trim
 
-
-def fake_run(offsets, step, rising=True, counter=None):
-    """Comparators with threshold offset + (code - 16) * step (or minus, where falling)."""
-    def threshold(name, code):
-        return offsets[name] + (code - trim.NEUTRAL) * step[name] * (1 if rising else -1)
-
-    def run(plan):
-        if counter is not None:
-            counter.append(1)
-        return {name: [value > threshold(name, code) for code, value in cycles] for name, cycles in plan.items()}
-    return run
-
-
 STEP = {"hi": 0.65e-3, "mid": 0.6e-3, "lo": 0.7e-3}
+LSB = 2.0 / 1024
+
+
+class Comparators:
+    """Thresholds offset + (code - 16) * step, or minus where falling, one decision a cycle."""
+
+    def __init__(self, offsets, step=STEP, rising=True):
+        self.offsets = offsets
+        self.step = step
+        self.sign = 1 if rising else -1
+        self.cycles = 0
+
+    def threshold(self, name, code):
+        return self.offsets[name] + (code - trim.NEUTRAL) * self.step[name] * self.sign
+
+    def decide(self, settings):
+        self.cycles += 1
+        return {name: value > self.threshold(name, code) for name, (code, value) in settings.items()}
+
+
+def trim_and_measure(comparators, rising=True, same_run=True):
+    bounds = {name: trim.Bounds() for name in trim.COMPARATORS}
+    codes, across, residual = trim.search(comparators.decide, rising, bounds)
+    found = trim.measure(comparators.decide, codes, across, rising, residual, bounds if same_run else None)
+    return codes, across, found
 
 
 @pytest.mark.parametrize("rising", [True, False])
 def test_outward_rule_and_residuals(rising):
-    offsets = {"hi": 3.1e-3, "mid": -4.45e-3, "lo": 0.2e-3}
-    codes, residual, step = trim.search(fake_run(offsets, STEP, rising), rising)
+    comparators = Comparators({"hi": 3.1e-3, "mid": -4.45e-3, "lo": 0.2e-3}, rising=rising)
+    codes, _, found = trim_and_measure(comparators, rising)
     for name in trim.COMPARATORS:
-        assert step[name] == pytest.approx(STEP[name], abs=0.05e-3)
-    assert 0 <= residual["hi"] < STEP["hi"]
-    assert -STEP["lo"] < residual["lo"] <= 0
-    assert abs(residual["mid"]) <= STEP["mid"] / 2 + 0.05e-3
-    # the code really gives that residual
-    sign = 1 if rising else -1
-    expected = offsets["mid"] + (codes["mid"] - 16) * STEP["mid"] * sign
-    assert residual["mid"] == pytest.approx(expected, abs=0.05e-3)
+        assert found[name]["step"] == pytest.approx(STEP[name], abs=trim.FINE)
+        assert found[name]["residual"] == pytest.approx(comparators.threshold(name, codes[name]), abs=trim.FINE / 2)
+    assert trim.GUARD <= found["hi"]["residual"] < STEP["hi"] + trim.GUARD
+    assert -STEP["lo"] - trim.GUARD < found["lo"]["residual"] <= -trim.GUARD
+    assert abs(found["mid"]["residual"]) <= STEP["mid"] / 2 + trim.CHOICE
 
 
-def test_known_codes():
-    # a +3.1 mV offset on a rising 0.65 mV step: 16 - 3.1/0.65 = 11.23, so code 12 sits 0.35 mV above zero
-    offsets = {"hi": 3.1e-3, "mid": 3.1e-3, "lo": 3.1e-3}
+def test_known_codes_and_figures():
+    # a +3.1 mV offset on a rising 0.65 mV step: 16 - 3.1/0.65 = 11.23, so code 12 sits 0.5 mV above zero
     step = {name: 0.65e-3 for name in trim.COMPARATORS}
-    codes, residual, _ = trim.search(fake_run(offsets, step), True)
+    comparators = Comparators({name: 3.1e-3 for name in trim.COMPARATORS}, step)
+    codes, across, found = trim_and_measure(comparators)
     assert codes == {"hi": 12, "mid": 11, "lo": 11}
-    assert residual["hi"] == pytest.approx(0.5e-3, abs=0.05e-3)
-    assert residual["lo"] == pytest.approx(-0.15e-3, abs=0.05e-3)
+    assert across == {"hi": 11, "mid": 12, "lo": 12}
+    assert found["hi"]["residual"] == pytest.approx(0.5e-3, abs=trim.FINE / 2)
+    assert found["lo"]["residual"] == pytest.approx(-0.15e-3, abs=trim.FINE / 2)
+    for name in trim.COMPARATORS:
+        assert found[name]["raw"] == pytest.approx(3.1e-3, abs=trim.COARSE / 2)
+        assert found[name]["lowest"] == pytest.approx(3.1e-3 - 16 * 0.65e-3, abs=trim.COARSE / 2)
+        assert found[name]["highest"] == pytest.approx(3.1e-3 + 15 * 0.65e-3, abs=trim.COARSE / 2)
 
 
-def test_asymmetric_offsets_in_both_orders():
-    a = {"hi": 5e-3, "mid": -2e-3, "lo": 1e-3}
-    b = {"hi": -2e-3, "mid": 5e-3, "lo": 1e-3}
-    codes_a, _, _ = trim.search(fake_run(a, STEP), True)
-    codes_b, _, _ = trim.search(fake_run(b, STEP), True)
-    assert codes_a["hi"] < codes_b["hi"]
-    assert codes_a["mid"] > codes_b["mid"]
+def test_outer_codes_keep_a_guard_from_zero():
+    # thresholds 20 uV from zero at code 16 move the outer codes one step outward, not the middle one
+    comparators = Comparators({"hi": 20e-6, "mid": 20e-6, "lo": -20e-6})
+    codes, _, found = trim_and_measure(comparators)
+    assert codes == {"hi": 17, "mid": 16, "lo": 15}
+    assert found["hi"]["residual"] == pytest.approx(20e-6 + STEP["hi"], abs=trim.FINE / 2)
+    assert found["lo"]["residual"] == pytest.approx(-20e-6 - STEP["lo"], abs=trim.FINE / 2)
+    assert found["mid"]["residual"] == pytest.approx(20e-6, abs=trim.FINE / 2)
 
 
-def test_bisection_uses_five_runs():
-    counter = []
-    trim.bisect_codes(fake_run({n: 1e-3 for n in trim.COMPARATORS}, STEP, counter=counter), True)
-    assert len(counter) == 5
+def test_separate_corner_run_from_guesses():
+    # the corner run starts afresh and only keeps the residuals found at 27 C as guesses
+    comparators = Comparators({"hi": 2.0e-3, "mid": -1.2e-3, "lo": 0.4e-3})
+    codes, across, residual = trim.search(comparators.decide, True)
+    moved = Comparators({"hi": 2.9e-3, "mid": -2.0e-3, "lo": -0.5e-3})
+    found = trim.measure(moved.decide, codes, across, True, residual)
+    for name in trim.COMPARATORS:
+        assert found[name]["residual"] == pytest.approx(moved.threshold(name, codes[name]), abs=trim.FINE / 2)
+        assert found[name]["step"] == pytest.approx(STEP[name], abs=trim.FINE)
+
+
+def test_cycle_counts():
+    # the budget of a run is about 40 cycles of the core, warm-up included
+    comparators = Comparators({"hi": 3.1e-3, "mid": -4.45e-3, "lo": 0.2e-3})
+    trim_and_measure(comparators)
+    assert comparators.cycles <= 36
+    first = Comparators({"hi": 3.1e-3, "mid": -4.45e-3, "lo": 0.2e-3})
+    codes, across, residual = trim.search(first.decide, True)
+    assert first.cycles <= 12
+    corner = Comparators({"hi": 3.6e-3, "mid": -4.0e-3, "lo": 0.6e-3})
+    trim.measure(corner.decide, codes, across, True, residual)
+    assert corner.cycles <= 32
+
+
+def test_boundary_takes_five_cycles():
+    comparators = Comparators({name: 1e-3 for name in trim.COMPARATORS})
+    bounds = {name: trim.Bounds() for name in trim.COMPARATORS}
+    found = trim.drive(comparators.decide, {name: trim.boundary(bounds[name], True) for name in trim.COMPARATORS})
+    assert comparators.cycles == 5
+    # 1 mV over steps of 0.6 to 0.7 mV: code 15 is the first at or above zero
+    assert found == {"hi": 15, "mid": 15, "lo": 15}
+
+
+def test_locate_widens_a_wrong_guess():
+    comparators = Comparators({name: 6e-3 for name in trim.COMPARATORS})
+    bounds = {name: trim.Bounds() for name in trim.COMPARATORS}
+    found = trim.drive(comparators.decide, {name: trim.locate(bounds[name], 16, (-1e-3, 1e-3), trim.FINE)
+                                            for name in trim.COMPARATORS})
+    for name in trim.COMPARATORS:
+        assert found[name] == pytest.approx(6e-3, abs=trim.FINE / 2)
 
 
 def test_offset_outside_range_fails():
-    offsets = {"hi": 30e-3, "mid": 0.0, "lo": 0.0}
     with pytest.raises(trim.TrimError):
-        trim.search(fake_run(offsets, STEP), True)
+        trim.search(Comparators({"hi": 30e-3, "mid": 0.0, "lo": 0.0}).decide, True)
+
+
+def test_threshold_beyond_reach_fails():
+    comparators = Comparators({name: 40e-3 for name in trim.COMPARATORS})
+    bounds = {name: trim.Bounds() for name in trim.COMPARATORS}
+    with pytest.raises(trim.TrimError):
+        trim.drive(comparators.decide, {name: trim.locate(bounds[name], 16, (-1e-3, 1e-3), trim.FINE)
+                                        for name in trim.COMPARATORS})
 
 
 def test_garbled_run_fails():
-    def run(plan):
-        return {name: [] for name in plan}
     with pytest.raises(trim.TrimError):
-        trim.search(run, True)
+        trim.search(lambda settings: {name: [] for name in settings}, True)
+    with pytest.raises(trim.TrimError):
+        trim.search(lambda settings: {"hi": True}, True)
+
+
+def test_contradicting_decisions_fail():
+    bounds = trim.Bounds()
+    bounds.add(16, 1e-3, True)
+    with pytest.raises(trim.TrimError):
+        bounds.add(16, 2e-3, False)
+
+
+def found_with(residual, step=0.65e-3, raw=0.0, lowest=-10.4e-3, highest=9.75e-3):
+    return {"residual": residual, "step": step, "raw": raw, "lowest": lowest, "highest": highest}
+
+
+ALPHA = {"hi": 0.64, "mid": 0.93, "lo": 0.64}
+CODES = {name: 16 for name in trim.COMPARATORS}
+
+
+def test_figures_refer_residuals_to_the_input():
+    found = {"hi": found_with(0.5e-3), "mid": found_with(-0.2e-3), "lo": found_with(-0.3e-3)}
+    out = trim.figures(CODES, found, ALPHA, LSB)
+    assert out["residual_hi_lsb"] == pytest.approx(0.5e-3 / 0.64 / LSB)
+    assert out["residual_lo_lsb"] == pytest.approx(-0.3e-3 / 0.64 / LSB)
+    assert out["offset_input_lsb"] == pytest.approx(0.4, abs=0.001)
+    assert out["outer_residuals_outward"] == 1
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_figures_pick_the_worst_in_either_order(swap):
+    first, second = ("hi", "lo") if not swap else ("lo", "hi")
+    found = {first: found_with(0.6e-3 if first == "hi" else -0.6e-3, step=0.62e-3, lowest=-9.9e-3, highest=9.8e-3),
+             second: found_with(0.1e-3 if second == "hi" else -0.1e-3, step=0.69e-3, lowest=-11e-3, highest=9.1e-3),
+             "mid": found_with(0.25e-3, step=0.65e-3, raw=0.4e-3, lowest=-10e-3, highest=10.2e-3)}
+    out = trim.figures(CODES, found, ALPHA, LSB)
+    assert out["offset_mv"] == pytest.approx(0.6)
+    assert out["offset_raw_mv"] == pytest.approx(0.4)
+    assert out["offset_input_lsb"] == pytest.approx(0.6e-3 / 0.64 / LSB)
+    assert out["trim_step_mv"] == pytest.approx(0.62)
+    assert out["trim_step_max_mv"] == pytest.approx(0.69)
+    assert out["trim_range_down_mv"] == pytest.approx(9.9)
+    assert out["trim_range_up_mv"] == pytest.approx(9.1)
+    assert out["outer_residuals_outward"] == 1
+
+
+def test_inward_residual_is_flagged():
+    found = {"hi": found_with(-0.05e-3), "mid": found_with(0.0), "lo": found_with(-0.1e-3)}
+    out = trim.figures(CODES, found, ALPHA, LSB)
+    assert out["hi_residual_sign"] == -1
+    assert out["outer_residuals_outward"] == 0
+    found["lo"] = found_with(0.02e-3)
+    found["hi"] = found_with(0.1e-3)
+    out = trim.figures(CODES, found, ALPHA, LSB)
+    assert out["lo_residual_sign"] == 1
+    assert out["outer_residuals_outward"] == 0
+
+
+def test_figures_need_every_comparator():
+    found = {"hi": found_with(0.5e-3), "mid": found_with(-0.2e-3)}
+    with pytest.raises(KeyError):
+        trim.figures(CODES, found, ALPHA, LSB)
+
+
+def test_core_reads_one_cycle():
+    from livtri import core, spice
+    text = "t_now = 1.2300000000e-07\nd_hi = 1.2e+00\nd_mid = 3.1e-04\nd_lo = 1.19e+00\n"
+    assert core.read_decisions(text, 1.2, 1.23e-7) == {"hi": True, "mid": False, "lo": True}
+    with pytest.raises(spice.SimulationError):
+        core.read_decisions(text, 1.2, 1.64e-7)
+    with pytest.raises(spice.SimulationError):
+        core.read_decisions(text.replace("d_mid = 3.1e-04", "d_mid = 6.0e-01"), 1.2, 1.23e-7)
+    with pytest.raises(spice.SimulationError):
+        core.read_decisions(text.replace("d_lo", "garbled"), 1.2, 1.23e-7)
+
+
+def test_core_drives_each_side_with_half_the_input():
+    from livtri import core, spice
+    values = core.sources({"hi": (17, 1e-3), "mid": (16, 0.0), "lo": (0, -2e-3)}, 1.2)
+    # the upper comparator sees inp = thn, so a positive input raises thn
+    assert float(values["vthn"]) == pytest.approx(0.6505)
+    assert float(values["vthp"]) == pytest.approx(0.6495)
+    assert float(values["vtln"]) - float(values["vtlp"]) == pytest.approx(-2e-3)
+    assert [values[f"vtrim_hi{bit}"] for bit in range(5)] == ["1.2", "0", "0", "0", "1.2"]
+    assert all(values[f"vtrim_lo{bit}"] == "0" for bit in range(5))
+    with pytest.raises(spice.SimulationError):
+        core.sources({"hi": (32, 0.0), "mid": (16, 0.0), "lo": (16, 0.0)}, 1.2)

@@ -1,0 +1,37 @@
+# Trim bench
+
+The trim bench finds the trim codes at 27 C and 1.2 V and then measures, at the corner, the residual at each code, the step to the neighbouring code across zero, the threshold at code 16 and the thresholds at codes 0 and 31. Every decision comes from a transient of the three comparators with their bias and their 24 MHz clock.
+
+## One run, one decision a cycle
+
+The core runs in one interactive ngspice session (`ngspice -p`) for each condition. Python stops the transient 2 ns before the end of each clock cycle, reads the three SR-latch outputs and alters the PWL sources of the trim pins and top plates, which ramp to their new values in 0.2 ns. The search therefore chooses each input from all the decisions before it. Each comparator runs its own search, and the three run side by side in the same cycles.
+
+| Step | Cycles | Bracket |
+|---|---|---|
+| Warm-up | 1 | |
+| Trim code by bisection, at +50 uV (upper), 0 (middle), -50 uV (lower) | 5 | |
+| Threshold at the chosen code, and one decision for the middle's nearer side | 5 to 6 | 50 uV |
+| Residual at the corner, and one decision at 0 if the bracket straddles it | 3 to 7 | 10 uV |
+| Neighbouring code across zero, which gives the step | 6 | 10 uV |
+| Code 16 (raw offset), unless it was one of the two above | 0 to 5 | 80 uV |
+| Code 0, then code 31 from code 0 | 4 and 3 | 80 uV |
+
+A nominal run takes 28 cycles at tt and 34 to 37 at slow_cold and fast_hot, and a mismatch sample 38 to 46, because its codes lie further from 16. At about 1.1 CPU seconds a cycle (1.35 at slow_cold) and a second for the AC run, a trim run costs 40 to 60 CPU seconds, against some 200 for the 26 batch runs of the first bench.
+
+A bracket starts from a guess (the 27 C residual, a step of 0.65 mV, or the steps times the codes) and widens, twice as far each time, when a decision shows the threshold outside it. Once the bracket has shrunk to a quarter of the guess with one end still untested, that end is tried first. At tt, and in the mismatch samples, the corner is the trim condition itself, so one run does both parts and the second part starts from the brackets of the first. At slow_cold and fast_hot the corner run is a second session.
+
+Thresholds at one code repeat within about ±6 uV across different histories of decisions and codes, so the step figure is good to about 0.01 mV.
+
+## Outer guard
+
+In a nominal run all three comparators sit within 10 uV of zero at code 16, and that moves by 10 to 20 uV from 27 C to a corner. With the outward rule taken against exactly zero, the upper comparator could keep code 16 and end a few uV inward at the corner. The outer codes are therefore found against +50 uV and -50 uV, so the upper residual lies between 50 uV and one step above that.
+
+## Integration and restarts
+
+The core runs with trapezoidal integration, which is 20 to 30% faster than gear at slow_cold, and thresholds from the two agree within one 8 uV step of the search. A `tran` step of 2 ns instead of 1 ns ran 3.6 times faster but moved one threshold by 16 uV, so the step stays at 1 ns.
+
+Now and then a resumed run stops with "timestep too small" at a clock edge or a latch decision (with gear and with trap, two or three runs in twenty), while a batch run of the same PWL sources passes the same point. The state of the core hardly outlives a cycle, so the bench then starts a fresh run that warms up on the previous cycle's settings and repeats the cycle, at most twice a cycle. Its log is the run's name with _2 or _3 behind it.
+
+## Alpha
+
+The bench also runs one AC analysis of the cdac and the comparator core at 1 MHz, with every main bottom plate driven 1 V differential, the remainder plates at AC ground through ideal drivers, the top switches open and code 16 on the trims. The differential swing of each top-plate pair is that copy's alpha, and each residual divided by it and by 1.953 mV is the residual at the input in LSB. Each open top plate sees vcmt through 1 GOhm so that the operating point converges.
