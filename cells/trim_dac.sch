@@ -330,166 +330,178 @@ C {lab_pin.sym} 980 2630 0 0 {name=l251 lab=vssa}
 C {lab_pin.sym} 980 2600 0 0 {name=l252 lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 2600 0 0 {name=MUB l=2u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 T {four units feed the cascode bias, so y recovers in a few ns} 1240 2650 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1300 2570 0 0 {name=l253 lab=pb}
+C {lab_pin.sym} 1300 2570 0 0 {name=l253 lab=ub}
 C {lab_pin.sym} 1260 2600 0 0 {name=l254 lab=x}
 C {lab_pin.sym} 1300 2630 0 0 {name=l255 lab=vssa}
 C {lab_pin.sym} 1300 2600 0 0 {name=l256 lab=vssa}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2600 0 0 {name=MPB1 l=2u w=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 2630 0 0 {name=l257 lab=pb}
-C {lab_pin.sym} 1580 2600 0 0 {name=l258 lab=pb}
-C {lab_pin.sym} 1620 2570 0 0 {name=l259 lab=vdda}
-C {lab_pin.sym} 1620 2600 0 0 {name=l260 lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2860 0 0 {name=MPB2 l=2u w=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2890 0 0 {name=l261 lab=y}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2600 0 0 {name=MUBS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cuts the off-current of MUB in power-down} 1560 2650 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1620 2570 0 0 {name=l257 lab=pb}
+C {lab_pin.sym} 1580 2600 0 0 {name=l258 lab=pdb}
+C {lab_pin.sym} 1620 2630 0 0 {name=l259 lab=ub}
+C {lab_pin.sym} 1620 2600 0 0 {name=l260 lab=vssa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2860 0 0 {name=MPB1 l=2u w=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2890 0 0 {name=l261 lab=pb}
 C {lab_pin.sym} -20 2860 0 0 {name=l262 lab=pb}
 C {lab_pin.sym} 20 2830 0 0 {name=l263 lab=vdda}
 C {lab_pin.sym} 20 2860 0 0 {name=l264 lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 2860 0 0 {name=MKB l=0.5u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-T {cascode bias, y = Vx + Vgs at unit density} 280 2910 0 0 0.15 0.15 {}
-C {lab_pin.sym} 340 2830 0 0 {name=l265 lab=y}
-C {lab_pin.sym} 300 2860 0 0 {name=l266 lab=y}
-C {lab_pin.sym} 340 2890 0 0 {name=l267 lab=z}
-C {lab_pin.sym} 340 2860 0 0 {name=l268 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 2860 0 0 {name=MDB l=2u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-T {replica of the diode, z sits at Vx} 600 2910 0 0 0.15 0.15 {}
-C {lab_pin.sym} 660 2830 0 0 {name=l269 lab=z}
-C {lab_pin.sym} 620 2860 0 0 {name=l270 lab=z}
-C {lab_pin.sym} 660 2890 0 0 {name=l271 lab=vssa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 2860 0 0 {name=MPB2 l=2u w=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 2890 0 0 {name=l265 lab=y}
+C {lab_pin.sym} 300 2860 0 0 {name=l266 lab=pb}
+C {lab_pin.sym} 340 2830 0 0 {name=l267 lab=vdda}
+C {lab_pin.sym} 340 2860 0 0 {name=l268 lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 2860 0 0 {name=MKB l=0.5u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+T {cascode bias, y = Vx + Vgs at unit density} 600 2910 0 0 0.15 0.15 {}
+C {lab_pin.sym} 660 2830 0 0 {name=l269 lab=y}
+C {lab_pin.sym} 620 2860 0 0 {name=l270 lab=y}
+C {lab_pin.sym} 660 2890 0 0 {name=l271 lab=z}
 C {lab_pin.sym} 660 2860 0 0 {name=l272 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 2860 0 0 {name=MU0 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {bit 0, 1 unit} 920 2910 0 0 0.15 0.15 {}
-C {lab_pin.sym} 980 2830 0 0 {name=l273 lab=u0}
-C {lab_pin.sym} 940 2860 0 0 {name=l274 lab=x}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 2860 0 0 {name=MDB l=2u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+T {replica of the diode, z sits at Vx} 920 2910 0 0 0.15 0.15 {}
+C {lab_pin.sym} 980 2830 0 0 {name=l273 lab=z}
+C {lab_pin.sym} 940 2860 0 0 {name=l274 lab=z}
 C {lab_pin.sym} 980 2890 0 0 {name=l275 lab=vssa}
 C {lab_pin.sym} 980 2860 0 0 {name=l276 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 2860 0 0 {name=MK0 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {cascode holds the mirror drain at Vx} 1240 2910 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1300 2830 0 0 {name=l277 lab=k0}
-C {lab_pin.sym} 1260 2860 0 0 {name=l278 lab=y}
-C {lab_pin.sym} 1300 2890 0 0 {name=l279 lab=u0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 2860 0 0 {name=MU0 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 0, 1 unit} 1240 2910 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1300 2830 0 0 {name=l277 lab=u0}
+C {lab_pin.sym} 1260 2860 0 0 {name=l278 lab=x}
+C {lab_pin.sym} 1300 2890 0 0 {name=l279 lab=vssa}
 C {lab_pin.sym} 1300 2860 0 0 {name=l280 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2860 0 0 {name=MSP0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {one switch a side, scaled with the bit, so each output sees a load in proportion to its trim current} 1560 2910 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1620 2830 0 0 {name=l281 lab=outp}
-C {lab_pin.sym} 1580 2860 0 0 {name=l282 lab=gp0}
-C {lab_pin.sym} 1620 2890 0 0 {name=l283 lab=k0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2860 0 0 {name=MK0 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode holds the mirror drain at Vx} 1560 2910 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1620 2830 0 0 {name=l281 lab=k0}
+C {lab_pin.sym} 1580 2860 0 0 {name=l282 lab=y}
+C {lab_pin.sym} 1620 2890 0 0 {name=l283 lab=u0}
 C {lab_pin.sym} 1620 2860 0 0 {name=l284 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3120 0 0 {name=MSN0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 3090 0 0 {name=l285 lab=outn}
-C {lab_pin.sym} -20 3120 0 0 {name=l286 lab=gn0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3120 0 0 {name=MSP0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {one switch a side, scaled with the bit, so each output sees a load in proportion to its trim current} -40 3170 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 3090 0 0 {name=l285 lab=outp}
+C {lab_pin.sym} -20 3120 0 0 {name=l286 lab=gp0}
 C {lab_pin.sym} 20 3150 0 0 {name=l287 lab=k0}
 C {lab_pin.sym} 20 3120 0 0 {name=l288 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 3120 0 0 {name=MSD0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {an idle bit keeps its current in vdda, so its mirror and cascode never collapse} 280 3170 0 0 0.15 0.15 {}
-C {lab_pin.sym} 340 3090 0 0 {name=l289 lab=vdda}
-C {lab_pin.sym} 300 3120 0 0 {name=l290 lab=gd0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 3120 0 0 {name=MSN0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 3090 0 0 {name=l289 lab=outn}
+C {lab_pin.sym} 300 3120 0 0 {name=l290 lab=gn0}
 C {lab_pin.sym} 340 3150 0 0 {name=l291 lab=k0}
 C {lab_pin.sym} 340 3120 0 0 {name=l292 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 3120 0 0 {name=MU1 l=2u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-T {bit 1, 2 units} 600 3170 0 0 0.15 0.15 {}
-C {lab_pin.sym} 660 3090 0 0 {name=l293 lab=u1}
-C {lab_pin.sym} 620 3120 0 0 {name=l294 lab=x}
-C {lab_pin.sym} 660 3150 0 0 {name=l295 lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 3120 0 0 {name=MSD0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {an idle bit keeps its current in vdda, so its mirror and cascode never collapse} 600 3170 0 0 0.15 0.15 {}
+C {lab_pin.sym} 660 3090 0 0 {name=l293 lab=dump}
+C {lab_pin.sym} 620 3120 0 0 {name=l294 lab=gd0}
+C {lab_pin.sym} 660 3150 0 0 {name=l295 lab=k0}
 C {lab_pin.sym} 660 3120 0 0 {name=l296 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 3120 0 0 {name=MK1 l=0.5u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 3090 0 0 {name=l297 lab=k1}
-C {lab_pin.sym} 940 3120 0 0 {name=l298 lab=y}
-C {lab_pin.sym} 980 3150 0 0 {name=l299 lab=u1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 3120 0 0 {name=MU1 l=2u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+T {bit 1, 2 units} 920 3170 0 0 0.15 0.15 {}
+C {lab_pin.sym} 980 3090 0 0 {name=l297 lab=u1}
+C {lab_pin.sym} 940 3120 0 0 {name=l298 lab=x}
+C {lab_pin.sym} 980 3150 0 0 {name=l299 lab=vssa}
 C {lab_pin.sym} 980 3120 0 0 {name=l300 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 3120 0 0 {name=MSP1 l=0.13u w=0.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 3090 0 0 {name=l301 lab=outp}
-C {lab_pin.sym} 1260 3120 0 0 {name=l302 lab=gp1}
-C {lab_pin.sym} 1300 3150 0 0 {name=l303 lab=k1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 3120 0 0 {name=MK1 l=0.5u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 3090 0 0 {name=l301 lab=k1}
+C {lab_pin.sym} 1260 3120 0 0 {name=l302 lab=y}
+C {lab_pin.sym} 1300 3150 0 0 {name=l303 lab=u1}
 C {lab_pin.sym} 1300 3120 0 0 {name=l304 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3120 0 0 {name=MSN1 l=0.13u w=0.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 3090 0 0 {name=l305 lab=outn}
-C {lab_pin.sym} 1580 3120 0 0 {name=l306 lab=gn1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3120 0 0 {name=MSP1 l=0.13u w=0.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 3090 0 0 {name=l305 lab=outp}
+C {lab_pin.sym} 1580 3120 0 0 {name=l306 lab=gp1}
 C {lab_pin.sym} 1620 3150 0 0 {name=l307 lab=k1}
 C {lab_pin.sym} 1620 3120 0 0 {name=l308 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3380 0 0 {name=MSD1 l=0.13u w=0.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 3350 0 0 {name=l309 lab=vdda}
-C {lab_pin.sym} -20 3380 0 0 {name=l310 lab=gd1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3380 0 0 {name=MSN1 l=0.13u w=0.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3350 0 0 {name=l309 lab=outn}
+C {lab_pin.sym} -20 3380 0 0 {name=l310 lab=gn1}
 C {lab_pin.sym} 20 3410 0 0 {name=l311 lab=k1}
 C {lab_pin.sym} 20 3380 0 0 {name=l312 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 3380 0 0 {name=MU2 l=2u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-T {bit 2, 4 units} 280 3430 0 0 0.15 0.15 {}
-C {lab_pin.sym} 340 3350 0 0 {name=l313 lab=u2}
-C {lab_pin.sym} 300 3380 0 0 {name=l314 lab=x}
-C {lab_pin.sym} 340 3410 0 0 {name=l315 lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 3380 0 0 {name=MSD1 l=0.13u w=0.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 3350 0 0 {name=l313 lab=dump}
+C {lab_pin.sym} 300 3380 0 0 {name=l314 lab=gd1}
+C {lab_pin.sym} 340 3410 0 0 {name=l315 lab=k1}
 C {lab_pin.sym} 340 3380 0 0 {name=l316 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 3380 0 0 {name=MK2 l=0.5u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 3350 0 0 {name=l317 lab=k2}
-C {lab_pin.sym} 620 3380 0 0 {name=l318 lab=y}
-C {lab_pin.sym} 660 3410 0 0 {name=l319 lab=u2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 3380 0 0 {name=MU2 l=2u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+T {bit 2, 4 units} 600 3430 0 0 0.15 0.15 {}
+C {lab_pin.sym} 660 3350 0 0 {name=l317 lab=u2}
+C {lab_pin.sym} 620 3380 0 0 {name=l318 lab=x}
+C {lab_pin.sym} 660 3410 0 0 {name=l319 lab=vssa}
 C {lab_pin.sym} 660 3380 0 0 {name=l320 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 3380 0 0 {name=MSP2 l=0.13u w=0.5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 3350 0 0 {name=l321 lab=outp}
-C {lab_pin.sym} 940 3380 0 0 {name=l322 lab=gp2}
-C {lab_pin.sym} 980 3410 0 0 {name=l323 lab=k2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 3380 0 0 {name=MK2 l=0.5u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 3350 0 0 {name=l321 lab=k2}
+C {lab_pin.sym} 940 3380 0 0 {name=l322 lab=y}
+C {lab_pin.sym} 980 3410 0 0 {name=l323 lab=u2}
 C {lab_pin.sym} 980 3380 0 0 {name=l324 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 3380 0 0 {name=MSN2 l=0.13u w=0.5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 3350 0 0 {name=l325 lab=outn}
-C {lab_pin.sym} 1260 3380 0 0 {name=l326 lab=gn2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 3380 0 0 {name=MSP2 l=0.13u w=0.5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 3350 0 0 {name=l325 lab=outp}
+C {lab_pin.sym} 1260 3380 0 0 {name=l326 lab=gp2}
 C {lab_pin.sym} 1300 3410 0 0 {name=l327 lab=k2}
 C {lab_pin.sym} 1300 3380 0 0 {name=l328 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3380 0 0 {name=MSD2 l=0.13u w=0.5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 3350 0 0 {name=l329 lab=vdda}
-C {lab_pin.sym} 1580 3380 0 0 {name=l330 lab=gd2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3380 0 0 {name=MSN2 l=0.13u w=0.5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 3350 0 0 {name=l329 lab=outn}
+C {lab_pin.sym} 1580 3380 0 0 {name=l330 lab=gn2}
 C {lab_pin.sym} 1620 3410 0 0 {name=l331 lab=k2}
 C {lab_pin.sym} 1620 3380 0 0 {name=l332 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3640 0 0 {name=MU3 l=2u w=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
-T {bit 3, 8 units} -40 3690 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 3610 0 0 {name=l333 lab=u3}
-C {lab_pin.sym} -20 3640 0 0 {name=l334 lab=x}
-C {lab_pin.sym} 20 3670 0 0 {name=l335 lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3640 0 0 {name=MSD2 l=0.13u w=0.5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3610 0 0 {name=l333 lab=dump}
+C {lab_pin.sym} -20 3640 0 0 {name=l334 lab=gd2}
+C {lab_pin.sym} 20 3670 0 0 {name=l335 lab=k2}
 C {lab_pin.sym} 20 3640 0 0 {name=l336 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 3640 0 0 {name=MK3 l=0.5u w=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 3610 0 0 {name=l337 lab=k3}
-C {lab_pin.sym} 300 3640 0 0 {name=l338 lab=y}
-C {lab_pin.sym} 340 3670 0 0 {name=l339 lab=u3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 3640 0 0 {name=MU3 l=2u w=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+T {bit 3, 8 units} 280 3690 0 0 0.15 0.15 {}
+C {lab_pin.sym} 340 3610 0 0 {name=l337 lab=u3}
+C {lab_pin.sym} 300 3640 0 0 {name=l338 lab=x}
+C {lab_pin.sym} 340 3670 0 0 {name=l339 lab=vssa}
 C {lab_pin.sym} 340 3640 0 0 {name=l340 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 3640 0 0 {name=MSP3 l=0.13u w=0.5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 3610 0 0 {name=l341 lab=outp}
-C {lab_pin.sym} 620 3640 0 0 {name=l342 lab=gp3}
-C {lab_pin.sym} 660 3670 0 0 {name=l343 lab=k3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 3640 0 0 {name=MK3 l=0.5u w=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 3610 0 0 {name=l341 lab=k3}
+C {lab_pin.sym} 620 3640 0 0 {name=l342 lab=y}
+C {lab_pin.sym} 660 3670 0 0 {name=l343 lab=u3}
 C {lab_pin.sym} 660 3640 0 0 {name=l344 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 3640 0 0 {name=MSN3 l=0.13u w=0.5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 3610 0 0 {name=l345 lab=outn}
-C {lab_pin.sym} 940 3640 0 0 {name=l346 lab=gn3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 3640 0 0 {name=MSP3 l=0.13u w=0.5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 3610 0 0 {name=l345 lab=outp}
+C {lab_pin.sym} 940 3640 0 0 {name=l346 lab=gp3}
 C {lab_pin.sym} 980 3670 0 0 {name=l347 lab=k3}
 C {lab_pin.sym} 980 3640 0 0 {name=l348 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 3640 0 0 {name=MSD3 l=0.13u w=0.5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 3610 0 0 {name=l349 lab=vdda}
-C {lab_pin.sym} 1260 3640 0 0 {name=l350 lab=gd3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 3640 0 0 {name=MSN3 l=0.13u w=0.5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 3610 0 0 {name=l349 lab=outn}
+C {lab_pin.sym} 1260 3640 0 0 {name=l350 lab=gn3}
 C {lab_pin.sym} 1300 3670 0 0 {name=l351 lab=k3}
 C {lab_pin.sym} 1300 3640 0 0 {name=l352 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3640 0 0 {name=MUX l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {extra unit, 16 - m below code 16} 1560 3690 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1620 3610 0 0 {name=l353 lab=ux}
-C {lab_pin.sym} 1580 3640 0 0 {name=l354 lab=x}
-C {lab_pin.sym} 1620 3670 0 0 {name=l355 lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3640 0 0 {name=MSD3 l=0.13u w=0.5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 3610 0 0 {name=l353 lab=dump}
+C {lab_pin.sym} 1580 3640 0 0 {name=l354 lab=gd3}
+C {lab_pin.sym} 1620 3670 0 0 {name=l355 lab=k3}
 C {lab_pin.sym} 1620 3640 0 0 {name=l356 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3900 0 0 {name=MKX l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 3870 0 0 {name=l357 lab=kx}
-C {lab_pin.sym} -20 3900 0 0 {name=l358 lab=y}
-C {lab_pin.sym} 20 3930 0 0 {name=l359 lab=ux}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3900 0 0 {name=MUX l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {extra unit, 16 - m below code 16} -40 3950 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 3870 0 0 {name=l357 lab=ux}
+C {lab_pin.sym} -20 3900 0 0 {name=l358 lab=x}
+C {lab_pin.sym} 20 3930 0 0 {name=l359 lab=vssa}
 C {lab_pin.sym} 20 3900 0 0 {name=l360 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 3900 0 0 {name=MSNX l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 3870 0 0 {name=l361 lab=outn}
-C {lab_pin.sym} 300 3900 0 0 {name=l362 lab=t4b}
-C {lab_pin.sym} 340 3930 0 0 {name=l363 lab=kx}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 3900 0 0 {name=MKX l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 3870 0 0 {name=l361 lab=kx}
+C {lab_pin.sym} 300 3900 0 0 {name=l362 lab=y}
+C {lab_pin.sym} 340 3930 0 0 {name=l363 lab=ux}
 C {lab_pin.sym} 340 3900 0 0 {name=l364 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 3900 0 0 {name=MSDX l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 3870 0 0 {name=l365 lab=vdda}
-C {lab_pin.sym} 620 3900 0 0 {name=l366 lab=t4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 3900 0 0 {name=MSNX l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 3870 0 0 {name=l365 lab=outn}
+C {lab_pin.sym} 620 3900 0 0 {name=l366 lab=t4b}
 C {lab_pin.sym} 660 3930 0 0 {name=l367 lab=kx}
 C {lab_pin.sym} 660 3900 0 0 {name=l368 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 3900 0 0 {name=MSPX l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {dummy of MSNX, so outp and outn carry the same off switches} 920 3950 0 0 0.15 0.15 {}
-C {lab_pin.sym} 980 3870 0 0 {name=l369 lab=outp}
-C {lab_pin.sym} 940 3900 0 0 {name=l370 lab=vssa}
-C {lab_pin.sym} 980 3930 0 0 {name=l371 lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 3900 0 0 {name=MSDX l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 3870 0 0 {name=l369 lab=dump}
+C {lab_pin.sym} 940 3900 0 0 {name=l370 lab=t4}
+C {lab_pin.sym} 980 3930 0 0 {name=l371 lab=kx}
 C {lab_pin.sym} 980 3900 0 0 {name=l372 lab=vssa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 3900 0 0 {name=MPH l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cuts the idle path to vdda in power-down} 1240 3950 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1300 3930 0 0 {name=l373 lab=dump}
+C {lab_pin.sym} 1260 3900 0 0 {name=l374 lab=pd}
+C {lab_pin.sym} 1300 3870 0 0 {name=l375 lab=vdda}
+C {lab_pin.sym} 1300 3900 0 0 {name=l376 lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3900 0 0 {name=MSPX l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {dummy of MSNX, so outp and outn carry the same off switches} 1560 3950 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1620 3870 0 0 {name=l377 lab=outp}
+C {lab_pin.sym} 1580 3900 0 0 {name=l378 lab=vssa}
+C {lab_pin.sym} 1620 3930 0 0 {name=l379 lab=vssa}
+C {lab_pin.sym} 1620 3900 0 0 {name=l380 lab=vssa}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=t4}
 C {ipin.sym} -400 -260 0 0 {name=p2 lab=t3}
 C {ipin.sym} -400 -220 0 0 {name=p3 lab=t2}

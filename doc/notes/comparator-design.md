@@ -7,7 +7,7 @@ Each of the three comparators is a resistively loaded NMOS preamp driving a Stro
 | Cell | Ports | Contents |
 |---|---|---|
 | preamp | inp inn outp outn nbias vdda vssa | pair w=20u l=0.5u ng=4, tail of four w=4u l=1u units (20 uA), rppd loads w=1u l=138u (36 kOhm), cap_cmim 3.6 x 3.6 um on each output |
-| trim_dac | t4 t3 t2 t1 t0 outp outn pd vref vdda vssa | rppd w=0.5u l=1060u from vref into a diode of nine units (w=1u l=2u), cascoded binary mirrors, one switch each to outp, outn or vdda, NOR gates for the switch gates |
+| trim_dac | t4 t3 t2 t1 t0 outp outn pd vref vdda vssa | rppd w=0.5u l=947u from vref into a diode of nine units (w=1u l=2u) with rppd l=2706u across it, cascoded binary mirrors, one switch each to outp, outn or vdda, NOR gates for the switch gates |
 | strongarm | inp inn lclk sb rb vdda vssa | input pair w=3u l=0.15u ng=2, evaluates while lclk is high |
 | sr_latch | sb rb out vdda vssa | input inverters, NOR pair, output driver and a dummy driver |
 | comp_clkbuf | clk pd lclk vdda vssa | lclk = NOR(clk, pd), then two inverters |
@@ -40,6 +40,8 @@ Two rules keep the steps even (see comparator-trim-switches.md and comparator-tr
 - Each path is a single switch between an output and its mirror. An output sees either a conducting path, whose load is in proportion to its current, or an off drain, and both outputs carry the same off drains (a dummy on outp matches the extra unit's switch). The kickback of the latch therefore meets equal loads at code 16 and loads in proportion to the trim current elsewhere.
 - A bit that is not steered to an output goes to vdda, so no mirror drain or cascode ever collapses, and a code change does not kick the diode x or the cascode bias y.
 
+In power-down a PMOS header (MPH) cuts that path to vdda and an NMOS (MUBS) cuts the replica leg, because the off-current of the four-unit MUB through the replica mirror was 66 nA a comparator at fast_hot. The DAC then draws about 38 nA from vdda at fast_hot in power-down at code 16, against 44 nA for the first circuit.
+
 The diode of nine units (w = 1 um, l = 2 um) takes its current from vref through R1 (rppd w = 0.5 um, l = 947 um), less what R2 (l = 2706 um, from x to vssa) draws, so the unit current is (vref - 1.35 Vx) / R1 / 9, where Vx is the diode's Vgs (0.16 V at fast_hot, 0.23 V at tt, 0.32 V at slow_cold). The mirror outputs are cascoded with a gate bias y = Vx + Vgs from a replica stack of four units, so every mirror drain sits at Vx like the diode. The DAC draws about 1.6 uA from vref and about 3.2 uA from vdda at every code (16 units and the replica).
 
 The step is I_unit / gm. With R1 alone (l = 1060 um) a unit gave 4.08 to 4.17 mV at the preamp output at all three corners, and the step still spread from 0.604 mV at fast_hot to 0.690 mV at slow_cold, because the preamp gain runs from 5.9 at slow_cold to 6.8 at fast_hot. R2 makes the unit current fall faster with Vx, that is at slow_cold, which takes out most of that spread for 2.7 mm more rppd in each comparator.
@@ -53,21 +55,23 @@ From benches/comparator.sp and benches/comparator_noise.sp, schematic with wire 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | gain_db | 16.2 | 17.9 | 14.9 |
-| tau_ns (preamp output pole) | 1.33 | 1.50 | 1.22 |
-| offset_raw_mv | 0.00 | 0.00 | -0.003 |
-| trim_step_mv | 0.642 | 0.453 | 0.858 |
-| trim_min_mv, trim_max_mv | -10.36, 9.67 | -7.30, 6.82 | -13.89, 12.95 |
+| tau_ns (preamp output pole) | 1.45 | 1.64 | 1.29 |
+| offset_raw_mv | 0.00 | 0.00 | 0.003 |
+| trim_step_mv | 0.631 | 0.418 | 0.880 |
+| trim_min_mv, trim_max_mv | -10.20, 9.52 | -6.75, 6.30 | -14.25, 13.30 |
 | trim_sign | +1 | +1 | +1 |
 | margin_tail_mv | 179 | 121 | 237 |
 | margin_pair_mv | 309 | 309 | 330 |
 | decide_pos, decide_neg (±0.4 mV) | 1, 1 | 1, 1 | 1, 1 |
-| t_decide_ns | 0.67 | 1.36 | 0.44 |
-| i_vdda_ua, i_vref_ua | 23.3, 1.45 | 20.4, 1.18 | 26.0, 1.75 |
-| noise_uv_rms (estimate from .noise) | 142 | 109 | 174 |
+| t_decide_ns | 0.67 | 1.37 | 0.45 |
+| i_vdda_ua, i_vref_ua | 27.2, 1.59 | 23.2, 1.30 | 31.1, 1.92 |
+| noise_uv_rms (estimate from .noise) | 136 | 105 | 167 |
 | white_nv_rthz at 10 MHz | 10.1 | 8.3 | 11.7 |
+
+The trim switches, scaled with their bits, put a few fF more on each preamp output than the first trim DAC did (16 units of switch drain against 5), which moved the output pole from 1.33 to 1.45 ns at tt and lowered the noise estimate. The bench's trim step differs from the trim bench's because the bench feeds nbias from a fixed 5 uA.
 
 The noise is the preamp output noise integrated from 1 kHz to 100 GHz and divided by the low-frequency gain, with the latch held in reset as its load. It is an estimate, since ngspice has no periodic noise analysis. The same deck checks that rppd makes thermal noise (rppd_noise_ratio = 1.00 against 4kTR).
 
 The margins read the PSP vdss of the devices (@n...[vdss]), which works on the schematic only.
 
-Not run yet: mismatch, power-down current, and the crossing corners.
+Not run yet on this bench: mismatch and the crossing corners. The trim bench covers the trim in four mismatch samples at tt (doc/notes/trim-bench.md).
