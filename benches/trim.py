@@ -17,14 +17,14 @@ bounds = {name: trim.Bounds() for name in trim.COMPARATORS}
 trim_header = bench.trim_header()
 found = None
 with bench.core(trim_header, "trim27") as run:
-    codes, across, residual27 = trim.search(run.decide, RISING, bounds)
+    codes, across, expected = trim.search(run.decide, RISING, bounds)
     # at tt and in its samples the corner is the trim condition itself, so the same run goes on
     if trim_header == bench.header:
-        found = trim.measure(run.decide, codes, across, RISING, residual27, bounds)
+        found = trim.measure(run.decide, codes, across, RISING, expected, bounds)
     cycles = run.cycles
 if found is None:
     with bench.core(bench.header, "corner") as run:
-        found = trim.measure(run.decide, codes, across, RISING, residual27)
+        found = trim.measure(run.decide, codes, across, RISING, expected)
         cycles += run.cycles
 alpha = attenuation.measure(bench.header, bench.netlist, bench.folder)
 

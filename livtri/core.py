@@ -9,6 +9,11 @@ from . import spice
 from .trim import CODES, COMPARATORS
 
 VCM = 0.65          # top-plate common mode
+
+# Two comparators that decide in exactly the same or exactly mirrored states (the outer ones often
+# sit at codes 17 and 15 with opposite inputs) stopped resumed runs with too small a time step, and
+# 1 nV on one of them was enough to pass. Their common modes therefore sit 0.1 mV apart.
+APART = {"hi": 0.1e-3, "mid": 0.0, "lo": -0.1e-3}
 SOURCE_OHMS = 1000  # top plates seen through the DAC
 TOPS = {"hi": ("thp", "thn"), "mid": ("tmp", "tmn"), "lo": ("tlp", "tln")}
 MAX_CYCLES = 400
@@ -25,9 +30,9 @@ STEP = 1e-9
 # Trapezoidal integration runs the core 20 to 30% faster at slow_cold than gear.
 OPTIONS = "method=trap reltol=1e-4"
 
-# Now and then a resumed run stops with too small a time step at a clock edge or a latch decision,
-# where a batch run of the same sources passes. The state of the core hardly outlives a cycle, so a
-# fresh run that warms up on the previous cycle's settings takes over, at most this many times a cycle.
+# Should a resumed run still stop with too small a time step, a fresh run that warms up on the
+# previous cycle's settings takes over, since the state of the core hardly outlives a cycle. This
+# happens at most this many times a cycle.
 RESTARTS = 2
 
 ERRORS = re.compile(r"(?im)^.*(error|aborted|timestep too small|singular matrix|no such vector|could not find).*$")
@@ -77,8 +82,8 @@ def sources(settings, vdd):
         for bit in range(5):
             values[f"vtrim_{name}{bit}"] = f"{vdd if code >> bit & 1 else 0}"
         positive, negative = TOPS[name][1], TOPS[name][0]
-        values[f"v{positive}"] = f"{VCM + value / 2:.9f}"
-        values[f"v{negative}"] = f"{VCM - value / 2:.9f}"
+        values[f"v{positive}"] = f"{VCM + APART[name] + value / 2:.9f}"
+        values[f"v{negative}"] = f"{VCM + APART[name] - value / 2:.9f}"
     return values
 
 

@@ -14,9 +14,8 @@ COMPARATORS = ("hi", "mid", "lo")
 STEP_GUESS = 0.65e-3
 REACH = 30e-3              # no threshold is sought beyond this
 FINE = 10e-6               # bracket of the residual and step thresholds
-CHOICE = 50e-6             # bracket that decides the middle code at 27 C
 COARSE = 80e-6             # bracket of the raw and end-of-range thresholds
-DRIFT = 0.3e-3             # guessed move of a threshold from 27 C to a corner
+DRIFT = 0.1e-3             # guessed move of a threshold from 27 C to a corner
 RANGE_ERROR = 0.6e-3       # guessed error of the code 0 threshold from the step
 ENDS_ERROR = 0.2e-3        # guessed error of the code 31 threshold from code 0
 
@@ -136,7 +135,8 @@ def locate(bounds, code, guess, resolution):
 
 
 def trim_one(name, bounds, rising):
-    """Code of one comparator by the outward rule, the code across from it, and its threshold there.
+    """Code of one comparator by the outward rule, the code across zero from it, and where its threshold
+    is expected, (low, high).
 
     The middle comparator takes the code nearest zero, the upper one the code whose threshold lies
     between GUARD and one step above it, and the lower one between -GUARD and one step below, so
@@ -144,36 +144,35 @@ def trim_one(name, bounds, rising):
     level = {"hi": GUARD, "mid": 0.0, "lo": -GUARD}[name]
     b = yield from boundary(bounds, rising, level)
     upper, lower = (b, b - 1) if rising else (b - 1, b)
-    if name == "lo":
-        residual = yield from locate(bounds, lower, (level - 2 * STEP_GUESS, level), CHOICE)
-        return lower, upper, residual
-    residual = yield from locate(bounds, upper, (level, level + 2 * STEP_GUESS), CHOICE)
     if name == "hi":
-        return upper, lower, residual
-    # one decision settles which side is nearer: is -threshold(upper) above threshold(lower)?
-    nearer_upper = yield (lower, -residual)
-    bounds.add(lower, -residual, nearer_upper)
+        return upper, lower, (level, level + 1.1 * STEP_GUESS)
+    if name == "lo":
+        return lower, upper, (level - 1.1 * STEP_GUESS, level)
+    # one decision settles the nearer side, against half a nominal step
+    nearer_upper = yield (upper, STEP_GUESS / 2)
+    bounds.add(upper, STEP_GUESS / 2, nearer_upper)
     if nearer_upper:
-        return upper, lower, residual
-    return lower, upper, bounds.threshold(lower)
+        return upper, lower, (0.0, STEP_GUESS / 2)
+    return lower, upper, (-STEP_GUESS / 2, 0.0)
 
 
 def search(decide, rising, bounds=None):
-    """Trim codes of the three comparators, the code across zero from each, and the residual at 27 C.
-    bounds, one Bounds a comparator, keeps every decision."""
+    """Trim codes of the three comparators, the code across zero from each, and where each residual
+    lies at 27 C. bounds, one Bounds a comparator, keeps every decision."""
     bounds = bounds if bounds is not None else {name: Bounds() for name in COMPARATORS}
     found = drive(decide, {name: trim_one(name, bounds[name], rising) for name in COMPARATORS})
     codes = {name: found[name][0] for name in COMPARATORS}
     across = {name: found[name][1] for name in COMPARATORS}
-    residual = {name: found[name][2] for name in COMPARATORS}
-    return codes, across, residual
+    expected = {name: found[name][2] for name in COMPARATORS}
+    return codes, across, expected
 
 
-def measure_one(bounds, code, across, rising, guess):
+def measure_one(bounds, code, across, rising, expected):
     """Residual at the trim code, the step to the code across zero, the raw threshold at code 16 and
     the thresholds at codes 0 and 31, each from the fewest decisions that bracket it well enough."""
     sign = 1 if rising else -1
-    residual = yield from locate(bounds, code, (guess - DRIFT, guess + DRIFT), FINE)
+    low, high = expected
+    residual = yield from locate(bounds, code, (low - DRIFT, high + DRIFT), FINE)
     below, above = bounds.get(code)
     if below < 0 < above:
         # the outward rows ask on which side of zero the threshold lies, so the bracket gets zero as an end
@@ -201,10 +200,10 @@ def measure_one(bounds, code, across, rising, guess):
     return {"residual": residual, "step": step, "raw": raw, "lowest": lowest, "highest": highest}
 
 
-def measure(decide, codes, across, rising, guesses, bounds=None):
-    """Figures of each comparator at its trim code, see measure_one. guesses are the expected residuals."""
+def measure(decide, codes, across, rising, expected, bounds=None):
+    """Figures of each comparator at its trim code, see measure_one."""
     bounds = bounds if bounds is not None else {name: Bounds() for name in COMPARATORS}
-    return drive(decide, {name: measure_one(bounds[name], codes[name], across[name], rising, guesses[name])
+    return drive(decide, {name: measure_one(bounds[name], codes[name], across[name], rising, expected[name])
                           for name in COMPARATORS})
 
 

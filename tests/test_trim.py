@@ -25,8 +25,8 @@ class Comparators:
 
 def trim_and_measure(comparators, rising=True, same_run=True):
     bounds = {name: trim.Bounds() for name in trim.COMPARATORS}
-    codes, across, residual = trim.search(comparators.decide, rising, bounds)
-    found = trim.measure(comparators.decide, codes, across, rising, residual, bounds if same_run else None)
+    codes, across, expected = trim.search(comparators.decide, rising, bounds)
+    found = trim.measure(comparators.decide, codes, across, rising, expected, bounds if same_run else None)
     return codes, across, found
 
 
@@ -39,7 +39,8 @@ def test_outward_rule_and_residuals(rising):
         assert found[name]["residual"] == pytest.approx(comparators.threshold(name, codes[name]), abs=trim.FINE / 2)
     assert trim.GUARD <= found["hi"]["residual"] < STEP["hi"] + trim.GUARD
     assert -STEP["lo"] - trim.GUARD < found["lo"]["residual"] <= -trim.GUARD
-    assert abs(found["mid"]["residual"]) <= STEP["mid"] / 2 + trim.CHOICE
+    # the middle code is the nearer side against half a nominal step of 0.65 mV
+    assert abs(found["mid"]["residual"]) <= max(trim.STEP_GUESS / 2, STEP["mid"] - trim.STEP_GUESS / 2) + 1e-6
 
 
 def test_known_codes_and_figures():
@@ -70,9 +71,9 @@ def test_outer_codes_keep_a_guard_from_zero():
 def test_separate_corner_run_from_guesses():
     # the corner run starts afresh and only keeps the residuals found at 27 C as guesses
     comparators = Comparators({"hi": 2.0e-3, "mid": -1.2e-3, "lo": 0.4e-3})
-    codes, across, residual = trim.search(comparators.decide, True)
+    codes, across, expected = trim.search(comparators.decide, True)
     moved = Comparators({"hi": 2.9e-3, "mid": -2.0e-3, "lo": -0.5e-3})
-    found = trim.measure(moved.decide, codes, across, True, residual)
+    found = trim.measure(moved.decide, codes, across, True, expected)
     for name in trim.COMPARATORS:
         assert found[name]["residual"] == pytest.approx(moved.threshold(name, codes[name]), abs=trim.FINE / 2)
         assert found[name]["step"] == pytest.approx(STEP[name], abs=trim.FINE)
@@ -84,11 +85,11 @@ def test_cycle_counts():
     trim_and_measure(comparators)
     assert comparators.cycles <= 36
     first = Comparators({"hi": 3.1e-3, "mid": -4.45e-3, "lo": 0.2e-3})
-    codes, across, residual = trim.search(first.decide, True)
-    assert first.cycles <= 12
-    corner = Comparators({"hi": 3.6e-3, "mid": -4.0e-3, "lo": 0.6e-3})
-    trim.measure(corner.decide, codes, across, True, residual)
-    assert corner.cycles <= 32
+    codes, across, expected = trim.search(first.decide, True)
+    assert first.cycles == 6
+    corner = Comparators({"hi": 3.15e-3, "mid": -4.4e-3, "lo": 0.25e-3})
+    trim.measure(corner.decide, codes, across, True, expected)
+    assert corner.cycles <= 30
 
 
 def test_boundary_takes_five_cycles():
@@ -204,8 +205,10 @@ def test_core_drives_each_side_with_half_the_input():
     from livtri import core, spice
     values = core.sources({"hi": (17, 1e-3), "mid": (16, 0.0), "lo": (0, -2e-3)}, 1.2)
     # the upper comparator sees inp = thn, so a positive input raises thn
-    assert float(values["vthn"]) == pytest.approx(0.6505)
-    assert float(values["vthp"]) == pytest.approx(0.6495)
+    assert float(values["vthn"]) - float(values["vthp"]) == pytest.approx(1e-3)
+    assert float(values["vthn"]) + float(values["vthp"]) == pytest.approx(2 * (core.VCM + core.APART["hi"]))
+    # no two comparators share a common mode
+    assert len({float(values[f"v{p}"]) + float(values[f"v{n}"]) for p, n in core.TOPS.values()}) == 3
     assert float(values["vtln"]) - float(values["vtlp"]) == pytest.approx(-2e-3)
     assert [values[f"vtrim_hi{bit}"] for bit in range(5)] == ["1.2", "0", "0", "0", "1.2"]
     assert all(values[f"vtrim_lo{bit}"] == "0" for bit in range(5))

@@ -10,15 +10,15 @@ The core runs in one interactive ngspice session (`ngspice -p`) for each conditi
 |---|---|---|
 | Warm-up | 1 | |
 | Trim code by bisection, at +50 uV (upper), 0 (middle), -50 uV (lower) | 5 | |
-| Threshold at the chosen code, and one decision for the middle's nearer side | 5 to 6 | 50 uV |
-| Residual at the corner, and one decision at 0 if the bracket straddles it | 3 to 7 | 10 uV |
+| The middle comparator's nearer side, one decision at half a nominal step | 0 or 1 | |
+| Residual at the corner, and one decision at 0 if the bracket straddles it | 6 to 8 | 10 uV |
 | Neighbouring code across zero, which gives the step | 6 | 10 uV |
 | Code 16 (raw offset), unless it was one of the two above | 0 to 5 | 80 uV |
 | Code 0, then code 31 from code 0 | 4 and 3 | 80 uV |
 
 A nominal run takes 28 cycles at tt and 34 to 37 at slow_cold and fast_hot, and a mismatch sample 38 to 46, because its codes lie further from 16. At about 1.1 CPU seconds a cycle (1.35 at slow_cold) and a second for the AC run, a trim run costs 40 to 60 CPU seconds, against some 200 for the 26 batch runs of the first bench.
 
-A bracket starts from a guess (the 27 C residual, a step of 0.65 mV, or the steps times the codes) and widens, twice as far each time, when a decision shows the threshold outside it. Once the bracket has shrunk to a quarter of the guess with one end still untested, that end is tried first. At tt, and in the mismatch samples, the corner is the trim condition itself, so one run does both parts and the second part starts from the brackets of the first. At slow_cold and fast_hot the corner run is a second session.
+A bracket starts from a guess (where the search at 27 C left the residual, a step of 0.65 mV, or the steps times the codes) and widens, twice as far each time, when a decision shows the threshold outside it. Once the bracket has shrunk to a quarter of the guess with one end still untested, that end is tried first. At tt, and in the mismatch samples, the corner is the trim condition itself, so one run does both parts and the second part starts from the brackets of the first. At slow_cold and fast_hot the corner run is a second session.
 
 Thresholds at one code repeat within about ±6 uV across different histories of decisions and codes, so the step figure is good to about 0.01 mV.
 
@@ -30,7 +30,7 @@ In a nominal run all three comparators sit within 10 uV of zero at code 16, and 
 
 The core runs with trapezoidal integration, which is 20 to 30% faster than gear at slow_cold, and thresholds from the two agree within one 8 uV step of the search. A `tran` step of 2 ns instead of 1 ns ran 3.6 times faster but moved one threshold by 16 uV, so the step stays at 1 ns.
 
-Now and then a resumed run stops with "timestep too small" at a clock edge or a latch decision (with gear and with trap, two or three runs in twenty), while a batch run of the same PWL sources passes the same point. The state of the core hardly outlives a cycle, so the bench then starts a fresh run that warms up on the previous cycle's settings and repeats the cycle, at most twice a cycle. Its log is the run's name with _2 or _3 behind it.
+Resumed runs stopped with "timestep too small" during a latch decision, two or three runs in twenty at first and often at slow_cold, while a batch run of the same PWL sources passed the same point. Each case had two comparators in exactly the same or exactly mirrored states: in a nominal run the outer ones often sit at codes 17 and 15 with opposite inputs. In the slow_cold case 2 pF on vref or a ramp 0.1 ns later still stopped at the same instant, but 1 nV more on the lower comparator's input let both cases pass. The three top-plate pairs therefore sit at common modes 0.1 mV apart (0.6501, 0.65 and 0.6499 V). Should a run still stop, a fresh run that warms up on the previous cycle's settings repeats the cycle, at most twice a cycle, because the state of the core hardly outlives a cycle. Its log carries _2 or _3 after the run's name.
 
 ## Alpha
 
