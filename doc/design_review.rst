@@ -35,7 +35,7 @@ The plan was reviewed once by reading and calculation, before any circuit existe
    * - R5
      - medium
      - Outer residual offsets pulled inward by half a step make every code boundary non-monotonic and cost about 3 dB of SNDR.
-     - The trim search puts the middle comparator at its nearest zero, the upper one between 0 and one step above, and the lower one between 0 and one step below.
+     - The trim search puts the middle comparator at its nearest zero, the upper one between 0 and one step above, and the lower one between 0 and one step below, both taken against 50 uV from zero so that the drift to a corner cannot turn them inward.
      - ``trim`` bench prints ``hi_residual_sign`` and ``lo_residual_sign`` at every corner. The model's worst sign pattern is pending with the model.
    * - R6
      - medium
@@ -46,7 +46,7 @@ The plan was reviewed once by reading and calculation, before any circuit existe
      - medium
      - Three comparators at -1.9 mV each move the input 0.25 LSB below 767/768 to 769.
      - The residual offset referred to the input is budgeted at 1 LSB over corners.
-     - ``trim`` bench residuals and the ``conversion`` rows. The input-referred figure is pending.
+     - ``trim`` bench prints each residual divided by its copy's alpha and the worst as ``offset_input_lsb``, held by the project's row ``residual_offset_input`` with 16 samples. ``conversion`` rows.
    * - R8
      - medium
      - A planted circuit fault aimed at the whole-circuit bench reruns 45 CPU minutes, past the 30-minute CI aim.
@@ -66,7 +66,7 @@ The plan was reviewed once by reading and calculation, before any circuit existe
      - low
      - A 5-bit trim with code 16 neutral spans -16 to +15 steps, so a 0.5 mV step reaches only +7.5 mV.
      - The step is 0.6 to 0.7 mV.
-     - ``trim`` bench prints ``trim_range_low_mv`` and ``trim_range_high_mv`` at every corner.
+     - ``trim`` bench prints ``trim_range_down_mv`` and ``trim_range_up_mv`` at every corner, held by the project's rows.
    * - W1
      - high
      - The sampler's only controls were smp and pd, so during the wake count the logic could not hold the top plates on vcmt with the input switches off. With smp low the plates float and the first sampling loads vcmt after the wake divider is off; with smp high the input is connected against the plan.

@@ -19,25 +19,26 @@ Every figure below comes from the schematic (xschem leaf cells with the kit's ju
 | Figure | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
 | Conversion error, eight inputs after trim | ±2 LSB | 1 LSB | not measured: no result within 55 minutes | not measured: the run stops at its initial point | convert bench, `signoff sim` and the CI run |
-| Supply power at 2 MS/s, vdda and vref | ≤ 250 uW | 171 uW | | | convert bench at tt |
-| Comparator offset after trim at 27 C, worst of three | ≤ 1.9 mV | 0.79 mV (16 mismatch samples) | 0.66 mV | 0.35 mV | trim bench, CI run |
-| Comparator offset before trim, worst of three | reported | 4.65 mV (16 samples) | 0.04 mV | 0.18 mV | trim bench, CI run |
+| Supply power at 2 MS/s, vdda and vref | ≤ 250 uW | 171 uW, before the present trim DAC, which adds about 15 uW | | | convert bench at tt |
+| Comparator offset after trim at 27 C, worst of three | ≤ 1.9 mV | 0.66 mV, 0.23 to 0.73 mV in 4 mismatch samples | 0.64 mV | 0.64 mV | trim bench, `signoff sim` |
+| Comparator offset before trim, worst of three | reported | 0.015 mV, 0.49 to 4.28 mV in 4 samples | 0.003 mV | 0.003 mV | trim bench, `signoff sim` |
 | Wake-up, pd release to the first in-spec sampling | ≤ 1.0 us (0.5 stretch) | 0.343 us | 0.343 us | 0.343 us | wakeup bench: tt and fast_hot from the CI run of the deck that started in power-down, slow_cold from `signoff sim` of the present deck, which fails at fast_hot |
 | Top-plate common mode at the end of the first sampling | 0.65 V | 0.652 V | 0.653 V | 0.652 V | wakeup bench, CI run |
 | Bias start-up current, lower of ramp and release | ≥ 1 uA | 4.99 uA | 2.94 uA | 7.57 uA | bias bench, CI run |
-| Power-down current, vdda and vref, clock stopped | ≤ 1.0 uA at fast_hot | | | 0.91 uA | powerdown bench, CI run |
-| Trim step, least and most of three | 0.6 to 0.7 mV | 0.66 mV | 0.70 mV | 0.18 to 0.66 mV | trim bench, CI run |
-| Trim range from code 16, down and up | ≥ 9.6 and 9.0 mV | 10.8 and 10.2 mV | 11.3 and 10.6 mV | 10.2 and 10.1 mV | trim bench, CI run |
+| Power-down current, vdda and vref, clock stopped | ≤ 1.0 uA at fast_hot | | | 0.89 uA | powerdown bench, `signoff sim` |
+| Trim step, least and most of three | 0.6 to 0.7 mV | 0.650 to 0.673 mV, 0.543 to 0.820 mV in 4 samples | 0.639 mV | 0.639 mV | trim bench, `signoff sim` |
+| Trim range from code 16, down and up | ≥ 9.6 and 9.0 mV | 10.61 and 9.97 mV, at least 9.73 and 9.71 mV in 4 samples | 10.39 and 9.77 mV | 10.17 and 9.51 mV | trim bench, `signoff sim` |
+| Residual offset at the input (residual / alpha), worst of three | ≤ 1 LSB | 0.54 LSB, 0.19 to 0.59 LSB in 4 samples | 0.51 LSB | 0.52 LSB | trim bench, `signoff sim` |
 | Input switch Ron, worst over 0 to 1 V | < 100 Ohm | 32 Ohm | 55 Ohm | 25 Ohm | sampler bench, CI run |
 | End-of-sampling gaps, smp_top to switches and switches to drv_en | ≥ 200 ps | 722 and 798 ps | 988 and 1070 ps | 581 and 645 ps | sampler bench, CI run |
 | Input settling time constant | ≤ 8 ns | 7.2 ns | 8.0 ns | 6.5 ns | sampler bench, CI run |
 | DAC top-plate time constant after an MSB step | ≤ 3 ns | 1.14 ns | 1.44 ns | 0.82 ns | cdac bench, CI run |
-| Preamp tail and pair margins at 0.60 to 0.70 V | ≥ 50 mV | 179 and 309 mV | 121 and 309 mV | 237 and 330 mV | comparator bench, CI run |
-| Latch decision for 0.4 mV | ≤ 8 ns | 0.67 ns | 1.37 ns | 0.45 ns | comparator bench, CI run |
-| Comparator input noise, an estimate from .noise | ≤ 200 uV rms | 142 uV | 109 uV | 174 uV | comparator_noise bench, CI run |
+| Preamp tail and pair margins at 0.60 to 0.70 V | ≥ 50 mV | 179 and 309 mV | 121 and 309 mV | 237 and 330 mV | comparator bench, `signoff sim` |
+| Latch decision for 0.4 mV | ≤ 8 ns | 0.67 ns | 1.37 ns | 0.45 ns | comparator bench, `signoff sim` |
+| Comparator input noise, an estimate from .noise | ≤ 200 uV rms | 136 uV | 105 uV | 167 uV | comparator_noise bench, `signoff sim` |
 | Logic bench failures and unknown outputs after reset | 0 | 0 and 0 | | | logic bench, Icarus |
 
-"CI run" is `signoff run signoff/livtri.toml` in a clean clone (`.ci/run`), whose runs lie in build/signoff/livtri/spec. The block benches use a bench current source for nbias where they stand alone, so the comparator bench's own trim step (0.45 mV at slow_cold) differs from the trim bench's, which runs on the real bias.
+"CI run" is `signoff run signoff/livtri.toml` in a clean clone (`.ci/run`), whose runs lie in build/signoff/livtri/spec. "`signoff sim`" is `signoff sim signoff/livtri.toml BENCH --corner CORNER` on the present circuit. The block benches use a bench current source for nbias where they stand alone, so the comparator bench's own trim step differs from the trim bench's, which runs on the real bias. The outer comparators sit about one step out because the nominal offset is within 10 uV of zero and the search keeps them 50 uV outward (doc/notes/trim-bench.md).
 
 ## Ports
 

@@ -46,7 +46,7 @@ The diode of nine units (w = 1 um, l = 2 um) takes its current from vref through
 
 The step is I_unit / gm. With R1 alone (l = 1060 um) a unit gave 4.08 to 4.17 mV at the preamp output at all three corners, and the step still spread from 0.604 mV at fast_hot to 0.690 mV at slow_cold, because the preamp gain runs from 5.9 at slow_cold to 6.8 at fast_hot. R2 makes the unit current fall faster with Vx, that is at slow_cold, which takes out most of that spread for 2.7 mm more rppd in each comparator.
 
-The step also varies from code to code in a mismatch sample, because a unit mirror (w = 1 um, l = 2 um, weak inversion) has a current mismatch of about 8% (1 sigma). A step that moves one unit varies by that much, and the step at a major carry (7 to 8, 23 to 24) by about four times that. Larger mirrors would slow the diode node, which must settle within the eight wake-up cycles.
+The step also varies from code to code in a mismatch sample, because a unit mirror (w = 1 um, l = 2 um, weak inversion) has a current mismatch of about 8% (1 sigma). A step that moves one unit varies by that much, and the step at a major carry (7 to 8, 23 to 24) by about four times that. In four mismatch samples at tt the step at the trimmed codes ran from 0.54 to 0.82 mV, so the 0.6 to 0.7 mV window holds at the corners but not in every sample. Four times the mirror area would halve the spread, but the diode node, which must settle within the eight wake-up cycles, would slow by the same factor.
 
 ## Results
 

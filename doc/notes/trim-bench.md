@@ -16,7 +16,7 @@ The core runs in one interactive ngspice session (`ngspice -p`) for each conditi
 | Code 16 (raw offset), unless it was one of the two above | 0 to 5 | 80 uV |
 | Code 0, then code 31 from code 0 | 4 and 3 | 80 uV |
 
-A nominal run takes 28 cycles at tt and 34 to 37 at slow_cold and fast_hot, and a mismatch sample 38 to 46, because its codes lie further from 16. At about 1.1 CPU seconds a cycle (1.35 at slow_cold) and a second for the AC run, a trim run costs 40 to 60 CPU seconds, against some 200 for the 26 batch runs of the first bench.
+A nominal run takes 27 cycles at each corner (the runs at 27 C and at the corner together), and a mismatch sample 34 to 40, because its codes lie further from 16. A cycle costs 1.1 to 2 CPU seconds, depending on the corner and on how busy the machine is, so a nominal run of `signoff sim` took 51 to 62 CPU seconds with two other workers on the machine (41 to 50 on a quieter one), against 206 for the 26 batch runs of the first bench at fast_hot. The first decision after the operating point can differ from later ones by 16 uV, so every run starts with a warm-up cycle.
 
 A bracket starts from a guess (where the search at 27 C left the residual, a step of 0.65 mV, or the steps times the codes) and widens, twice as far each time, when a decision shows the threshold outside it. Once the bracket has shrunk to a quarter of the guess with one end still untested, that end is tried first. At tt, and in the mismatch samples, the corner is the trim condition itself, so one run does both parts and the second part starts from the brackets of the first. At slow_cold and fast_hot the corner run is a second session.
 
