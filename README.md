@@ -22,6 +22,11 @@ Every figure below comes from the schematic (xschem leaf cells with the kit's ju
 | Inward shift of the outer thresholds that the decisions force | ≤ 2 h (1 LSB) | 0 h | 0.5 h | 1 h | convert, run A |
 | Supply power at 2 MS/s, vdda and vref | ≤ 250 uW at tt | 135 uW | 94 uW | 195 uW | convert, run A |
 | Operating point of the whole circuit | no fallback past dynamic gmin stepping | gmin stepping | gmin stepping | gmin stepping | convert, run A |
+| Comparator offset after trim at 27 C, worst of three | ≤ 1.9 mV | 0.66 mV, 0.23 to 0.73 mV in 4 mismatch samples | 0.64 mV | 0.64 mV | trim, run E |
+| Comparator offset before trim, worst of three | reported | 0.015 mV, 0.49 to 4.28 mV in 4 samples | 0.003 mV | 0.003 mV | trim, run E |
+| Trim step, least and most of three | 0.6 to 0.7 mV | 0.650 to 0.673 mV, 0.543 to 0.820 mV in 4 samples | 0.639 mV | 0.639 mV | trim, run E |
+| Trim range from code 16, down and up | ≥ 9.6 and 9.0 mV | 10.61 and 9.97 mV, at least 9.73 and 9.71 mV in 4 samples | 10.39 and 9.77 mV | 10.17 and 9.51 mV | trim, run E |
+| Residual offset at the input (residual / alpha), worst of three | ≤ 1 LSB | 0.54 LSB, 0.19 to 0.59 LSB in 4 samples | 0.51 LSB | 0.52 LSB | trim, run E |
 | Wake-up, pd release to the first in-spec sampling | ≤ 1.0 us (0.5 stretch) | 0.439 us | 0.439 us | 0.439 us | wakeup, run B |
 | Top-plate common mode at the end of the first sampling | 0.65 V | 0.653 V | 0.652 V | 0.652 V | wakeup, run B |
 | Bias start-up current, lower of ramp and release | ≥ 1 uA | 4.80 uA | 2.76 uA | 7.36 uA | bias, run C |
@@ -45,6 +50,7 @@ The runs, each of this tree's schematic:
 | B | `signoff sim signoff/livtri.toml wakeup --corner tt,slow_cold,fast_hot -j 3` |
 | C | `signoff sim signoff/livtri.toml sampler cdac comparator comparator_noise bias logic -j 4` |
 | D | `signoff sim signoff/livtri.toml powerdown --corner fast_hot` |
+| E | `signoff sim signoff/livtri.toml trim --corner CORNER --samples 0 -j 1`, and `--corner tt --samples 4 -j 2` for the mismatch samples |
 
 The block benches use a bench current source for nbias where they stand alone, so the comparator bench's own trim step differs from the trim bench's, which runs on the real bias.
 
