@@ -45,3 +45,13 @@ def test_operating_point_method_and_fallback():
     assert spice.operating_point_fallback(clean + source) == "Note: Dynamic gmin stepping failed"
     assert spice.operating_point_fallback(clean + gmin + "Note: Starting source stepping\n") == "Note: Starting source stepping"
     assert spice.operating_point_fallback(clean + gmin + "Note: Transient op started\n") == "Note: Transient op started"
+
+
+def test_alpha_read_and_garbled():
+    from livtri import attenuation
+    output = "a_hi = 6.342e-01\na_mid = 9.279e-01\na_lo = 6.342e-01\n"
+    assert attenuation.read(output) == pytest.approx({"hi": 0.6342, "mid": 0.9279, "lo": 0.6342})
+    with pytest.raises(spice.SimulationError):
+        attenuation.read(output.replace("a_lo = 6.342e-01", "a_lo = 1.9e+00"))
+    with pytest.raises(spice.SimulationError):
+        attenuation.read("a_hi = 6.342e-01\na_mid = 9.279e-01\n")
