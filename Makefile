@@ -7,7 +7,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists logic logic-bench test convert check clean layout rules
+.PHONY: all netlists logic logic-bench test convert check crossings clean layout rules
 
 all: netlists logic
 
@@ -34,9 +34,19 @@ test: all
 convert: all
 	signoff sim signoff/livtri.toml convert --corner tt
 
-# everything CI runs: build, tests, then the whole sign-off
-check: test
-	signoff run signoff/livtri.toml
+# everything CI runs: build, tests, the core's layout and rules, then both sign-offs whole
+check: test layout rules
+	status=0; \
+	signoff run signoff/livtri.toml || status=1; \
+	signoff run signoff/livtri_core.toml || status=1; \
+	exit $$status
+
+# crossings of the ranges, outside CI: block benches, and conversions at both input common modes
+crossings: all
+	signoff sim benches/crossings.toml sampler cdac comparator comparator_noise bias trim \
+	  --corner fast_hot_low,slow_passives_fast,fast_passives_slow --samples 0 -j 2 --out build/crossings
+	signoff sim benches/crossings.toml convert --corner slow_cold --at vcm_in=0.45,0.55 --samples 0 -j 2 \
+	  --out build/crossings_vcm
 
 # comparator core layout and the flat netlist that LVS holds it to
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

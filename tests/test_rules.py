@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-db = pytest.importorskip("klayout.db")
+import klayout.db as db
 
 SCRIPT = Path(__file__).resolve().parent.parent / "layout" / "rules.py"
 spec = importlib.util.spec_from_file_location("rules", SCRIPT)
