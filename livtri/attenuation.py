@@ -15,12 +15,29 @@ BITS = range(10, -1, -1)
 REMAINDER = range(8, -1, -1)
 
 # the drivers only hold their nets, so ideal ones stand in for them here
-DRIVERS = """.subckt cdac_driver d drv_en b vref vdda vssa
+DRIVERS = """.subckt driver_enable drv_en pd en en_b pd_buf vdda vssa
+ren en vssa 1e6
+ren_b en_b vssa 1e6
+rpd_buf pd_buf vssa 1e6
+.ends driver_enable
+.subckt cdac_driver d en en_b pd_buf b vref vdda vssa
 rleak b vssa 1e12
 .ends cdac_driver
-.subckt rem_driver d db r pd vref vdda vssa
+.subckt cdac_driver_2x d en en_b pd_buf b vref vdda vssa
+rleak b vssa 1e12
+.ends cdac_driver_2x
+.subckt cdac_driver_4x d en en_b pd_buf b vref vdda vssa
+rleak b vssa 1e12
+.ends cdac_driver_4x
+.subckt cdac_driver_8x d en en_b pd_buf b vref vdda vssa
+rleak b vssa 1e12
+.ends cdac_driver_8x
+.subckt rem_driver_rise c en en_b r vref vdda vssa
 rhold r vssa 1
-.ends rem_driver"""
+.ends rem_driver_rise
+.subckt rem_driver_fall c en en_b pd_buf r vref vdda vssa
+rhold r vssa 1
+.ends rem_driver_fall"""
 
 
 def deck(header, netlist):
