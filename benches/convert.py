@@ -20,8 +20,8 @@ inputs = [vin for _, vin in adc.eight_inputs()]
 # the input common mode, moved by a crossing run (--at vcm_in=0.45)
 common_mode = float(os.environ.get("SIGNOFF_VCM_IN", top.VCM_IN))
 deck = top.deck(bench.header, bench.netlist, inputs, trim_codes, common_mode)
-output = spice.run(deck, bench.folder, "convert", minutes=75, direct_op=True)
-print(f"operating point: {spice.operating_point_method(output)}")
+output = spice.run(deck, bench.folder, "convert", minutes=75)
+print(f"operating point: {spice.check_operating_point(output, bench.vdd)}")
 conversions, _ = adc.read_log(output)
 if len(conversions) < len(inputs):
     sys.exit(f"{len(conversions)} conversions in the log, {len(inputs)} expected")

@@ -11,8 +11,8 @@ from livtri.bench import Bench, figure
 
 bench = Bench()
 deck, meters = top.powerdown_deck(bench.header, bench.netlist)
-output = spice.run(deck, bench.folder, "powerdown", minutes=20, direct_op=True)
-print(f"operating point: {spice.operating_point_method(output)}")
+output = spice.run(deck, bench.folder, "powerdown", minutes=20)
+print(f"operating point: {spice.check_operating_point(output, bench.vdd)}")
 found = spice.values(output)
 missing = [name for name in ["i_vdda", "i_vref"] + [f"i_{block}_{supply}" for block, supply in meters] if name not in found]
 if missing:

@@ -51,8 +51,11 @@ xadc vinp vinn vref vdda 0 vddd 0 clk rst_n pd trim_hi4 trim_hi3 trim_hi2 trim_h
 .tran 1n {release + 35.3 * period}
 .control
 set num_threads=1
-save xadc.smp xadc.tmp xadc.tmn xadc.vcmt xadc.nbias valid
+save xadc.smp xadc.tmp xadc.tmn xadc.vcmt xadc.nbias xadc.c_hi xadc.c_mid xadc.c_lo valid
 run
+meas tran latch_hi_0 find v(xadc.c_hi) at=0
+meas tran latch_mid_0 find v(xadc.c_mid) at=0
+meas tran latch_lo_0 find v(xadc.c_lo) at=0
 let release = 100e-9
 meas tran sampling_start when v(xadc.smp)=0.6 rise=1
 meas tran sampling_end when v(xadc.smp)=0.6 fall=1

@@ -11,9 +11,7 @@ from livtri import codes as adc
 from livtri import spice, wake
 
 text = (Path(os.environ["SIGNOFF_DIR"]) / "run.log").read_text()
-if fallback := spice.operating_point_fallback(text):
-    sys.exit(f"the operating point needed a fallback: {fallback}")
-print(f"operating point: {spice.operating_point_method(text)}")
+print(f"operating point: {spice.check_operating_point(text, float(os.environ['SIGNOFF_VDD']))}")
 found = spice.values(text)
 if "first_sampling_ns" not in found:
     sys.exit("the deck printed no first_sampling_ns")

@@ -38,9 +38,8 @@ def level(name):
     return (ROOT / "spice" / f"{name}.sp").read_text().replace("$ROOT", str(ROOT))
 
 
-def run(deck, folder, name, minutes=30, direct_op=False):
-    """Run one deck in batch mode on one thread; return its output, or raise on any error.
-    With direct_op, an operating point past dynamic gmin stepping is an error too."""
+def run(deck, folder, name, minutes=30):
+    """Run one deck in batch mode on one thread; return its output, or raise on any error."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
@@ -57,8 +56,6 @@ def run(deck, folder, name, minutes=30, direct_op=False):
     bad = re.search(r"(?im)^.*(error|aborted|timestep too small|singular matrix|no such vector|could not find).*$", output)
     if done.returncode != 0 or bad:
         raise SimulationError(f"{name}: ngspice failed ({bad[0].strip() if bad else f'exit {done.returncode}'}), see {log}")
-    if direct_op and (fallback := operating_point_fallback(output)):
-        raise SimulationError(f"{name}: the operating point needed a fallback ({fallback}), see {log}")
     return output
 
 
@@ -73,13 +70,22 @@ def operating_point_method(output):
     return "direct"
 
 
-def operating_point_fallback(output):
-    """The first line that shows failed gmin stepping, source stepping or a transient operating point,
-    or None. A transient operating point can leave the latches metastable, so a whole-circuit run
-    must not need one. Dynamic gmin stepping that completes is accepted, because ngspice's plain
-    Newton iteration with the kit's PSP models already fails on a chain of six inverters."""
-    found = re.search(r"(?im)^.*(gmin stepping failed|source stepping|transient op\b).*$", output)
-    return found[0].strip() if found else None
+LATCHES = ("latch_hi_0", "latch_mid_0", "latch_lo_0")
+
+
+def check_operating_point(output, vdd):
+    """How the whole circuit reached its operating point, after checking that every SR latch
+    starts cleared. Power-down and reset clear the latches, so a latch at any other level means
+    the operating point left it metastable, which a transient operating point can do."""
+    method = operating_point_method(output)
+    found = values(output)
+    missing = [name for name in LATCHES if name not in found]
+    if missing:
+        raise SimulationError(f"no {', '.join(missing)} in the output")
+    uncleared = {name: found[name] for name in LATCHES if found[name] > 0.2 * vdd}
+    if uncleared:
+        raise SimulationError(f"operating point by {method} leaves latches set or metastable: {uncleared}")
+    return method
 
 
 def values(output):

@@ -10,6 +10,8 @@ VCM_IN = 0.5
 # the end-of-sampling interlock is a loop of ten inversions: starting it at its power-down level
 # lets gmin stepping reach the operating point at every corner
 NODESET = ".nodeset v(xadc.drv_en)=0"
+# the three SR latch outputs at the operating point
+LATCH_MEASURES = [f"meas tran latch_{name}_0 find v(xadc.c_{name}) at=0" for name in ("hi", "mid", "lo")]
 
 
 def edge(k):
@@ -71,8 +73,9 @@ def deck(header, netlist, inputs, codes, common_mode=VCM_IN):
         f".tran 1n {end:.6e}",
         ".control",
         "set num_threads=1",
-        "save vdda#branch vvref#branch valid",
+        "save vdda#branch vvref#branch valid xadc.c_hi xadc.c_mid xadc.c_lo",
         "run",
+        *LATCH_MEASURES,
         f"meas tran i_vdda avg vdda#branch from={first:.6e} to={last:.6e}",
         f"meas tran i_vref avg vvref#branch from={first:.6e} to={last:.6e}",
         ".endc",
@@ -144,8 +147,9 @@ def powerdown_deck(header, netlist, settle=300e-9, end=600e-9):
         f".tran 1n {end:.6e}",
         ".control",
         "set num_threads=1",
-        "save vdda#branch vvref#branch " + " ".join(f"v.xadc.v{supply}_{block}#branch" for block, supply in meters),
+        "save vdda#branch vvref#branch xadc.c_hi xadc.c_mid xadc.c_lo " + " ".join(f"v.xadc.v{supply}_{block}#branch" for block, supply in meters),
         "run",
+        *LATCH_MEASURES,
         f"meas tran i_vdda avg vdda#branch from={settle:.6e} to={end:.6e}",
         f"meas tran i_vref avg vvref#branch from={settle:.6e} to={end:.6e}",
     ]

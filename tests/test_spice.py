@@ -40,11 +40,19 @@ def test_operating_point_method_and_fallback():
     assert spice.operating_point_method(clean + gmin) == "gmin stepping"
     assert spice.operating_point_method(clean + source) == "source stepping"
     assert spice.operating_point_method(clean + transient) == "transient op"
-    for text in (clean, clean + gmin):
-        assert spice.operating_point_fallback(text) is None
-    assert spice.operating_point_fallback(clean + source) == "Note: Dynamic gmin stepping failed"
-    assert spice.operating_point_fallback(clean + gmin + "Note: Starting source stepping\n") == "Note: Starting source stepping"
-    assert spice.operating_point_fallback(clean + gmin + "Note: Transient op started\n") == "Note: Transient op started"
+
+
+def test_operating_point_check_needs_cleared_latches():
+    transient = "Note: Transient op started\nNote: Transient op finished successfully\n"
+    cleared = "latch_hi_0 = 1.2e-08\nlatch_mid_0 = 0.0\nlatch_lo_0 = 3e-09\n"
+    assert spice.check_operating_point("Initial Transient Solution\n" + cleared, 1.2) == "direct"
+    assert spice.check_operating_point(transient + cleared, 1.2) == "transient op"
+    # one latch half way up, or fully set, fails whatever the method
+    for value in ("0.6", "1.2"):
+        with pytest.raises(spice.SimulationError):
+            spice.check_operating_point(transient + cleared.replace("latch_mid_0 = 0.0", f"latch_mid_0 = {value}"), 1.2)
+    with pytest.raises(spice.SimulationError):
+        spice.check_operating_point(cleared.replace("latch_lo_0 = 3e-09\n", ""), 1.2)
 
 
 def test_alpha_read_and_garbled():
