@@ -75,8 +75,8 @@ The plan was reviewed once by reading and calculation, before any circuit existe
    * - C1
      - high
      - The whole-circuit decks started with reset released and the SR latches bistable. The operating point failed gmin and source stepping and fell back to a transient operating point, once at tt and without end at fast_hot.
-     - Reset and power-down give every node a defined level (D1), and the decks start in power-down with reset asserted. ngspice's plain Newton iteration still fails, as it does on six inverters in a chain, so completed dynamic gmin stepping is accepted. A nodeset on drv_en at its power-down level lets gmin stepping settle the end-of-sampling interlock loop.
-     - ``convert``, ``wakeup`` and ``powerdown`` fail on failed gmin stepping, source stepping or a transient operating point, and print the method used. A direct operating point stays in ``signoff/pending``.
+     - Reset and power-down give every node a defined level and clear the SR latches (D1), and the decks start in power-down with reset asserted. ngspice's plain Newton iteration still fails, as it does on six inverters in a chain, and gmin stepping stays fragile at slow_cold. A nodeset on drv_en at its power-down level settles the end-of-sampling interlock loop.
+     - ``convert``, ``wakeup`` and ``powerdown`` fail when an SR latch is not cleared at the operating point, and print the method by which it was reached. A direct operating point stays in ``signoff/pending``.
    * - C2
      - high
      - convert cost 27 CPU minutes at tt and over 40 elsewhere, and the whole CI about 300. 960 of 1400 MOSFETs sat in 80 twelve-device DAC drivers.
@@ -85,8 +85,8 @@ The plan was reviewed once by reading and calculation, before any circuit existe
    * - C3
      - medium
      - The trim step between codes 16 and 17 was 0.18 mV at fast_hot, so the upper residual there was inward.
-     - The trim DAC's first unit is mended.
-     - ``trim_step_low``, ``trim_step_high`` and ``outer_residuals_outward`` at every corner and sample.
+     - The cause is dynamic: each bit's sign switch sat next to the preamp output, so the latch kickback met about 6 fF more on one output than the other. A trim DAC with one switch a path mends it (steps 0.639 to 0.673 mV at the three corners), but with three copies of it the whole circuit does not reach its operating point at slow_cold, so the circuit keeps the earlier trim DAC for now. The search keeps the outer comparators 50 uV outward, so their residuals stay outward at every corner.
+     - ``trim_step_low`` and ``trim_step_high`` at every corner, in ``signoff/pending`` (0.16 mV at fast_hot). ``outer_residuals_outward`` holds. Note on the trim DAC's operating point.
    * - C4
      - medium
      - A residual of one trim step is about 1 h at the input on an outer comparator (alpha 0.64).
