@@ -1,7 +1,12 @@
 #!/usr/bin/env python3
 """Trim bench: codes at 27 C, then residual, step, raw offset and range at the corner, and each residual
-referred to the input through the alpha of its DAC copy."""
+referred to the input through the alpha of its DAC copy.
 
+With --offset-only it finds the codes in the same way but measures only the residual after trim and
+the raw offset at code 16 (the drawn core's configuration, whose one row is the offset after trim),
+and runs no attenuation."""
+
+import argparse
 import sys
 from pathlib import Path
 
@@ -12,6 +17,10 @@ from livtri.bench import RISING, Bench, figure
 
 LSB = 2.0 / 1024
 
+parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+parser.add_argument("--offset-only", action="store_true", help="residual and raw offset only")
+full = not parser.parse_args().offset_only
+
 bench = Bench()
 bounds = {name: trim.Bounds() for name in trim.COMPARATORS}
 trim_header = bench.trim_header()
@@ -20,14 +29,18 @@ with bench.core(trim_header, "trim27") as run:
     codes, across, expected = trim.search(run.decide, RISING, bounds)
     # at tt and in its samples the corner is the trim condition itself, so the same run goes on
     if trim_header == bench.header:
-        found = trim.measure(run.decide, codes, across, RISING, expected, bounds)
+        found = trim.measure(run.decide, codes, across, RISING, expected, bounds, full)
     cycles = run.cycles
 if found is None:
     with bench.core(bench.header, "corner") as run:
-        found = trim.measure(run.decide, codes, across, RISING, expected)
+        found = trim.measure(run.decide, codes, across, RISING, expected, full=full)
         cycles += run.cycles
-alpha = attenuation.measure(bench.header, bench.netlist, bench.folder)
 
-for name, value in trim.figures(codes, found, alpha, LSB).items():
+if full:
+    alpha = attenuation.measure(bench.header, bench.netlist, bench.folder)
+    printed = trim.figures(codes, found, alpha, LSB)
+else:
+    printed = trim.offset_figures(codes, found)
+for name, value in printed.items():
     figure(name, value)
 figure("core_cycles", cycles)

@@ -167,9 +167,10 @@ def search(decide, rising, bounds=None):
     return codes, across, expected
 
 
-def measure_one(bounds, code, across, rising, expected):
+def measure_one(bounds, code, across, rising, expected, full=True):
     """Residual at the trim code, the step to the code across zero, the raw threshold at code 16 and
-    the thresholds at codes 0 and 31, each from the fewest decisions that bracket it well enough."""
+    the thresholds at codes 0 and 31, each from the fewest decisions that bracket it well enough.
+    Without `full`, only the residual and the raw threshold, guessed from the nominal step."""
     sign = 1 if rising else -1
     low, high = expected
     residual = yield from locate(bounds, code, (low - DRIFT, high + DRIFT), FINE)
@@ -179,6 +180,11 @@ def measure_one(bounds, code, across, rising, expected):
         above_zero = yield (code, 0.0)
         bounds.add(code, 0.0, above_zero)
         residual = bounds.threshold(code)
+    if not full:
+        expected = residual + sign * (NEUTRAL - code) * STEP_GUESS
+        spread = 0.15e-3 + 0.12 * abs(NEUTRAL - code) * STEP_GUESS
+        raw = yield from locate(bounds, NEUTRAL, (expected - spread, expected + spread), COARSE)
+        return {"residual": residual, "raw": raw}
     direction = sign * (across - code)
     near, far = residual + direction * 0.5 * STEP_GUESS, residual + direction * 1.45 * STEP_GUESS
     neighbour = yield from locate(bounds, across, (min(near, far), max(near, far)), FINE)
@@ -200,11 +206,24 @@ def measure_one(bounds, code, across, rising, expected):
     return {"residual": residual, "step": step, "raw": raw, "lowest": lowest, "highest": highest}
 
 
-def measure(decide, codes, across, rising, expected, bounds=None):
+def measure(decide, codes, across, rising, expected, bounds=None, full=True):
     """Figures of each comparator at its trim code, see measure_one."""
     bounds = bounds if bounds is not None else {name: Bounds() for name in COMPARATORS}
-    return drive(decide, {name: measure_one(bounds[name], codes[name], across[name], rising, expected[name])
+    return drive(decide, {name: measure_one(bounds[name], codes[name], across[name], rising, expected[name], full)
                           for name in COMPARATORS})
+
+
+def offset_figures(codes, found):
+    """The printed figures of an offset-only run: each comparator's code, residual and raw threshold,
+    then the worst residual and the worst raw threshold of the three."""
+    out = {}
+    for name in COMPARATORS:
+        out[f"code_{name}"] = codes[name]
+        out[f"residual_{name}_mv"] = found[name]["residual"] * 1e3
+        out[f"raw_{name}_mv"] = found[name]["raw"] * 1e3
+    out["offset_mv"] = max(abs(found[name]["residual"]) for name in COMPARATORS) * 1e3
+    out["offset_raw_mv"] = max(abs(found[name]["raw"]) for name in COMPARATORS) * 1e3
+    return out
 
 
 def figures(codes, found, alpha, lsb):

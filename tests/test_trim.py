@@ -92,6 +92,36 @@ def test_cycle_counts():
     assert corner.cycles <= 30
 
 
+@pytest.mark.parametrize("rising", [True, False])
+def test_offset_only_measures_residual_and_raw_in_fewer_cycles(rising):
+    offsets = {"hi": 3.1e-3, "mid": -4.45e-3, "lo": 0.2e-3}
+    full = Comparators(offsets, rising=rising)
+    codes, across, found_full = trim_and_measure(full, rising)
+    short = Comparators(offsets, rising=rising)
+    bounds = {name: trim.Bounds() for name in trim.COMPARATORS}
+    short_codes, short_across, expected = trim.search(short.decide, rising, bounds)
+    found = trim.measure(short.decide, short_codes, short_across, rising, expected, bounds, full=False)
+    assert short_codes == codes
+    for name in trim.COMPARATORS:
+        assert set(found[name]) == {"residual", "raw"}
+        assert found[name]["residual"] == pytest.approx(found_full[name]["residual"], abs=trim.FINE)
+        assert found[name]["raw"] == pytest.approx(offsets[name], abs=trim.COARSE / 2)
+    assert short.cycles <= full.cycles - 8
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_offset_figures_pick_the_worst_in_either_order(swap):
+    first, second = ("hi", "lo") if not swap else ("lo", "hi")
+    found = {first: {"residual": 0.6e-3, "raw": -0.1e-3}, second: {"residual": -0.2e-3, "raw": 2.5e-3},
+             "mid": {"residual": 0.3e-3, "raw": -1.0e-3}}
+    out = trim.offset_figures(CODES, found)
+    assert out["offset_mv"] == pytest.approx(0.6)
+    assert out["offset_raw_mv"] == pytest.approx(2.5)
+    assert out[f"residual_{second}_mv"] == pytest.approx(-0.2)
+    with pytest.raises(KeyError):
+        trim.offset_figures(CODES, {"hi": found["hi"], "mid": found["mid"]})
+
+
 def test_boundary_takes_five_cycles():
     comparators = Comparators({name: 1e-3 for name in trim.COMPARATORS})
     bounds = {name: trim.Bounds() for name in trim.COMPARATORS}
