@@ -41,7 +41,7 @@ The plan was reviewed once by reading and calculation, before any circuit existe
      - medium
      - The middle preamp's gates sit at 0.60 to 0.70 V, so at slow_cold the tail or the pair keeps only a few mV of margin, and a top plate reaches 1.16 V above a 1.08 V supply.
      - The preamp is sized for 50 mV of margin over that range at slow_cold, and the top-plate switch is a transmission gate whose junctions stay reverse biased at 1.16 V.
-     - ``comparator`` bench: ``margin_tail_mv`` and ``margin_pair_mv`` at both common-mode ends. The crossing run at Vin,cm = 0.45 and 0.55 V is pending.
+     - ``comparator`` bench: ``margin_tail_mv`` and ``margin_pair_mv`` at both common-mode ends. Closed by run G of the crossings document: the whole circuit converts within 1 LSB at Vin,cm = 0.45 and 0.55 V at slow_cold.
    * - R7
      - medium
      - Three comparators at -1.9 mV each move the input 0.25 LSB below 767/768 to 769.
@@ -51,7 +51,7 @@ The plan was reviewed once by reading and calculation, before any circuit existe
      - medium
      - A planted circuit fault aimed at the whole-circuit bench reruns 45 CPU minutes, past the 30-minute CI aim.
      - Circuit faults aim at the short benches (trim, bias, powerdown, model).
-     - Wall time printed by ``.ci/run``. The faults themselves are pending.
+     - CPU and wall time printed by ``.ci/run``. The planted fault ``ungated_remainder`` aims at the ``cdac`` bench; the fault aimed at the model is pending with the model.
    * - R9
      - low
      - The SNDR budget summed to the wrong total and referred 250 uV of comparator noise wrongly.
@@ -61,7 +61,7 @@ The plan was reviewed once by reading and calculation, before any circuit existe
      - low
      - A 1.14 um square unit is under the 1.3 um2 minimum MIM area.
      - The unit is 1.15 x 1.15 um, so the input load is 7.3 pF per side at cap wcs and the input switch Ron must stay under 100 Ohm at slow_cold.
-     - ``sampler`` bench prints ``ron_ohm`` at slow_cold (55 Ohm there). DRC of the drawn core is pending.
+     - ``sampler`` bench prints ``ron_ohm`` at slow_cold (55 Ohm there). Only the comparator core is drawn, and it holds no MIM unit; the unit stays 1.15 x 1.15 um in the cdac netlist.
    * - R11
      - low
      - A 5-bit trim with code 16 neutral spans -16 to +15 steps, so a 0.5 mV step reaches only +7.5 mV.

@@ -4,4 +4,6 @@ At fast_hot the first trim DAC moved the threshold by only 0.19 mV from code 15 
 
 Putting the bit switch next to outp made code 16 symmetric, but every conducting path still cost about 0.065 mV at fast_hot, so the steps alternated between 0.61 and 0.74 mV with the number of bits set, and the dangling nodes behind conducting bit switches added a common-mode load that jumped at code 16 (a 0.75 mV step).
 
-Each path is now one switch, scaled with its bit, whose gate comes from a NOR gate (t4 and bit for outp, neither for outn). A path either carries its current or shows only an off drain, so each output sees a load in proportion to its own trim current, which scales the step slightly and leaves it even. The extra unit's switch on outn has an off dummy on outp. Over codes 13 to 20 the step now stays within 0.627 ± 0.016 mV at fast_hot, 0.673 ± 0.008 mV at tt and 0.70 ± 0.005 mV at slow_cold (with R1 alone at l = 1040 um). The NOR gates add 48 MOSFETs to the core, and their PMOS are l = 0.3 um for low power-down leakage.
+In the second cell each path is one switch, scaled with its bit, whose gate comes from a NOR gate (t4 and bit for outp, neither for outn). A path either carries its current or shows only an off drain, so each output sees a load in proportion to its own trim current, which scales the step slightly and leaves it even. The extra unit's switch on outn has an off dummy on outp. Over codes 13 to 20 the step then stayed within 0.627 ± 0.016 mV at fast_hot, 0.673 ± 0.008 mV at tt and 0.70 ± 0.005 mV at slow_cold (with R1 alone at l = 1040 um). The NOR gates add 48 MOSFETs to the core, and their PMOS are l = 0.3 um for low power-down leakage.
+
+That cell is not in the circuit now: with three copies of it the whole circuit does not reach its operating point at slow_cold (see the note on the trim DAC's operating point), so the circuit keeps the first cell and this fault stays open.

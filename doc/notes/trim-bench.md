@@ -35,3 +35,7 @@ Resumed runs stopped with "timestep too small" during a latch decision, two or t
 ## Alpha
 
 The bench also runs one AC analysis of the cdac and the comparator core at 1 MHz, with every main bottom plate driven 1 V differential, the remainder plates at AC ground through ideal drivers, the top switches open and code 16 on the trims. The differential swing of each top-plate pair is that copy's alpha, and each residual divided by it and by 1.953 mV is the residual at the input in LSB. Each open top plate sees vcmt through 1 GOhm so that the operating point converges.
+
+## Offset-only runs
+
+The drawn core's configuration holds one row, the offset after trim, so its bench runs `benches/trim.py --offset-only`. It finds the codes in the same way and then measures only the residual at the trim code and the threshold at code 16 (the offset before trim, printed beside the row), guessed from the nominal step, with no step, range or alpha. A nominal run of the extracted core at tt then takes 16 cycles and 1.1 CPU minutes, against 28 cycles and 1.6 CPU minutes for the whole measurement (`signoff sim signoff/livtri_core.toml trim --corner tt --samples 0 -j 1`).
