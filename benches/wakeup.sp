@@ -4,7 +4,7 @@ Livtri wake-up: power-down release, then two conversions of the centre of code 6
 .include $ROOT/spice/comparator.sp
 .include $ROOT/spice/comparators.sp
 .include $ROOT/spice/livtri.sp
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-4
 .param period={1/24e6}
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
@@ -48,7 +48,7 @@ xadc vinp vinn vref vdda 0 vddd 0 clk rst_n pd trim_hi4 trim_hi3 trim_hi2 trim_h
 * lets gmin stepping reach the operating point at every corner
 .nodeset v(xadc.drv_en)=0
 
-.tran 1n {release + 35.3 * period}
+.tran 2n {release + 35.3 * period}
 .control
 set num_threads=1
 save xadc.smp xadc.tmp xadc.tmn xadc.vcmt xadc.nbias xadc.c_hi xadc.c_mid xadc.c_lo valid
