@@ -3,8 +3,9 @@
 referred to the input through the alpha of its DAC copy.
 
 With --offset-only it finds the codes in the same way but measures only the residual after trim and
-the raw offset at code 16 (the drawn core's configuration, whose one row is the offset after trim),
-and runs no attenuation."""
+the raw offset at code 16, and runs no attenuation. With --bench-bias nbias comes from a bench
+reference instead of the bias cell. The drawn core's configuration uses both, since its one row is
+the offset after trim and the bias is not drawn."""
 
 import argparse
 import sys
@@ -19,20 +20,22 @@ LSB = 2.0 / 1024
 
 parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
 parser.add_argument("--offset-only", action="store_true", help="residual and raw offset only")
-full = not parser.parse_args().offset_only
+parser.add_argument("--bench-bias", action="store_true", help="nbias from a bench reference, no bias cell")
+arguments = parser.parse_args()
+full = not arguments.offset_only
 
 bench = Bench()
 bounds = {name: trim.Bounds() for name in trim.COMPARATORS}
 trim_header = bench.trim_header()
 found = None
-with bench.core(trim_header, "trim27") as run:
+with bench.core(trim_header, "trim27", arguments.bench_bias) as run:
     codes, across, expected = trim.search(run.decide, RISING, bounds)
     # at tt and in its samples the corner is the trim condition itself, so the same run goes on
     if trim_header == bench.header:
         found = trim.measure(run.decide, codes, across, RISING, expected, bounds, full)
     cycles = run.cycles
 if found is None:
-    with bench.core(bench.header, "corner") as run:
+    with bench.core(bench.header, "corner", arguments.bench_bias) as run:
         found = trim.measure(run.decide, codes, across, RISING, expected, full=full)
         cycles += run.cycles
 

@@ -42,8 +42,17 @@ class Stalled(spice.SimulationError):
     pass
 
 
-def deck(header, netlist, settings, vdd):
+# Without the bias cell, nbias comes from a bench reference as in the comparator bench: 5 uA, a
+# quarter of each preamp tail, into one tail unit.
+BENCH_BIAS = [
+    "ibias vdda nbias 5u",
+    "xnref nbias nbias 0 0 sg13_lv_nmos w=4u l=1u ng=1",
+]
+
+
+def deck(header, netlist, settings, vdd, bench_bias=False):
     """The core with its trim pins and top plates on PWL sources that the run alters from cycle to cycle."""
+    bias = BENCH_BIAS if bench_bias else ["xbias nbias vcmt pd wake vref vdda 0 bias"]
     lines = [
         "* Livtri comparator core, trim run",
         header,
@@ -57,7 +66,7 @@ def deck(header, netlist, settings, vdd):
         "vwake wake 0 0",
         f"vclk clk_source 0 pulse({{vdd}} 0 {spice.PERIOD / 2} 0.5n 0.5n {spice.PERIOD / 2 - 0.5e-9} {spice.PERIOD})",
         "rclk clk_source clk 50",
-        "xbias nbias vcmt pd wake vref vdda 0 bias",
+        *bias,
     ]
     values = sources(settings, vdd)
     for name in COMPARATORS:
@@ -105,8 +114,9 @@ class Core:
     """decide({name: (code, input)}) runs one clock cycle and returns {name: True where the input is above the
     threshold}. A run starts with one warm-up cycle on the settings of the cycle before, or on its own."""
 
-    def __init__(self, header, netlist, folder, name, vdd):
+    def __init__(self, header, netlist, folder, name, vdd, bench_bias=False):
         self.header = header
+        self.bench_bias = bench_bias
         self.netlist = netlist
         self.folder = Path(folder)
         self.name = name
@@ -183,7 +193,7 @@ class Core:
         self.runs += 1
         name = self.name if self.runs == 1 else f"{self.name}_{self.runs}"
         path = self.folder / f"{name}.sp"
-        path.write_text(deck(self.header, self.netlist, settings, self.vdd))
+        path.write_text(deck(self.header, self.netlist, settings, self.vdd, self.bench_bias))
         self.values = sources(settings, self.vdd)
         self.log = open(self.folder / f"{name}.log", "w")
         environment = dict(os.environ, OMP_NUM_THREADS="1")

@@ -244,3 +244,15 @@ def test_core_drives_each_side_with_half_the_input():
     assert all(values[f"vtrim_lo{bit}"] == "0" for bit in range(5))
     with pytest.raises(spice.SimulationError):
         core.sources({"hi": (32, 0.0), "mid": (16, 0.0), "lo": (16, 0.0)}, 1.2)
+
+
+def test_core_deck_takes_nbias_from_the_bias_cell_or_a_bench_reference():
+    from livtri import core
+    settings = {name: (16, 0.0) for name in ("hi", "mid", "lo")}
+    with_cell = core.deck("* header", "cells.spice", settings, 1.2)
+    assert "xbias nbias vcmt pd wake vref vdda 0 bias" in with_cell
+    assert "ibias" not in with_cell
+    bench = core.deck("* header", "cells.spice", settings, 1.2, bench_bias=True)
+    assert "xbias" not in bench
+    assert "ibias vdda nbias 5u" in bench
+    assert "xnref nbias nbias 0 0 sg13_lv_nmos w=4u l=1u ng=1" in bench
