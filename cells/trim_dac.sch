@@ -502,6 +502,12 @@ C {lab_pin.sym} 1620 3870 0 0 {name=l377 lab=outp}
 C {lab_pin.sym} 1580 3900 0 0 {name=l378 lab=vssa}
 C {lab_pin.sym} 1620 3930 0 0 {name=l379 lab=vssa}
 C {lab_pin.sym} 1620 3900 0 0 {name=l380 lab=vssa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4160 0 0 {name=MPBH l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {holds pb at vdda in power-down, where only leakage would set it, L = 0.3 um leaks little into the replica} -40 4210 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 4190 0 0 {name=l381 lab=pb}
+C {lab_pin.sym} -20 4160 0 0 {name=l382 lab=pdb}
+C {lab_pin.sym} 20 4130 0 0 {name=l383 lab=vdda}
+C {lab_pin.sym} 20 4160 0 0 {name=l384 lab=vdda}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=t4}
 C {ipin.sym} -400 -260 0 0 {name=p2 lab=t3}
 C {ipin.sym} -400 -220 0 0 {name=p3 lab=t2}
