@@ -125,16 +125,20 @@ proc p {w l d g s} { list [mos pmos $w $l] [list D $d G $g S $s] }
 proc r {w l a b} { list [rppd $w $l] [list R1 $a R2 $b] }
 proc c {w l t b} { list [mim $w $l] [list T $t B $b] }
 
-# a resistor split into segments in series, from a to b, one item a segment
+# A resistor split into segments in series, from a to b, one item a segment. Segments are whole
+# microns long, because Magic's extraction drops the fraction of a micron from each one.
 proc chain {w l segments a b name} {
     set items {}
+    set base [expr {int($l) / $segments}]
+    set longer [expr {int($l) - $base * $segments}]
     for {set k 0} {$k < $segments} {incr k} {
         set from [expr {$k == 0 ? $a : "${name}_$k"}]
         set to [expr {$k == $segments - 1 ? $b : "${name}_[expr {$k + 1}]"}]
+        set length [expr {$base + ($k < $longer ? 1 : 0)}]
         if {$k % 2 == 0} {
-            lappend items [r $w [expr {$l / $segments}] $from $to]
+            lappend items [r $w $length $from $to]
         } else {
-            lappend items [r $w [expr {$l / $segments}] $to $from]
+            lappend items [r $w $length $to $from]
         }
     }
     return $items
@@ -616,55 +620,94 @@ proc comp_clkbuf {net} {
     return [list $nmos $pmos]
 }
 
-# Trim DAC, drawn from cells/trim_dac.sch as of this commit: 5-bit binary unit array of
-# w=1 l=2 mirrors and w=1 l=0.5 cascodes, with 0.5/0.13 steering pairs and a 0.5 um x 1040 um
-# rppd reference. Sizes live here only, so a change of the cell is a change of this procedure.
+# Trim DAC, drawn from cells/trim_dac.sch: a binary array of w=1 l=2 unit mirrors and w=1 l=0.5
+# cascodes, each path with three 0.5/0.13 switches (to pp, to pn, to the dump node) driven by NOR
+# gates, the replica stack at four units and a 0.5 um rppd reference (R1 947 um, R2 2706 um).
+# Sizes live here only, so a change of the cell is a change of this procedure.
+# Returns {reference_low reference_high bias mirrors cascodes logic_n logic_p bias_p switches}.
 proc trim_dac {net} {
+    set weights {0 1 1 2 2 4 3 8}
     set t [list [$net t0] [$net t1] [$net t2] [$net t3] [$net t4]]
-    set inverters {}
-    set pmos {}
-    foreach bit {4 3 2 1 0} {
-        set in [lindex $t $bit]
-        lappend inverters [n 0.3 0.13 [$net trim_t${bit}b] $in vssa] [n 0.3 0.13 [$net trim_t${bit}i] [$net trim_t${bit}b] vssa]
-        lappend pmos [p 0.6 0.13 [$net trim_t${bit}b] $in vdda] [p 0.6 0.13 [$net trim_t${bit}i] [$net trim_t${bit}b] vdda]
-    }
-    lappend inverters [n 0.3 0.13 [$net trim_pdb] [$net pd] vssa] [n 1 0.13 [$net trim_x] [$net trim_pdb] [$net trim_r]]
-    lappend pmos [p 0.6 0.13 [$net trim_pdb] [$net pd] vdda] \
-        [p 1 2 [$net trim_pb] [$net trim_pb] vdda] [p 1 2 [$net trim_y] [$net trim_pb] vdda]
+    set t4 [lindex $t 4]
+    set t4b [$net trim_t4b]
 
-    # steering pairs, the pn side and the pp side apart so that each sits beside its own load
-    set to_pn {}
-    set to_pp {}
+    # inverters, NOR gates and the power-down devices
+    set logic_n [list [n 0.3 0.13 $t4b $t4 vssa] [n 0.3 0.13 [$net trim_pdb] [$net pd] vssa]]
+    set logic_p [list [p 0.6 0.13 $t4b $t4 vdda] [p 0.6 0.13 [$net trim_pdb] [$net pd] vdda]]
     foreach bit {0 1 2 3} {
-        lappend to_pn \
-            [n 0.5 0.13 [$net pn] [$net trim_t4b] [$net trim_c$bit]] \
-            [n 0.5 0.13 [$net trim_c$bit] [$net trim_t${bit}b] [$net trim_k$bit]]
-        lappend to_pp \
-            [n 0.5 0.13 [$net trim_k$bit] [$net trim_t${bit}i] [$net trim_a$bit]] \
-            [n 0.5 0.13 [$net trim_a$bit] [$net trim_t4i] [$net pp]]
+        set in [lindex $t $bit]
+        set inb [$net trim_t${bit}b]
+        lappend logic_n [n 0.3 0.13 $inb $in vssa]
+        lappend logic_p [p 0.6 0.13 $inb $in vdda]
+        foreach gate {p n d} first [list $t4b $t4 [$net trim_gp$bit]] second [list $inb $in [$net trim_gn$bit]] {
+            set out [$net trim_g$gate$bit]
+            set middle [$net trim_g$gate${bit}m]
+            lappend logic_n [n 0.3 0.13 $out $first vssa] [n 0.3 0.13 $out $second vssa]
+            lappend logic_p [p 0.3 0.3 $middle $first vdda] [p 0.3 0.3 $out $second $middle]
+        }
     }
-    set to_pn [list [n 0.5 0.13 [$net pn] [$net trim_t4b] [$net trim_kx]] {*}$to_pn]
-    set switches [list $to_pn $to_pp]
+    lappend logic_n [n 1 0.13 [$net trim_x] [$net trim_pdb] [$net trim_r]] \
+        [n 1 0.13 [$net trim_pb] [$net trim_pdb] [$net trim_ub]]
+    lappend logic_p [p 0.3 0.3 [$net trim_pb] [$net trim_pdb] vdda]
 
-    # unit mirrors and cascodes, binary weights spread over the row
+    # replica PMOS and the dump header
+    set dummy_p [p 1 2 vdda vdda vdda]
+    set bias_p [list $dummy_p]
+    foreach kind {1 2 2 1 1 2 2 1} {
+        lappend bias_p [p 1 2 [$net [expr {$kind == 1 ? "trim_pb" : "trim_y"}]] [$net trim_pb] vdda]
+    }
+    lappend bias_p $dummy_p [p 2 0.5 [$net trim_dump] [$net pd] vdda]
+
+    # unit mirrors and cascodes, binary weights spread over the row, dummies at both ends
     set dummy_l2 [n 1 2 vssa vssa vssa]
     set dummy_l05 [n 1 0.5 vssa vssa vssa]
-    set order {3 2 3 1 3 2 3 0 3 2 3 1 3 2 3}
+    set replica [n 1 0.5 [$net trim_y] [$net trim_y] [$net trim_z]]
     set mirrors [list $dummy_l2]
-    set cascodes [list $dummy_l05]
-    foreach bit $order {
+    set cascodes [list $dummy_l05 $replica $replica]
+    foreach bit {3 2 3 1 3 2 3 0 3 2 3 1 3 2 3} {
         lappend mirrors [n 1 2 [$net trim_u$bit] [$net trim_x] vssa]
         lappend cascodes [n 1 0.5 [$net trim_k$bit] [$net trim_y] [$net trim_u$bit]]
     }
     lappend mirrors [n 1 2 [$net trim_ux] [$net trim_x] vssa] $dummy_l2
-    lappend cascodes [n 1 0.5 [$net trim_kx] [$net trim_y] [$net trim_ux]] \
-        [n 1 0.5 [$net trim_y] [$net trim_y] [$net trim_z]] $dummy_l05
-    set bias [list $dummy_l2]
-    for {set k 0} {$k < 9} {incr k} { lappend bias [n 1 2 [$net trim_x] [$net trim_x] vssa] }
-    lappend bias [n 1 2 [$net trim_pb] [$net trim_x] vssa] [n 1 2 [$net trim_z] [$net trim_z] vssa] $dummy_l2
+    lappend cascodes [n 1 0.5 [$net trim_kx] [$net trim_y] [$net trim_ux]] $replica $replica $dummy_l05
 
-    set reference [chain 0.5 1040 20 vref [$net trim_r] [$net trim_r1]]
-    return [list $inverters $switches $mirrors $cascodes $bias $pmos $reference]
+    # dump switches at the end of the cascode row
+    lappend cascodes [n 0.5 0.13 [$net trim_dump] $t4 [$net trim_kx]]
+    foreach {bit count} $weights {
+        for {set k 0} {$k < $count} {incr k} {
+            lappend cascodes [n 0.5 0.13 [$net trim_dump] [$net trim_gd$bit] [$net trim_k$bit]]
+        }
+    }
+
+    # diode, replica and cascode-bias mirrors
+    set bias [list $dummy_l2]
+    foreach kind {z z u u x x x x x x x x x u u z z} {
+        lappend bias [switch $kind {
+            x { n 1 2 [$net trim_x] [$net trim_x] vssa }
+            u { n 1 2 [$net trim_ub] [$net trim_x] vssa }
+            z { n 1 2 [$net trim_z] [$net trim_z] vssa }
+        }]
+    }
+    lappend bias $dummy_l2
+
+    # Steering switches, pn left of the pair and pp right of it, as mirror images: every output
+    # carries sixteen off or on drains of the same size whatever the code. The pp side of the
+    # extra unit is the off dummy.
+    set to_pn [list [n 0.5 0.13 [$net pn] $t4b [$net trim_kx]]]
+    set to_pp {}
+    foreach {bit count} $weights {
+        for {set k 0} {$k < $count} {incr k} {
+            lappend to_pn [n 0.5 0.13 [$net pn] [$net trim_gn$bit] [$net trim_k$bit]]
+            set to_pp [linsert $to_pp 0 [n 0.5 0.13 [$net trim_k$bit] [$net trim_gp$bit] [$net pp]]]
+        }
+    }
+    lappend to_pp [n 0.5 0.13 vssa vssa [$net pp]]
+
+    # R1 and the first part of R2 in the lower row, the rest of R2 in the upper one
+    set r1 [chain 0.5 947 27 vref [$net trim_r] [$net trim_r1]]
+    set r2 [chain 0.5 2706 79 vssa [$net trim_x] [$net trim_r2]]
+    return [list [list {*}$r1 {*}[lrange $r2 0 25]] [lrange $r2 26 end] \
+        $bias $mirrors $cascodes $logic_n $logic_p $bias_p [list $to_pn $to_pp]]
 }
 
 # One comparator: nets outside its ports take the prefix. The trim DAC fills the bottom rows, the
@@ -682,14 +725,16 @@ proc comparator_rows {prefix ports} {
     lassign [strongarm net] sa_n sa_p
     lassign [sr_latch net] sr_left_n sr_sn sr_rn sr_right_n sr_left_p sr_sp sr_rp sr_right_p
     lassign [comp_clkbuf net] clk_n clk_p
-    lassign [trim_dac net] inverters switches mirrors cascodes bias trim_p reference
+    lassign [trim_dac net] reference_low reference_high bias mirrors cascodes logic_n logic_p bias_p switches
     return [list \
-        [list other $reference] \
+        [list other $reference_low] \
+        [list other $reference_high] \
         [list nmos $bias] \
         [list nmos $mirrors] \
         [list nmos $cascodes] \
-        [list nmos $inverters] \
-        [list pmos $trim_p] \
+        [list nmos $logic_n] \
+        [list pmos $logic_p] \
+        [list pmos $bias_p] \
         [list other $loads] \
         [list nmos [list {*}[lindex $switches 0] {*}$pair {*}[lindex $switches 1] {*}$tail]] \
         [list nmos [list {*}$clk_n {*}$sr_left_n tap $sr_sn {*}$sa_n $sr_rn tap {*}$sr_right_n]] \

@@ -5,25 +5,34 @@
 The core is drawn by `layout/comparators.tcl`, which `make layout` runs in Magic in batch mode.
 It writes `build/layout/comparators.gds`, and `layout/flatten.py` writes the flat netlist that
 LVS holds it to (`build/layout/comparators.spice`, from the xschem netlists and the two SPICE
-levels, without the wire loads). The core measures 213 x 192 um (40,900 um²).
+levels, without the wire loads). The core measures 270.5 x 232 um (62,800 um²).
 
-The three comparators (hi, mid, lo) sit side by side, each in ten rows from the bottom. The trim
-DAC fills the lower rows, and the preamp, StrongARM and SR latch the upper ones, so the latch
+The three comparators (hi, mid, lo) sit side by side, each in twelve rows from the bottom. The
+trim DAC fills the lower rows, and the preamp, StrongARM and SR latch the upper ones, so the latch
 nets stay within the top two rows:
 
 | Row | Contents |
 |---|---|
-| 1 | trim reference, twenty 52 um rppd segments |
-| 2 | trim bias mirror (MD x9, MUB, MDB) |
-| 3, 4 | trim unit mirrors and cascodes, binary weights spread as 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3, dummies at both ends |
-| 5 | trim inverters and MS |
-| 6 | trim PMOS, in their own NWell |
-| 7 | preamp loads, six 23 um rppd segments a side interleaved, folded so that both outputs end on the axis |
-| 8 | pn steering switches, pn capacitor, preamp pair (a b b a \| b a a b with a dummy at each end), pp capacitor, pp steering switches, tail |
-| 9 | clock buffer, the SR half driven by s, tie, SR input inverter for sb, StrongARM (M4 M1 M2 M3 \| M3 M1 M2 M5), SR input inverter for rb, tie, the SR half driven by r |
-| 10 | the PMOS of row 9 above their NMOS, and the preamp header |
+| 1 | trim reference: R1 (2 segments of 36 um and 25 of 35 um) and the first 26 segments of R2 |
+| 2 | the other 53 segments of R2 (20 segments of 35 um and 59 of 34 um in all) |
+| 3 | trim diode and replica mirrors as MDB MDB MUB MUB, MD x9, MUB MUB MDB MDB, dummies at both ends |
+| 4 | trim unit mirrors, binary weights spread as 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3, then the extra unit, dummies at both ends |
+| 5 | trim cascodes in the same order, two MKB at each end, dummies, then the sixteen dump switches |
+| 6 | trim inverters and NOR gates bit by bit, MS and MUBS |
+| 7 | their PMOS, in their own NWell, and MPBH, which holds pb at vdda in power-down |
+| 8 | replica PMOS as MPB1 MPB2 MPB2 MPB1 MPB1 MPB2 MPB2 MPB1 between dummies, dump header MPH |
+| 9 | preamp loads, six 23 um rppd segments a side interleaved, folded so that both outputs end on the axis |
+| 10 | pn steering switches, pn capacitor, preamp pair (a b b a \| b a a b with a dummy at each end), pp capacitor, pp steering switches, tail |
+| 11 | clock buffer, the SR half driven by s, tie, SR input inverter for sb, StrongARM (M4 M1 M2 M3 \| M3 M1 M2 M5), SR input inverter for rb, tie, the SR half driven by r |
+| 12 | the PMOS of row 11 above their NMOS, and the preamp header |
 
-Rows 7 to 10 share one axis (the `axis` anchor, marked \| above). An anchor moves the whole
+The steering switches of row 10 are mirror images about the axis: MSNX, MSN0, MSN1 x2, MSN2 x4
+and MSN3 x8 from the left end towards the pn capacitor, and MSP3 x8 down to MSP0 and the off dummy
+MSPX from the pp capacitor to the right end. Each output therefore carries sixteen drains of the
+same size at the same places, whatever the code. The dump switches (MSD) do not touch the outputs
+and sit at the end of the cascode row.
+
+Rows 9 to 12 share one axis (the `axis` anchor, marked \| above). An anchor moves the whole
 row, not only the items after it, so both halves of each row sit against the axis. About it, the StrongARM, the
 SR input inverters and the preamp pair are mirror images with the sides swapped: sb for rb,
 xp for xn, pp for pn, s for r. The right half is drawn flipped (drain and source exchanged),
@@ -47,7 +56,9 @@ Substrate ties sit at both ends of every NMOS row and at most 14 um apart, and N
 likewise in the PMOS rows.
 
 Magic leaves EXTBlock out of its rppd GDS, so `layout/extblock.py` copies each resistor's pSD
-onto 111/0 after the write. The trim DAC sizes live in the `trim_dac` procedure only.
+onto 111/0 after the write. Resistor segments are whole microns long, because the extraction
+drops the fraction from each one (layout-resistor-segments.md). The trim DAC sizes live in the
+`trim_dac` procedure only.
 
 ## Pins
 
@@ -64,7 +75,7 @@ make rules
 
 `make rules` runs `layout/rules.py`, which measures LU.b (every N+ area outside an NWell
 within 20 um of a contacted P+ tie) and the wide-metal spacing classes on the GDS. The farthest
-N+ point of the core is 8.5 um from a tie.
+N+ point of the core is 9.5 um from a tie.
 
 ## Wiring load
 
@@ -74,17 +85,20 @@ comparators are drawn alike and give the same figures.
 
 | Net pair | Extracted (fF) |
 |---|---|
-| sb, rb | 13.0, 13.0 |
-| StrongARM xp, xn | 8.5, 8.5 |
-| preamp pp, pn | 27.5, 29.1 |
-| SR latch s, r | 8.2, 7.7 |
-| SR latch q, qb | 19.6, 20.5 |
-| lclk | 20.1 |
+| sb, rb | 13.0, 13.1 |
+| StrongARM xp, xn | 8.2, 8.2 |
+| preamp pp, pn | 43.3, 43.6 |
+| SR latch s, r | 7.4, 7.4 |
+| SR latch q, qb | 28.1, 27.9 |
+| lclk | 22.4 |
 
-About 10 fF of pp and pn is the pair's own drain and source metal against pre_tail and the
-other output, and 10 to 11 fF is the supply shields. pn carries about 1.6 fF more than pp
-because the pn side of the trim DAC has one more steering switch (MEX). See
-layout-wiring-load.md for the first cut, which had 60 to 120 fF here.
+pp and pn now match within 0.3 fF, where the earlier trim DAC left pn 1.6 fF above pp because of
+its extra steering switch. Both grew by about 15 fF, since each output runs past sixteen switches
+instead of eight or nine. The k3 and k2 tracks run under both rows of switches and take 9 to
+10 fF of it, alike on both sides. About 6 fF of each is the pair's own source metal against
+pre_tail and 3 fF the other output. q and qb carry about 8 fF more than before, mostly against
+the clk spine and lclk, and they switch after the decision. See layout-wiring-load.md for the
+first cut, which had 60 to 120 fF here.
 
 ## Trim on the extracted core
 
