@@ -4,8 +4,9 @@ referred to the input through the alpha of its DAC copy.
 
 With --offset-only it finds the codes in the same way but measures only the residual after trim and
 the raw offset at code 16, and runs no attenuation. With --bench-bias nbias comes from a bench
-reference instead of the bias cell. The drawn core's configuration uses both, since its one row is
-the offset after trim and the bias is not drawn."""
+reference instead of the bias cell. With --settle every new trim code gets one cycle whose decision
+is dropped. The drawn core's configuration uses all three: its one row is the offset after trim, the
+bias is not drawn, and the extracted trim DAC takes more than a cycle to settle after a code change."""
 
 import argparse
 import sys
@@ -21,6 +22,7 @@ LSB = 2.0 / 1024
 parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
 parser.add_argument("--offset-only", action="store_true", help="residual and raw offset only")
 parser.add_argument("--bench-bias", action="store_true", help="nbias from a bench reference, no bias cell")
+parser.add_argument("--settle", action="store_true", help="a dropped cycle after every code change")
 arguments = parser.parse_args()
 full = not arguments.offset_only
 
@@ -28,14 +30,14 @@ bench = Bench()
 bounds = {name: trim.Bounds() for name in trim.COMPARATORS}
 trim_header = bench.trim_header()
 found = None
-with bench.core(trim_header, "trim27", arguments.bench_bias) as run:
+with bench.core(trim_header, "trim27", arguments.bench_bias, arguments.settle) as run:
     codes, across, expected = trim.search(run.decide, RISING, bounds)
     # at tt and in its samples the corner is the trim condition itself, so the same run goes on
     if trim_header == bench.header:
         found = trim.measure(run.decide, codes, across, RISING, expected, bounds, full)
     cycles = run.cycles
 if found is None:
-    with bench.core(bench.header, "corner", arguments.bench_bias) as run:
+    with bench.core(bench.header, "corner", arguments.bench_bias, arguments.settle) as run:
         found = trim.measure(run.decide, codes, across, RISING, expected, full=full)
         cycles += run.cycles
 

@@ -29,8 +29,8 @@ class Bench:
         """This corner's process and sample at 27 C and 1.2 V, where the codes are found."""
         return spice.header_at(self.header, temp=TRIM_TEMP, vdd=TRIM_VDD)
 
-    def core(self, header, name, bench_bias=False):
-        return core.Core(header, self.netlist, self.folder, name, spice.corner_vdd(header), bench_bias)
+    def core(self, header, name, bench_bias=False, settle=False):
+        return core.Core(header, self.netlist, self.folder, name, spice.corner_vdd(header), bench_bias, settle)
 
     def trimmed(self):
         """Trim codes found at 27 C and 1.2 V on this corner's process and sample."""

@@ -27,8 +27,11 @@ EDGE = 0.2e-9
 # A tran step of 2 ns ran 3.6 times faster than 1 ns but moved one threshold by 16 uV.
 STEP = 1e-9
 
-# Trapezoidal integration runs the core 20 to 30% faster at slow_cold than gear.
-OPTIONS = "method=trap reltol=1e-4"
+# Trapezoidal integration runs the core 20 to 30% faster at slow_cold than gear. KLU factors the
+# extracted core's matrix about ten times faster than Sparse 1.3, but its first Newton iteration at
+# the operating point can stop on a singular matrix between two rppd segments, so the run goes
+# straight to gmin stepping (noopiter), which ends at the same point.
+OPTIONS = "method=trap reltol=1e-4 klu noopiter"
 
 # Should a resumed run still stop with too small a time step, a fresh run that warms up on the
 # previous cycle's settings takes over, since the state of the core hardly outlives a cycle. This
@@ -53,11 +56,13 @@ BENCH_BIAS = [
 def deck(header, netlist, settings, vdd, bench_bias=False):
     """The core with its trim pins and top plates on PWL sources that the run alters from cycle to cycle."""
     bias = BENCH_BIAS if bench_bias else ["xbias nbias vcmt pd wake vref vdda 0 bias"]
+    # a drawn core comes extracted in the netlist, and then its SPICE level stays out
+    drawn = spice.defines(Path(netlist).read_text(), "comparators")
     lines = [
         "* Livtri comparator core, trim run",
         header,
         f".include {netlist}",
-        spice.level("comparators"),
+        "" if drawn else spice.level("comparators"),
         f".options {OPTIONS}",
         "vdda vdda 0 {vdd}",
         "vvref vref_source 0 {vref}",
@@ -114,9 +119,11 @@ class Core:
     """decide({name: (code, input)}) runs one clock cycle and returns {name: True where the input is above the
     threshold}. A run starts with one warm-up cycle on the settings of the cycle before, or on its own."""
 
-    def __init__(self, header, netlist, folder, name, vdd, bench_bias=False):
+    def __init__(self, header, netlist, folder, name, vdd, bench_bias=False, settle=False):
         self.header = header
         self.bench_bias = bench_bias
+        self.settle = settle
+        self.settling = 0
         self.netlist = netlist
         self.folder = Path(folder)
         self.name = name
@@ -136,6 +143,14 @@ class Core:
         self.close()
 
     def decide(self, settings):
+        # With settle, a new trim code gets a cycle of its own whose decision is dropped, because
+        # the extracted trim DAC is not back within one cycle after its switches change.
+        if self.settle and self.last is not None and any(settings[name][0] != self.last[name][0] for name in settings):
+            self._counted(settings)
+            self.settling += 1
+        return self._counted(settings)
+
+    def _counted(self, settings):
         if self.cycles >= MAX_CYCLES:
             raise spice.SimulationError(f"{self.name}: more than {MAX_CYCLES} cycles")
         for attempt in range(RESTARTS + 1):

@@ -38,6 +38,11 @@ def level(name):
     return (ROOT / "spice" / f"{name}.sp").read_text().replace("$ROOT", str(ROOT))
 
 
+def defines(netlist_text, name):
+    """True where a netlist holds its own .subckt of that name, as an extracted cell does."""
+    return re.search(rf"(?im)^\.subckt\s+{re.escape(name)}\s", netlist_text) is not None
+
+
 def run(deck, folder, name, minutes=30):
     """Run one deck in batch mode on one thread; return its output, or raise on any error."""
     folder = Path(folder)

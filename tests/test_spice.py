@@ -63,3 +63,11 @@ def test_alpha_read_and_garbled():
         attenuation.read(output.replace("a_lo = 6.342e-01", "a_lo = 1.9e+00"))
     with pytest.raises(spice.SimulationError):
         attenuation.read("a_hi = 6.342e-01\na_mid = 9.279e-01\n")
+
+
+def test_defines_finds_a_subcircuit_by_its_whole_name():
+    from livtri import spice
+    text = "* net\n.SUBCKT comparators tmp tmn\n.ends\n.subckt comparator_x a b\n.ends\n"
+    assert spice.defines(text, "comparators")
+    assert not spice.defines(text, "comparator")
+    assert not spice.defines("* .subckt comparators in a comment\n", "comparators")

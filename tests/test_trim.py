@@ -246,13 +246,56 @@ def test_core_drives_each_side_with_half_the_input():
         core.sources({"hi": (32, 0.0), "mid": (16, 0.0), "lo": (16, 0.0)}, 1.2)
 
 
-def test_core_deck_takes_nbias_from_the_bias_cell_or_a_bench_reference():
+def test_core_deck_takes_nbias_from_the_bias_cell_or_a_bench_reference(tmp_path):
     from livtri import core
     settings = {name: (16, 0.0) for name in ("hi", "mid", "lo")}
-    with_cell = core.deck("* header", "cells.spice", settings, 1.2)
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt bias nbias vcmt pd wake vref vdda vssa\n.ends bias\n")
+    with_cell = core.deck("* header", cells, settings, 1.2)
     assert "xbias nbias vcmt pd wake vref vdda 0 bias" in with_cell
     assert "ibias" not in with_cell
-    bench = core.deck("* header", "cells.spice", settings, 1.2, bench_bias=True)
+    bench = core.deck("* header", cells, settings, 1.2, bench_bias=True)
     assert "xbias" not in bench
     assert "ibias vdda nbias 5u" in bench
     assert "xnref nbias nbias 0 0 sg13_lv_nmos w=4u l=1u ng=1" in bench
+
+
+def test_core_deck_leaves_out_the_level_of_an_extracted_core(tmp_path):
+    from livtri import core
+    settings = {name: (16, 0.0) for name in ("hi", "mid", "lo")}
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(".subckt preamp inp inn outp outn nbias pd vdda vssa\n.ends preamp\n")
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text("* comparators, extracted by Magic\n.subckt comparators tmp tmn\n.ends comparators\n")
+    level = "Xhi thn thp clk"
+    assert level in core.deck("* header", schematic, settings, 1.2)
+    assert level not in core.deck("* header", extracted, settings, 1.2)
+
+
+class RecordingCore:
+    """A Core whose cycles are recorded instead of simulated."""
+
+    def __new__(cls, settle):
+        from livtri import core
+
+        class Recording(core.Core):
+            def _cycle(self, settings):
+                self.seen.append({name: settings[name][0] for name in settings})
+                return {name: True for name in settings}
+
+        run = Recording("* header", "cells.spice", ".", "record", 1.2, settle=settle)
+        run.seen = []
+        return run
+
+
+@pytest.mark.parametrize("settle", [False, True])
+def test_settle_drops_one_cycle_after_each_code_change(settle):
+    run = RecordingCore(settle)
+    same = {"hi": (16, 0.0), "mid": (16, 0.0), "lo": (15, 0.0)}
+    changed = {"hi": (16, 0.0), "mid": (16, 1e-3), "lo": (14, 0.0)}
+    for settings in (same, same, changed, changed, same):
+        run.decide(settings)
+    # two code changes, and an input change alone settles nothing
+    assert run.cycles == (7 if settle else 5)
+    assert run.settling == (2 if settle else 0)
+    assert [seen["lo"] for seen in run.seen] == ([15, 15, 14, 14, 14, 15, 15] if settle else [15, 15, 14, 14, 15])
