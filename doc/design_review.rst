@@ -85,8 +85,8 @@ The plan was reviewed once by reading and calculation, before any circuit existe
    * - C3
      - medium
      - The trim step between codes 16 and 17 was 0.18 mV at fast_hot, so the upper residual there was inward.
-     - The cause is dynamic: each bit's sign switch sat next to the preamp output, so the latch kickback met about 6 fF more on one output than the other. A trim DAC with one switch a path mends it (steps 0.639 to 0.673 mV at the three corners), but with three copies of it the whole circuit does not reach its operating point at slow_cold, so the circuit keeps the earlier trim DAC for now. The search keeps the outer comparators 50 uV outward, so their residuals stay outward at every corner.
-     - ``trim_step_low`` and ``trim_step_high`` at every corner, in ``signoff/pending`` (0.16 mV at fast_hot). ``outer_residuals_outward`` holds. Note on the trim DAC's operating point.
+     - The cause is dynamic: each bit's sign switch sat next to the preamp output, so the latch kickback met about 6 fF more on one output than the other. The trim DAC now has one switch a path, idle bits to vdda and a reference that tracks the diode's Vgs. With three copies of it the whole circuit first reached no operating point at slow_cold, because in power-down the PMOS mirror gate pb was held only by leakage; a PMOS (MPBH) now holds it at vdda there.
+     - ``trim_step_low``, ``trim_step_high`` and ``outer_residuals_outward`` at every corner, and the operating point of ``convert``, ``wakeup`` and ``powerdown``. Notes on the trim switches and on the trim DAC's operating point.
    * - C4
      - medium
      - A residual of one trim step is about 1 h at the input on an outer comparator (alpha 0.64).

@@ -10,7 +10,7 @@ Each block's shortest bench was run once at the crossings of the specification's
 
 ## Block benches
 
-Run F: `signoff sim benches/crossings.toml sampler cdac comparator comparator_noise bias trim --corner fast_hot_low,slow_passives_fast,fast_passives_slow --samples 0 -j 3`, on the circuit with the earlier trim search (before the single-session search).
+Run F: `signoff sim benches/crossings.toml sampler cdac comparator comparator_noise bias trim --corner fast_hot_low,slow_passives_fast,fast_passives_slow --samples 0 -j 3`, on the circuit with the first trim DAC and the earlier trim search (before the single-session search).
 
 | Figure | Limit | fast_hot_low | slow_passives_fast | fast_passives_slow |
 |---|---|---|---|---|
@@ -30,7 +30,19 @@ Run F: `signoff sim benches/crossings.toml sampler cdac comparator comparator_no
 | Trim range down and up | ≥ 9.6 and 9.0 mV | 11.0 and 11.0 mV | 11.9 and 11.1 mV | 10.4 and 10.1 mV |
 | Outer residuals outward | 1 | **0** | 1 | **0** |
 
-Every block holds its rows at the crossings except the trim DAC, whose first unit is weak at the hot corners (C3): the step between codes 16 and 17 shrinks, and the upper residual found at 27 C turns inward. This is the same failure as at fast_hot and stays in `signoff/pending`. The trim DAC that mends it stops the whole circuit's operating point at slow_cold (see the note on the trim DAC's operating point), so it is not in the circuit yet. The preamp pair margin is least at fast and hot with the low supply (84 mV), still above its 50 mV.
+Every block held its rows at the crossings except the first trim DAC, whose first unit was weak at the hot corners (C3): the step between codes 16 and 17 shrank, and the upper residual found at 27 C turned inward. The preamp pair margin is least at fast and hot with the low supply (84 mV), still above its 50 mV.
+
+The trim DAC with one switch a path and the power-down hold on its mirror gate mends it. Run H: `signoff sim benches/crossings.toml trim --corner fast_hot_low,slow_passives_fast,fast_passives_slow --samples 0 -j 3`, on the present circuit.
+
+| Figure | Limit | fast_hot_low | slow_passives_fast | fast_passives_slow |
+|---|---|---|---|---|
+| Trim step, least | ≥ 0.6 mV | 0.687 mV | 0.668 mV | 0.648 mV |
+| Trim step, most | ≤ 0.7 mV | 0.696 mV | 0.668 mV | 0.668 mV |
+| Trim range down and up | ≥ 9.6 and 9.0 mV | 10.88 and 10.22 mV | 10.88 and 10.23 mV | 10.36 and 9.73 mV |
+| Outer residuals outward | 1 | 1 | 1 | 1 |
+| Offset after trim, worst of three | ≤ 1.9 mV | 0.69 mV | 0.67 mV | 0.66 mV |
+
+The other block benches of run F were not repeated on the present circuit, and neither was run G.
 
 ## Input common mode
 

@@ -50,3 +50,5 @@ every pair then match within 0.1 fF on sb, rb, xp and xn, and the threshold at c
 | s, r | 16.1, 9.6 | 8.2, 7.7 |
 
 The remaining 1.6 fF on pn comes from the extra steering switch of the trim DAC (MEX).
+
+With the trim DAC of one switch a path, redrawn in twelve rows, the threshold at code 16 without mismatch is +1.21, +1.19 and +1.18 mV on the upper, middle and lower comparators (`signoff sim signoff/livtri_core.toml trim --corner tt --samples 0 -j 1`, nbias from the bench reference), about two trim steps and the same on all three. We have not traced it yet. It is well inside the trim range, and the 16 mismatch samples trim to 0.66 mV or better.
