@@ -75,13 +75,13 @@ The plan was reviewed once by reading and calculation, before any circuit existe
    * - C1
      - high
      - The whole-circuit decks started with reset released and the SR latches bistable. The operating point failed gmin and source stepping and fell back to a transient operating point, once at tt and without end at fast_hot.
-     - Reset and power-down give every node a defined level and clear the SR latches (D1), and the decks start in power-down with reset asserted. ngspice's plain Newton iteration still fails, as it does on six inverters in a chain, and gmin stepping stays fragile at slow_cold. A nodeset on drv_en at its power-down level settles the end-of-sampling interlock loop.
+     - Reset and power-down give every node a defined level and clear the SR latches (D1), and the decks start in power-down with reset asserted. A nodeset on drv_en at its power-down level settles the end-of-sampling interlock loop, and a PMOS in each trim DAC holds its mirror gate at vdda in power-down (C3). Dynamic gmin stepping then reaches the operating point at every corner, with no transient fallback in run S of the README. ngspice's plain Newton iteration still fails, as it does on six inverters in a chain.
      - ``convert``, ``wakeup`` and ``powerdown`` fail when an SR latch is not cleared at the operating point, and print the method by which it was reached. A direct operating point stays in ``signoff/pending``.
    * - C2
      - high
      - convert cost 27 CPU minutes at tt and over 40 elsewhere, and the whole CI about 300. 960 of 1400 MOSFETs sat in 80 twelve-device DAC drivers.
-     - One driver per bit and side with scaled output devices, shared enable and power-down gating, remainder drivers with only the devices that they need.
-     - CPU time printed by ``.ci/run`` and recorded per bench in the README.
+     - One driver per bit and side with scaled output devices, shared enable and power-down gating, remainder drivers with only the devices that they need (853 MOSFETs before the new trim DAC). The whole-circuit decks integrate with the trapezoidal rule and a 2 ns largest step, and the extracted core's trim runs factor with KLU (note on simulation cost).
+     - CPU time printed by ``.ci/run`` and recorded per bench in the README: 89.5 CPU minutes for ``make check`` in run S.
    * - C3
      - medium
      - The trim step between codes 16 and 17 was 0.18 mV at fast_hot, so the upper residual there was inward.

@@ -14,70 +14,70 @@ Three comparators look at the input at once, against Vm, Vm + Vr and Vm - Vr, so
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaf cells with the kit's junction areas and estimated wire loads), not from an extraction or the model, which do not exist yet. Each names the run that made it. Rows that are not met, and parts that are not built, are listed in `signoff/pending`, which CI prints.
+The figures below come from the schematic (xschem leaf cells with the kit's junction areas and estimated wire loads), except the row marked extracted, which simulates the drawn comparator core as Magic extracts it. The model does not exist yet. Each figure names the run that made it. Rows that are not met, and parts that are not built, are listed in `signoff/pending`, which CI prints.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
-| Conversion error, eight inputs after trim | ±2 LSB | 1 LSB | 1 LSB | 1 LSB | convert, run A |
-| Inward shift of the outer thresholds that the decisions force | ≤ 2 h (1 LSB) | 0 h | 0.5 h | 1 h | convert, run A |
-| Supply power at 2 MS/s, vdda and vref | ≤ 250 uW at tt | 135 uW | 94 uW | 195 uW | convert, run A |
-| Operating point of the whole circuit | no fallback past dynamic gmin stepping | gmin stepping | gmin stepping | gmin stepping | convert, run A |
-| Comparator offset after trim at 27 C, worst of three | ≤ 1.9 mV | 0.66 mV, 0.23 to 0.73 mV in 4 mismatch samples | 0.64 mV | 0.64 mV | trim, run E |
-| Comparator offset before trim, worst of three | reported | 0.015 mV, 0.49 to 4.28 mV in 4 samples | 0.003 mV | 0.003 mV | trim, run E |
-| Trim step, least and most of three | 0.6 to 0.7 mV | 0.650 to 0.673 mV, 0.543 to 0.820 mV in 4 samples | 0.639 mV | 0.639 mV | trim, run E |
-| Trim range from code 16, down and up | ≥ 9.6 and 9.0 mV | 10.61 and 9.97 mV, at least 9.73 and 9.71 mV in 4 samples | 10.39 and 9.77 mV | 10.17 and 9.51 mV | trim, run E |
-| Residual offset at the input (residual / alpha), worst of three | ≤ 1 LSB | 0.54 LSB, 0.19 to 0.59 LSB in 4 samples | 0.51 LSB | 0.52 LSB | trim, run E |
-| Wake-up, pd release to the first in-spec sampling | ≤ 1.0 us (0.5 stretch) | 0.439 us | 0.439 us | 0.439 us | wakeup, run B |
-| Top-plate common mode at the end of the first sampling | 0.65 V | 0.653 V | 0.652 V | 0.652 V | wakeup, run B |
-| Bias start-up current, lower of ramp and release | ≥ 1 uA | 4.80 uA | 2.76 uA | 7.36 uA | bias, run C |
-| vcmt error 300 ns after release, 18 pF on it | ≤ 10 mV | 0.29 mV | 1.86 mV | 2.16 mV | bias, run C |
-| Power-down current, vdda and vref, clock stopped | ≤ 1.0 uA at fast_hot (budget 0.6) | | | 0.376 uA | powerdown, run D |
-| Input switch Ron, worst over 0 to 1 V | < 100 Ohm | 32 Ohm | 55 Ohm | 25 Ohm | sampler, run C |
-| End-of-sampling gaps, smp_top to switches and switches to drv_en | ≥ 200 ps | 689 and 798 ps | 937 and 1069 ps | 558 and 645 ps | sampler, run C |
-| Input settling time constant | ≤ 8 ns | 7.2 ns | 8.0 ns | 6.5 ns | sampler, run C |
-| DAC top-plate time constant after an MSB step | ≤ 3 ns | 1.14 ns | 1.45 ns | 0.82 ns | cdac, run C |
-| Step-1 remainder step lost when its code arrives on the edge that ends sampling, worse outer copy | ≤ 1 h | 0.010 h | 0.028 h | 0.022 h | cdac, run C |
-| Preamp tail and pair margins at 0.60 to 0.70 V | ≥ 50 mV | 179 and 293 mV | 120 and 293 mV | 236 and 315 mV | comparator, run C |
-| Latch decision for 0.4 mV | ≤ 8 ns | 0.67 ns | 1.38 ns | 0.45 ns | comparator, run C |
-| Comparator input noise, an estimate from .noise | ≤ 200 uV rms | 143 uV | 110 uV | 174 uV | comparator_noise, run C |
-| Logic bench failures and unknown outputs after reset | 0 | 0 and 0 | | | logic, run C |
+| Conversion error, eight inputs after trim | ±2 LSB | 1 LSB | 1 LSB | 1 LSB | convert, S |
+| Inward shift of the outer thresholds that the decisions force | ≤ 2 h (1 LSB) | 0 h | 0.5 h | 0 h | convert, S |
+| Supply power at 2 MS/s, vdda and vref | ≤ 250 uW at tt | 148.6 uW | 101.8 uW | 215.8 uW | convert, S |
+| Operating point of the whole circuit (convert, wakeup, powerdown) | no stepping | gmin stepping | gmin stepping | gmin stepping | S |
+| Comparator offset after trim at 27 C, worst of three | ≤ 1.9 mV | 0.68 mV; 0.29 to 0.87 mV in 16 samples | 0.68 mV | 0.65 mV | trim, S |
+| Comparator offset after trim, drawn core extracted, worst of three | ≤ 1.9 mV | 0.26 to 0.66 mV in 16 samples | | | trim of livtri_core, S |
+| Comparator offset before trim, drawn core extracted | reported | 1.91 to 4.35 mV in 16 samples (about 1.2 mV systematic) | | | trim of livtri_core, S |
+| Comparator offset before trim, worst of three | reported | 0.007 mV; 0.56 to 5.66 mV in 16 samples | 0.008 mV | 0.008 mV | trim, S |
+| Trim step, least and most of three | 0.6 to 0.7 mV | 0.674 to 0.679 mV; 0.50 to 0.84 mV in 16 samples | 0.668 mV | 0.639 to 0.648 mV | trim, S |
+| Trim range from code 16, down and up | ≥ 9.6 and 9.0 mV | 10.98 and 10.29 mV; at least 9.52 and 9.14 mV in 16 samples | 11.03 and 10.32 mV | 10.28 and 9.66 mV | trim, S |
+| Outer residuals outward | 1 | 1, and 1 in all 16 samples | 1 | 1 | trim, S |
+| Residual offset at the input (residual / alpha), worst of three | ≤ 1 LSB | 0.55 LSB; 0.23 to 0.70 LSB in 16 samples | 0.54 LSB | 0.53 LSB | trim, S |
+| Wake-up, pd release to the first in-spec sampling | ≤ 1.0 us (0.5 stretch) | 0.439 us | 0.439 us | 0.439 us | wakeup, S |
+| Bias start-up current, lower of ramp and release | ≥ 1 uA | 4.80 uA | 2.76 uA | 7.36 uA | bias, S |
+| vcmt error 300 ns after release, 18 pF on it | ≤ 10 mV | 0.29 mV | 1.86 mV | 2.16 mV | bias, S |
+| Power-down current, vdda and vref, clock stopped | ≤ 1.0 uA at fast_hot (budget 0.6) | | | 0.321 uA | powerdown, S |
+| Input switch Ron, worst over 0 to 1 V | < 100 Ohm | 32 Ohm | 55 Ohm | 25 Ohm | sampler, S |
+| End-of-sampling gaps, smp_top to switches and switches to drv_en | ≥ 200 ps | 689 and 798 ps | 937 and 1069 ps | 558 and 645 ps | sampler, S |
+| DAC top-plate time constant after an MSB step | ≤ 3 ns | 1.14 ns | 1.45 ns | 0.82 ns | cdac, S |
+| Step-1 remainder step lost when its code arrives on the edge that ends sampling, worse outer copy | ≤ 1 h | 0.010 h | 0.028 h | 0.022 h | cdac, S |
+| Preamp tail and pair margins at 0.60 to 0.70 V | ≥ 50 mV | 179 and 293 mV | 120 and 293 mV | 236 and 315 mV | comparator, S |
+| Latch decision for 0.4 mV | ≤ 8 ns | 0.67 ns | 1.37 ns | 0.45 ns | comparator, S |
+| Comparator input noise, an estimate from .noise | ≤ 200 uV rms | 137 uV | 105 uV | 168 uV | comparator_noise, S |
+| Logic bench failures and unknown outputs after reset | 0 | 0 and 0 | | | logic, S |
 
-The runs, each of this tree's schematic:
+Run S is `make check` on this tree: `signoff run signoff/livtri.toml` and `signoff run signoff/livtri_core.toml`, every bench at the three corners and the trim benches in 16 mismatch samples at tt. The trim range and step rows hold at the three corners, which is where the specification sets them; in single mismatch samples the step reaches 0.50 and 0.84 mV and the range down 9.52 mV, because a unit mirror of the trim DAC has about 8% current mismatch. The core's trim run feeds nbias from a bench reference (5 uA into one tail unit, as in the comparator bench), because the bias is not drawn, and gives each new trim code one settling cycle, because the extracted trim DAC is not back within a cycle after its switches change (doc/notes/trim-bench.md).
 
-| Run | Command |
-|---|---|
-| A | `signoff sim signoff/livtri.toml convert --corner tt,slow_cold,fast_hot --samples 0 -j 3` |
-| B | `signoff sim signoff/livtri.toml wakeup --corner tt,slow_cold,fast_hot -j 3` |
-| C | `signoff sim signoff/livtri.toml sampler cdac comparator comparator_noise bias logic -j 4` |
-| D | `signoff sim signoff/livtri.toml powerdown --corner fast_hot` |
-| E | `signoff sim signoff/livtri.toml trim --corner CORNER --samples 0 -j 1`, and `--corner tt --samples 4 -j 2` for the mismatch samples |
-
-The block benches use a bench current source for nbias where they stand alone, so the comparator bench's own trim step differs from the trim bench's, which runs on the real bias.
-
-In every conversion of run A the decisions fit outer thresholds within 1 h of Vm ± Vr. One early wrong decision is undone by a later step: at slow_cold, the input 0.25 LSB above 255/256 (x = -511.5 h) makes the lower comparator read 0 in step 1 against its threshold at -512 h, so Vm(2) goes to -768 h. Step 2 reads 011, which moves Vm back up, and the code ends at 256, the ideal one. The codes off by 1 LSB (127 for 128 at tt, 768 for 767 at slow_cold and fast_hot, 1022 for 1021 at fast_hot) come from an outer comparator whose residual offset after trim at 27 C is 0.5 to 1 h inward at its threshold.
+The convert log at each corner gives the three decisions and Vm of every step. In run S no early wrong decision is undone by a later step. Three inputs end 1 LSB off, each because one decision meets an input 0.5 h (0.49 mV) from its threshold, within the comparators' residual offset: at tt and fast_hot the input 0.25 LSB above 127/128 (x = -767.5 h) makes the middle comparator read 0 in step 2 against Vm = -768 h, and at every later step the upper comparator, whose threshold at Vm + Vr = -768 h sits outward by its trim residual (about 1 h at the input), reads 0 too, so the code is 127. At slow_cold the lower comparator reads 0 in step 1 against -512 h for x = -511.5 h (255 for 256), and the upper one reads 1 against 512 h for x = 511.5 h (768 for 767), which is the 0.5 h inward shift that the bench prints. Inputs at the centre of a code meet Vm exactly at the last step, where either decision gives the right code.
 
 ### Power-down current by block
 
 | Block | fast_hot, nA |
 |---|---|
-| comparators, vdda and vref | 214 |
+| comparators, vdda and vref | 159 |
 | cdac, vdda and vref | 81 |
 | sampler | 52 |
 | bias | 24 |
 | pd gate | 4 |
-| Total | 376 |
+| Total | 321 |
 
-From run D. The bias reference device and the preamp pair and tail, which held 0.3 uA between them, are cut off in power-down (see the note on power-down leakage).
+From run S. The bias reference device and the preamp pair and tail, which held 0.3 uA between them, are cut off in power-down (see the note on power-down leakage).
 
 ### CPU time on one core
 
-| Bench | tt | slow_cold | fast_hot | Budget | Run |
-|---|---|---|---|---|---|
-| convert, with its trim search | 15.3 min (three corners 45.9 min) | | | 15 min | A |
-| wakeup | 4.5 min (three corners 13.5 min) | | | 6 min | B |
-| block benches, all six at three corners | 3.0 min in all | | | | C |
+| Bench | tt | slow_cold | fast_hot | Budget |
+|---|---|---|---|---|
+| convert, with its trim search | 10.8 min | 11.5 min | 10.5 min | 15 min |
+| wakeup | 4.0 min | 4.4 min | 3.7 min | 6 min |
+| trim, schematic core | 0.66 min | 0.77 min | | 1 min |
+| trim of livtri_core, extracted core | 1.42 min | | | 1 min |
+| powerdown | | | 0.19 min | |
+| sampler, cdac, comparator, comparator_noise and bias at all three corners | | | | 2.3 min in all |
 
-The whole circuit has 853 MOSFETs (1403 before one driver per DAC bit and side). The per-corner figures of runs A and B are their three-corner CPU time shared by three, since the runs went in parallel.
+Run T, one bench at one corner at a time (`signoff sim CONFIG BENCH --corner CORNER --samples 0 -j 1`), nine at once on the machine's eight cores. The whole of run S (`make check`: build, pytest, layout, rules and both sign-offs, with 19 trim runs of the schematic core and 16 of the extracted one) took 89.5 CPU minutes and 15.5 minutes of wall time on eight cores, and `.ci/run` prints its own total beside its wall time. The whole circuit has about 970 MOSFETs, 1403 before one driver per DAC bit and side. The extracted core's trim run is over its minute because the extracted netlist holds 6537 wiring capacitors; KLU already cut it about tenfold (see the note on simulation cost).
+
+## Comparator core layout
+
+![core](doc/comparators.png)
+
+`make layout` draws the three comparators with `layout/comparators.tcl` in Magic (270.5 x 232 um): each preamp input pair common-centroid with dummies, the load resistors interdigitated, the StrongARM and SR latch mirror images about one axis, and the trim DAC's unit mirrors and cascodes with dummies at both ends. It is clean in the kit's DRC and matches its schematic in LVS (run S). `make rules` measures two kit rules on the GDS with our own script (`layout/rules.py`, tests in `tests/test_rules.py`): LU.b (the farthest N+ point of the core is 9.5 um from a substrate tie, against 20 um) and the wide-metal spacing classes. doc/notes/layout-core.md describes the rows and the wiring, and `make doc/comparators.png` redraws the picture.
 
 ## Ports
 
@@ -106,7 +106,7 @@ After pd falls the sequencer raises wake for eight cycles. The sampler then hold
 | benches/ | ngspice decks and command benches |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests of the measurement procedures |
-| doc/ | the design review and design notes |
+| doc/ | the design review, the crossings record, the design notes and the layout picture |
 
 ## Set-up
 
@@ -116,7 +116,7 @@ Two commands do all the work:
 
 ```
 make convert    # the main job: trim, then eight conversions of the whole circuit at the typical corner
-make check      # the tests: build, pytest, then signoff run signoff/livtri.toml
+make check      # the tests: build, pytest, the core's layout and rules, then signoff run on both configurations
 ```
 
 `.ci/run` installs what it uses and calls `make check`.
