@@ -102,19 +102,6 @@ first cut, which had 60 to 120 fF here.
 
 ## Trim on the extracted core
 
-`signoff sim signoff/livtri_core.toml trim --corner tt --samples 2 -j 2` (13 min wall, about
-26 min CPU) trims every comparator in both samples. It ran on the mirrored rows before the load
-row was centred on the axis, where the threshold at code 16 without mismatch was +0.48 mV
-(+0.22 mV now):
+The configuration of the drawn core (`signoff/livtri_core.toml`) trims the extracted comparators in 16 mismatch samples at tt, with nbias from a bench reference and one settling cycle after every code change (doc/notes/trim-bench.md). In run S of the README the offset after trim is 0.26 to 0.66 mV (at most 1.9 mV) and the offset before trim 1.91 to 4.35 mV, about 1.2 mV of it systematic (layout-systematic-offset.md). Each run takes 25 to 27 clock cycles of the core.
 
-| Figure | tt, two samples |
-|---|---|
-| offset_mv | 0.61 to 0.66 (at most 1.9) |
-| offset_raw_mv | 3.42 to 4.17 |
-| raw_hi_mv, raw_mid_mv, raw_lo_mv | 2.8 to 4.2, 0.6 to 3.4, -0.7 to 1.4 |
-| trim_step_mv, trim_step_max_mv | 0.61, 0.61 to 0.83 |
-| trim_range_down_mv, trim_range_up_mv | 10.6 to 11.1, 10.2 to 10.4 |
-| outer_residuals_outward | 1 |
-
-Before the mirrored rows the raw offsets were 3.0 to 9.0, 6.8 to 7.9 and 4.7 to 9.0 mV, about
-+7 mV of it systematic. layout-systematic-offset.md has the cause.
+An earlier run on the first trim DAC, with the bias cell feeding nbias and without the settling cycle, gave 0.61 to 0.66 mV after trim in two samples, and a threshold of +0.22 mV at code 16 without mismatch.
