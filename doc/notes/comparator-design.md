@@ -50,22 +50,22 @@ The step also varies from code to code in a mismatch sample, because a unit mirr
 
 ## Results
 
-From benches/comparator.sp and benches/comparator_noise.sp, schematic with wire loads, code 16 unless stated.
+From benches/comparator.sp and benches/comparator_noise.sp in run S of the README, schematic with wire loads, code 16 unless stated.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| gain_db | 16.2 | 17.9 | 14.9 |
-| tau_ns (preamp output pole) | 1.45 | 1.64 | 1.29 |
+| gain_db | 16.1 | 17.8 | 14.9 |
+| tau_ns (preamp output pole) | 1.44 | 1.63 | 1.28 |
 | offset_raw_mv | 0.00 | 0.00 | 0.003 |
-| trim_step_mv | 0.631 | 0.418 | 0.880 |
-| trim_min_mv, trim_max_mv | -10.20, 9.52 | -6.75, 6.30 | -14.25, 13.30 |
+| trim_step_mv | 0.630 | 0.418 | 0.880 |
+| trim_min_mv, trim_max_mv | -10.19, 9.51 | -6.74, 6.30 | -14.24, 13.29 |
 | trim_sign | +1 | +1 | +1 |
-| margin_tail_mv | 179 | 121 | 237 |
-| margin_pair_mv | 309 | 309 | 330 |
+| margin_tail_mv | 179 | 120 | 236 |
+| margin_pair_mv | 293 | 293 | 315 |
 | decide_pos, decide_neg (±0.4 mV) | 1, 1 | 1, 1 | 1, 1 |
 | t_decide_ns | 0.67 | 1.37 | 0.45 |
-| i_vdda_ua, i_vref_ua | 27.2, 1.59 | 23.2, 1.30 | 31.1, 1.92 |
-| noise_uv_rms (estimate from .noise) | 136 | 105 | 167 |
+| i_vdda_ua, i_vref_ua | 27.1, 1.59 | 23.1, 1.30 | 31.0, 1.92 |
+| noise_uv_rms (estimate from .noise) | 137 | 105 | 168 |
 | white_nv_rthz at 10 MHz | 10.1 | 8.3 | 11.7 |
 
 The trim switches, scaled with their bits, put a few fF more on each preamp output than the first trim DAC did (16 units of switch drain against 5), which moved the output pole from 1.33 to 1.45 ns at tt and lowered the noise estimate. The bench's trim step differs from the trim bench's because the bench feeds nbias from a fixed 5 uA.
