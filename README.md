@@ -43,7 +43,7 @@ The figures below come from the schematic (xschem leaf cells with the kit's junc
 | Comparator input noise, an estimate from .noise | ≤ 200 uV rms | 137 uV | 105 uV | 168 uV | comparator_noise, S |
 | Logic bench failures and unknown outputs after reset | 0 | 0 and 0 | | | logic, S |
 
-Run S is `make check` on this tree: `signoff run signoff/livtri.toml` and `signoff run signoff/livtri_core.toml`, every bench at the three corners and the trim benches in 16 mismatch samples at tt. The trim range and step rows hold at the three corners, which is where the specification sets them; in single mismatch samples the step reaches 0.50 and 0.84 mV and the range down 9.52 mV, because a unit mirror of the trim DAC has about 8% current mismatch. The core's trim run feeds nbias from a bench reference (5 uA into one tail unit, as in the comparator bench), because the bias is not drawn, and gives each new trim code one settling cycle, because the extracted trim DAC is not back within a cycle after its switches change (doc/notes/trim-bench.md).
+Run S is `make check` on this tree: `signoff run signoff/livtri.toml` and `signoff run signoff/livtri_core.toml`, every bench at the three corners and the trim benches in 16 mismatch samples at tt. The trim range and step rows hold at the three corners, which is where the specification sets them; in single mismatch samples the step reaches 0.50 and 0.84 mV and the range down 9.52 mV, because a unit mirror of the trim DAC has about 8% current mismatch. The core's trim run feeds nbias from a bench reference (5 uA into one tail unit, as in the comparator bench), because the bias is not drawn, and gives each new trim code one settling cycle, because the extracted trim DAC is not back within a cycle after its switches change (see the note on the trim bench).
 
 The convert log at each corner gives the three decisions and Vm of every step. In run S no early wrong decision is undone by a later step. Three inputs end 1 LSB off, each because one decision meets an input 0.5 h (0.49 mV) from its threshold, within the comparators' residual offset: at tt and fast_hot the input 0.25 LSB above 127/128 (x = -767.5 h) makes the middle comparator read 0 in step 2 against Vm = -768 h, and at every later step the upper comparator, whose threshold at Vm + Vr = -768 h sits outward by its trim residual (about 1 h at the input), reads 0 too, so the code is 127. At slow_cold the lower comparator reads 0 in step 1 against -512 h for x = -511.5 h (255 for 256), and the upper one reads 1 against 512 h for x = 511.5 h (768 for 767), which is the 0.5 h inward shift that the bench prints. Inputs at the centre of a code meet Vm exactly at the last step, where either decision gives the right code.
 

@@ -8,4 +8,4 @@ At tt and slow_cold the first decks still went past gmin stepping, and at slow_c
 
 Gmin stepping stayed fragile at slow_cold. With the same circuit it completed for one set of trim codes and failed for another (hi 16 against 17, one-point runs), and the convert run at slow_cold with codes 17, 16 and 15 fell back to a transient operating point, which finished. Because power-down and reset now clear every SR latch, the danger of a transient operating point, latches left metastable, can be checked directly. The convert, wakeup and powerdown benches read the three latch outputs at time zero and fail when any is above 20% of the supply, and they print the method by which the operating point was reached. A direct operating point without any stepping stays open in `signoff/pending`.
 
-The fragility at slow_cold came from the trim DAC: in power-down its PMOS mirror gate was held only by leakage (comparator-trim-operating-point.md). With that node held at vdda, run S of the README reached the operating point by dynamic gmin stepping in every convert, wakeup and powerdown deck at every corner, with no transient fallback.
+The fragility at slow_cold came from the trim DAC: in power-down its PMOS mirror gate was held only by leakage (see the note on the trim DAC's operating point). With that node held at vdda, run S of the README reached the operating point by dynamic gmin stepping in every convert, wakeup and powerdown deck at every corner, with no transient fallback.
