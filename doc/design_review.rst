@@ -81,7 +81,7 @@ The plan was reviewed once by reading and calculation, before any circuit existe
      - high
      - convert cost 27 CPU minutes at tt and over 40 elsewhere, and the whole CI about 300. 960 of 1400 MOSFETs sat in 80 twelve-device DAC drivers.
      - One driver per bit and side with scaled output devices, shared enable and power-down gating, remainder drivers with only the devices that they need (853 MOSFETs before the new trim DAC). The whole-circuit decks integrate with the trapezoidal rule and a 2 ns largest step, and the extracted core's trim runs factor with KLU (note on simulation cost).
-     - CPU time printed by ``.ci/run`` and recorded per bench in the README: 89.5 CPU minutes for ``make check`` in run S and 95.9 for ``.ci/run`` in run U. The extracted core's trim run (1.42 CPU minutes) is over its minute and stays in ``signoff/pending``.
+     - CPU time printed by ``.ci/run`` and recorded per bench in the README: 89.5 CPU minutes for ``make check`` in run S, and 95.9 and 102.8 for ``.ci/run`` in runs U and V. The whole CI at its budget and the extracted core's trim run (1.42 CPU minutes, over its minute) stay in ``signoff/pending``.
    * - C3
      - medium
      - The trim step between codes 16 and 17 was 0.18 mV at fast_hot, so the upper residual there was inward.

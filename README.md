@@ -71,7 +71,7 @@ From run S. The bias reference device and the preamp pair and tail, which held 0
 | powerdown | | | 0.19 min | |
 | sampler, cdac, comparator, comparator_noise and bias at all three corners | | | | 2.3 min in all |
 
-Run T, one bench at one corner at a time (`signoff sim CONFIG BENCH --corner CORNER --samples 0 -j 1`), nine at once on the machine's eight cores. The whole of run S (`make check`: build, pytest, layout, rules and both sign-offs, with 19 trim runs of the schematic core and 16 of the extracted one) took 89.5 CPU minutes and 15.5 minutes of wall time on eight cores, and `.ci/run` prints its own total beside its wall time: 95.9 CPU minutes and 17 minutes of wall time in run U, `.ci/run` on a clean clone with an empty HOME, which adds the package installs to run S. The whole circuit has about 970 MOSFETs, 1403 before one driver per DAC bit and side. The extracted core's trim run is over its minute because the extracted netlist holds 6537 wiring capacitors; KLU already cut it about tenfold (see the note on simulation cost).
+Run T, one bench at one corner at a time (`signoff sim CONFIG BENCH --corner CORNER --samples 0 -j 1`), nine at once on the machine's eight cores. The whole of run S (`make check`: build, pytest, layout, rules and both sign-offs, with 19 trim runs of the schematic core and 16 of the extracted one) took 89.5 CPU minutes and 15.5 minutes of wall time on eight cores, and `.ci/run` prints its own total beside its wall time: 95.9 CPU minutes and 17 minutes of wall time in run U, `.ci/run` on a clean clone with an empty HOME, which adds the package installs to run S, and 102.8 CPU minutes and 18 minutes in run V, the same on a later clone whose changes were documentation only. The whole CI therefore sits at its 100-minute budget and over it in one of two runs, which `signoff/pending` lists. The whole circuit has about 970 MOSFETs, 1403 before one driver per DAC bit and side. The extracted core's trim run is over its minute because the extracted netlist holds 6537 wiring capacitors; KLU already cut it about tenfold (see the note on simulation cost).
 
 ## Comparator core layout
 
