@@ -10,6 +10,9 @@ VCM_IN = 0.5
 # the end-of-sampling interlock is a loop of ten inversions: starting it at its power-down level
 # lets gmin stepping reach the operating point at every corner
 NODESET = ".nodeset v(xadc.drv_en)=0"
+# trapezoidal integration and a 2 ns largest step gave the same decisions as gear and 1 ns
+OPTIONS = ".options method=trap reltol=1e-4"
+STEP = "2n"
 # the three SR latch outputs at the operating point
 LATCH_MEASURES = [f"meas tran latch_{name}_0 find v(xadc.c_{name}) at=0" for name in ("hi", "mid", "lo")]
 
@@ -47,7 +50,7 @@ def deck(header, netlist, inputs, codes, common_mode=VCM_IN):
         header,
         f".include {netlist}",
         *(spice.level(name) for name in LEVELS),
-        ".options method=trap reltol=1e-4",
+        OPTIONS,
         "vdda vdda 0 {vdd}",
         "vddd vddd 0 {vdd}",
         "vvref vref_source 0 {vref}",
@@ -70,7 +73,7 @@ def deck(header, netlist, inputs, codes, common_mode=VCM_IN):
     lines += [
         f"xadc vinp vinn vref vdda 0 vddd 0 clk rst_n pd {' '.join(trims)} {pins('dout', 10)} valid ready livtri",
         NODESET,
-        f".tran 2n {end:.6e}",
+        f".tran {STEP} {end:.6e}",
         ".control",
         "set num_threads=1",
         "save vdda#branch vvref#branch valid xadc.c_hi xadc.c_mid xadc.c_lo",
@@ -122,7 +125,7 @@ def powerdown_deck(header, netlist, settle=300e-9, end=600e-9):
         f".include {netlist}",
         *(spice.level(name) for name in LEVELS[:-1]),
         top,
-        ".options method=trap reltol=1e-4",
+        OPTIONS,
         "vdda vdda 0 {vdd}",
         "vddd vddd 0 {vdd}",
         "vvref vref_source 0 {vref}",
@@ -144,7 +147,7 @@ def powerdown_deck(header, netlist, settle=300e-9, end=600e-9):
     lines += [
         f"xadc vinp vinn vref vdda 0 vddd 0 clk rst_n pd {' '.join(trims)} {pins('dout', 10)} valid ready livtri",
         NODESET,
-        f".tran 2n {end:.6e}",
+        f".tran {STEP} {end:.6e}",
         ".control",
         "set num_threads=1",
         "save vdda#branch vvref#branch xadc.c_hi xadc.c_mid xadc.c_lo " + " ".join(f"v.xadc.v{supply}_{block}#branch" for block, supply in meters),
