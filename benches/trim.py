@@ -2,11 +2,13 @@
 """Trim bench: codes at 27 C, then residual, step, raw offset and range at the corner, and each residual
 referred to the input through the alpha of its DAC copy.
 
-With --offset-only it finds the codes in the same way but measures only the residual after trim and
-the raw offset at code 16, and runs no attenuation. With --bench-bias nbias comes from a bench
-reference instead of the bias cell. With --settle every new trim code gets one cycle whose decision
-is dropped. The drawn core's configuration uses all three: its one row is the offset after trim, the
-bias is not drawn, and the extracted trim DAC takes more than a cycle to settle after a code change."""
+With --offset-only it measures only the residual after trim and the raw offset at code 16, and runs
+no attenuation: the raw offset comes first and predicts the codes, which decisions around them then
+confirm, so that the trim codes change about twice in a run rather than five times. With --bench-bias
+nbias comes from a bench reference instead of the bias cell. With --settle every new trim code gets
+one cycle whose decision is dropped. The drawn core's configuration uses all three: its one row is the
+offset after trim, the bias is not drawn, and the extracted trim DAC takes more than a cycle to settle
+after a code change."""
 
 import argparse
 import sys
@@ -31,10 +33,15 @@ bounds = {name: trim.Bounds() for name in trim.COMPARATORS}
 trim_header = bench.trim_header()
 found = None
 with bench.core(trim_header, "trim27", arguments.bench_bias, arguments.settle) as run:
-    codes, across, expected = trim.search(run.decide, RISING, bounds)
     # at tt and in its samples the corner is the trim condition itself, so the same run goes on
-    if trim_header == bench.header:
-        found = trim.measure(run.decide, codes, across, RISING, expected, bounds, full)
+    if full:
+        codes, across, expected = trim.search(run.decide, RISING, bounds)
+        if trim_header == bench.header:
+            found = trim.measure(run.decide, codes, across, RISING, expected, bounds)
+    else:
+        codes, across, expected, found_here = trim.offset_search(run.decide, RISING, bounds)
+        if trim_header == bench.header:
+            found = found_here
     cycles = run.cycles
 if found is None:
     with bench.core(bench.header, "corner", arguments.bench_bias, arguments.settle) as run:

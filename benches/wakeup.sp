@@ -4,7 +4,8 @@ Livtri wake-up: power-down release, then two conversions of the centre of code 6
 .include $ROOT/spice/comparator.sp
 .include $ROOT/spice/comparators.sp
 .include $ROOT/spice/livtri.sp
-.options method=trap reltol=1e-4
+* integration as in the convert deck (livtri/top.py)
+.options method=trap reltol=2e-4
 .param period={1/24e6}
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}

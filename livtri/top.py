@@ -10,8 +10,10 @@ VCM_IN = 0.5
 # the end-of-sampling interlock is a loop of ten inversions: starting it at its power-down level
 # lets gmin stepping reach the operating point at every corner
 NODESET = ".nodeset v(xadc.drv_en)=0"
-# trapezoidal integration and a 2 ns largest step gave the same decisions as gear and 1 ns
-OPTIONS = ".options method=trap reltol=1e-4"
+# trapezoidal integration and a 2 ns largest step gave the same decisions as gear and 1 ns; reltol 2e-4
+# gave the same decisions, power and wake-up as 1e-4 and runs about a quarter faster, while it moves
+# the comparator thresholds by 10 to 20 uV (the trim core stays at 1e-4, see the note on simulation cost)
+OPTIONS = ".options method=trap reltol=2e-4"
 STEP = "2n"
 # the three SR latch outputs at the operating point
 LATCH_MEASURES = [f"meas tran latch_{name}_0 find v(xadc.c_{name}) at=0" for name in ("hi", "mid", "lo")]

@@ -5,7 +5,13 @@ flips. decide({name: (code, input)}) runs one clock cycle of the core and return
 input lies above the threshold}. Each comparator follows its own search, written as a generator that
 yields settings and receives decisions, and drive() runs the three side by side, so a run lasts as
 many cycles as its longest search.
+
+A search may also yield PHASE before it moves to another code. drive() then holds it on its last setting
+until every search has reached its PHASE or ended, and moves them together, so that a run which gives a
+new code a settling cycle of its own pays for one such cycle a move, not one a comparator.
 """
+
+import math
 
 CODES = 32
 NEUTRAL = 16
@@ -22,6 +28,14 @@ ENDS_ERROR = 0.2e-3        # guessed error of the code 31 threshold from code 0
 # The outer comparators are trimmed against +-50 uV rather than 0: a nominal threshold moves by 10 to
 # 20 uV from 27 C to a corner, which must not turn an outer threshold inward.
 GUARD = 50e-6
+
+# where the offset-only search looks first for the raw threshold at code 16, and the bracket of its
+# residual: a twentieth of the 0.66 mV step, against a row of 1.9 mV
+RAW_GUESS = 4e-3
+OFFSET_FINE = 40e-6
+
+# the level that each comparator's code is trimmed against
+LEVEL = {"hi": GUARD, "mid": 0.0, "lo": -GUARD}
 
 # once the bracket is down to this share of a guess with one end still untested, that end is tried
 END_TEST = 0.25
@@ -62,28 +76,44 @@ class Bounds:
         return (below_value + above_value) / 2
 
 
+PHASE = object()
+
+
 def drive(decide, searches):
     """Runs one search generator per comparator, all in the same cycles, and returns their results.
-    A comparator whose search has ended repeats its last setting until the others end."""
+    A comparator whose search has ended, or waits at PHASE, repeats its last setting until the others
+    end or reach their PHASE as well."""
     results = {}
     settings = {}
-    for name in COMPARATORS:
+    waiting = set()
+    last = {}
+
+    def advance(name, answer):
         try:
-            settings[name] = next(searches[name])
+            setting = searches[name].send(answer)
         except StopIteration as done:
             results[name] = done.value
-    last = dict(settings)
-    while settings:
+            settings.pop(name, None)
+            return
+        if setting is PHASE:
+            waiting.add(name)
+            settings.pop(name, None)
+        else:
+            settings[name] = last[name] = setting
+
+    for name in COMPARATORS:
+        advance(name, None)
+    while settings or waiting:
+        if not settings:
+            for name in sorted(waiting):
+                waiting.discard(name)
+                advance(name, None)
+            continue
         decided = decide({name: settings.get(name, last.get(name, (NEUTRAL, 0.0))) for name in COMPARATORS})
         if set(decided) != set(COMPARATORS) or not all(isinstance(decided[name], bool) for name in COMPARATORS):
             raise TrimError(f"a cycle returned {decided}")
         for name in list(settings):
-            try:
-                settings[name] = searches[name].send(decided[name])
-                last[name] = settings[name]
-            except StopIteration as done:
-                results[name] = done.value
-                del settings[name]
+            advance(name, decided[name])
     return results
 
 
@@ -105,14 +135,17 @@ def boundary(bounds, rising, level=0.0):
     return low
 
 
-def locate(bounds, code, guess, resolution):
+def locate(bounds, code, guess, resolution, limits=None):
     """Threshold at a code, bracketed to `resolution`. A side that no decision bounds yet starts from
     the guess (low, high). When a decision shows the threshold beyond an end of the guess, the next one
-    looks twice as far out at once."""
+    looks twice as far out at once. With limits (lowest, highest) no input goes beyond them, and once a
+    decision shows the threshold outside them the search gives up and returns None."""
     low_guess, high_guess = guess
     width = max(high_guess - low_guess, resolution)
     while True:
         below, above = bounds.get(code)
+        if limits is not None and (above is not None and above <= limits[0] or below is not None and below >= limits[1]):
+            return None
         if below is not None and above is not None and above - below <= resolution:
             return (below + above) / 2
         if below is None and above is not None and above <= low_guess:
@@ -128,6 +161,8 @@ def locate(bounds, code, guess, resolution):
                 value = low if below is None else high
             else:
                 value = (low + high) / 2
+        if limits is not None:
+            value = min(max(value, limits[0]), limits[1])
         if abs(value) > REACH:
             raise TrimError(f"code {code}: threshold outside +-{REACH * 1e3:.0f} mV")
         above_now = yield (code, value)
@@ -165,6 +200,121 @@ def search(decide, rising, bounds=None):
     across = {name: found[name][1] for name in COMPARATORS}
     expected = {name: found[name][2] for name in COMPARATORS}
     return codes, across, expected
+
+
+class Asker:
+    """Questions to one comparator that remember every answer in its Bounds and yield PHASE before
+    they move to another code."""
+
+    def __init__(self, bounds, code=NEUTRAL):
+        self.bounds = bounds
+        self.code = code
+
+    def move(self, code):
+        if not 0 <= code < CODES:
+            raise TrimError(f"offset outside the trim range (code {code})")
+        if code != self.code:
+            yield PHASE
+            self.code = code
+
+    def higher(self, code, value):
+        """True where the threshold at code lies above value, from the bounds if they tell, else from
+        one decision."""
+        below, above = self.bounds.get(code)
+        if below is not None and below >= value:
+            return True
+        if above is not None and above <= value:
+            return False
+        yield from self.move(code)
+        decided_above = yield (code, value)
+        self.bounds.add(code, value, decided_above)
+        return not decided_above
+
+    def locate(self, code, guess, resolution, limits=None):
+        yield from self.move(code)
+        return (yield from locate(self.bounds, code, guess, resolution, limits))
+
+
+def offset_one(name, bounds, rising, resolution=OFFSET_FINE):
+    """Code of one comparator by the same rule as trim_one, found from its raw threshold at code 16
+    instead of a bisection over the codes, and its residual there.
+
+    The raw threshold predicts the code through the nominal step. The decisions at the levels of the
+    rule on that code and on its neighbour confirm it, or move it a code at a time, so the code
+    changes about twice in all rather than five times. Returns the code, the code across
+    zero from it, where its residual lies (low, high), and {"residual", "raw"}."""
+    sign = 1 if rising else -1
+    level = LEVEL[name]
+    half = STEP_GUESS / 2
+    ask = Asker(bounds)
+    raw = yield from ask.locate(NEUTRAL, (-RAW_GUESS, RAW_GUESS), COARSE)
+    # steps from code 16 to the first threshold at or above the level
+    steps = math.ceil((level - raw) / STEP_GUESS)
+    upper = NEUTRAL + sign * steps
+    if name == "hi" or name == "mid" and raw + steps * STEP_GUESS < half:
+        code, role = upper, "upper"
+    else:
+        code, role = upper - sign, "lower"
+    for _ in range(2 * CODES):
+        if role == "upper":
+            # the threshold here lies at or above the level (and below half a step for the middle one)
+            if not (yield from ask.higher(code, level)):
+                code, role = (code + sign, "upper") if name == "hi" else (code, "lower")
+                continue
+            if name == "mid" and (yield from ask.higher(code, half)):
+                code, role = code - sign, "lower"
+                continue
+            window = (level, level + 1.1 * STEP_GUESS) if name == "hi" else (0.0, half)
+            # a threshold more than a long step above the level leaves the neighbour above it too
+            limits = (level, level + 1.1 * STEP_GUESS)
+        else:
+            if (yield from ask.higher(code, level)):
+                code, role = (code - sign, "lower") if name == "lo" else (code, "upper")
+                continue
+            window = (level - 1.1 * STEP_GUESS, level) if name == "lo" else (-half, 0.0)
+            # likewise below, where the neighbour must reach the level, or half a step
+            limits = (level - 1.1 * STEP_GUESS, level) if name == "lo" else (half - 1.1 * STEP_GUESS, 0.0)
+        # narrow the window to where the raw threshold and the nominal step put the residual
+        away = abs(code - NEUTRAL)
+        guess = raw + sign * (code - NEUTRAL) * STEP_GUESS
+        spread = 0.15e-3 + 0.12 * away * STEP_GUESS
+        low, high = max(window[0], guess - spread), min(window[1], guess + spread)
+        if low >= high:
+            low, high = window
+        # the residual first, since the prediction is mostly right and the neighbour is one more move;
+        # a threshold beyond the limits goes straight to the neighbour, which then mostly moves the code
+        residual = yield from ask.locate(code, (low, high), resolution, limits)
+        # the neighbour across the level confirms the code: below the level where this code is the
+        # upper one; where it is the lower one, at or above the level, and for the middle comparator
+        # at or above half a step, which puts it above zero as well
+        if role == "upper":
+            across = code - sign
+            confirmed = not (yield from ask.higher(across, level))
+        else:
+            across = code + sign
+            confirmed = (yield from ask.higher(across, half if name == "mid" else level))
+        if confirmed:
+            if residual is None:
+                # a step longer than 1.1 nominal ones: the residual lies beyond the limits
+                residual = yield from ask.locate(code, window, resolution)
+            return code, across, window, {"residual": residual, "raw": raw}
+        code = across
+        if name == "mid":
+            # the new code takes the upper role where it lies at or above zero; the next pass asks
+            # the rest
+            role = "upper" if (yield from ask.higher(code, level)) else "lower"
+    raise TrimError(f"{name}: no code settles the rule")
+
+
+def offset_search(decide, rising, bounds=None, resolution=OFFSET_FINE):
+    """Trim codes of the three comparators by offset_one, the code across zero from each, where each
+    residual lies, and {name: {"residual", "raw"}}, all at the condition of the run."""
+    bounds = bounds if bounds is not None else {name: Bounds() for name in COMPARATORS}
+    found = drive(decide, {name: offset_one(name, bounds[name], rising, resolution) for name in COMPARATORS})
+    codes = {name: found[name][0] for name in COMPARATORS}
+    across = {name: found[name][1] for name in COMPARATORS}
+    expected = {name: found[name][2] for name in COMPARATORS}
+    return codes, across, expected, {name: found[name][3] for name in COMPARATORS}
 
 
 def measure_one(bounds, code, across, rising, expected, full=True):

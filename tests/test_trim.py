@@ -109,6 +109,121 @@ def test_offset_only_measures_residual_and_raw_in_fewer_cycles(rising):
     assert short.cycles <= full.cycles - 8
 
 
+class Settling(Comparators):
+    """Comparators whose run spends a dropped cycle on every change of any trim code, as the drawn core's
+    run does, and counts those moves."""
+
+    def __init__(self, offsets, step=STEP, rising=True):
+        super().__init__(offsets, step, rising)
+        self.last = None
+        self.moves = 0
+
+    def decide(self, settings):
+        codes = {name: code for name, (code, _) in settings.items()}
+        if self.last is not None and codes != self.last:
+            self.cycles += 1
+            self.moves += 1
+        self.last = codes
+        return super().decide(settings)
+
+
+OFFSET_CASES = [
+    {"hi": 3.1e-3, "mid": -4.45e-3, "lo": 0.2e-3},
+    {"hi": 20e-6, "mid": 20e-6, "lo": -20e-6},
+    {"hi": -1.3e-3, "mid": 0.31e-3, "lo": 4.2e-3},
+    {"hi": 6.0e-3, "mid": -0.34e-3, "lo": -5.5e-3},
+]
+
+
+@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("offsets", OFFSET_CASES)
+def test_offset_search_keeps_the_codes_of_the_bisection(offsets, rising):
+    bisection = Comparators(offsets, rising=rising)
+    codes, across, _ = trim.search(bisection.decide, rising)
+    comparators = Comparators(offsets, rising=rising)
+    found_codes, found_across, _, found = trim.offset_search(comparators.decide, rising)
+    assert found_codes == codes
+    assert found_across == across
+    for name in trim.COMPARATORS:
+        assert found[name]["residual"] == pytest.approx(comparators.threshold(name, codes[name]), abs=trim.OFFSET_FINE / 2)
+        assert found[name]["raw"] == pytest.approx(offsets[name], abs=trim.COARSE / 2)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_offset_search_walks_from_a_wrong_prediction(rising):
+    # steps of 0.5 and 0.8 mV against the nominal 0.65 mV put the predicted code one or two codes off
+    step = {"hi": 0.5e-3, "mid": 0.8e-3, "lo": 0.5e-3}
+    offsets = {"hi": 5.2e-3, "mid": -5.0e-3, "lo": -4.9e-3}
+    bisection = Comparators(offsets, step, rising)
+    codes, _, _ = trim.search(bisection.decide, rising)
+    comparators = Comparators(offsets, step, rising)
+    found_codes, _, _, found = trim.offset_search(comparators.decide, rising)
+    assert found_codes == codes
+    assert trim.GUARD <= found["hi"]["residual"] < trim.GUARD + step["hi"]
+    assert -trim.GUARD - step["lo"] < found["lo"]["residual"] <= -trim.GUARD
+
+
+def test_offset_search_finds_a_residual_beyond_a_long_step():
+    # steps of 0.85 mV put the upper residual at 0.8 mV, beyond 1.1 nominal steps above the guard,
+    # and the lower one at -0.8 mV
+    step = {name: 0.85e-3 for name in trim.COMPARATORS}
+    offsets = {"hi": 2.5e-3, "mid": 0.1e-3, "lo": -2.5e-3}
+    comparators = Comparators(offsets, step)
+    codes, _, _, found = trim.offset_search(comparators.decide, True)
+    assert codes["hi"] == 14 and codes["lo"] == 18
+    assert found["hi"]["residual"] == pytest.approx(0.8e-3, abs=trim.OFFSET_FINE / 2)
+    assert found["lo"]["residual"] == pytest.approx(-0.8e-3, abs=trim.OFFSET_FINE / 2)
+
+
+def test_locate_gives_up_beyond_its_limits():
+    comparators = Comparators({name: 2e-3 for name in trim.COMPARATORS})
+    bounds = {name: trim.Bounds() for name in trim.COMPARATORS}
+    found = trim.drive(comparators.decide, {name: trim.locate(bounds[name], 16, (0.0, 0.5e-3), trim.FINE, (-1e-3, 1e-3))
+                                            for name in trim.COMPARATORS})
+    assert found == {name: None for name in trim.COMPARATORS}
+    # no input went beyond the limits
+    assert all(bounds[name].get(16) == (1e-3, None) for name in trim.COMPARATORS)
+
+
+def test_offset_search_moves_the_codes_less_often():
+    # the bisection moves the codes at every decision of its search; the raw-first search about twice
+    offsets = {"hi": 3.1e-3, "mid": -2.45e-3, "lo": 1.2e-3}
+    bisection = Settling(offsets)
+    bounds = {name: trim.Bounds() for name in trim.COMPARATORS}
+    codes, across, expected = trim.search(bisection.decide, True, bounds)
+    trim.measure(bisection.decide, codes, across, True, expected, bounds, full=False)
+    raw_first = Settling(offsets)
+    trim.offset_search(raw_first.decide, True)
+    assert bisection.moves >= 6
+    assert raw_first.moves <= 3
+    assert raw_first.cycles <= bisection.cycles - 5
+
+
+def test_phase_moves_every_waiting_search_together():
+    moves = []
+
+    def search(name, count):
+        for code in (16, 10):
+            for _ in range(count):
+                yield (code, 0.0)
+            yield trim.PHASE
+        return name
+
+    def decide(settings):
+        moves.append(tuple(code for code, _ in settings.values()))
+        return {name: True for name in settings}
+
+    found = trim.drive(decide, {"hi": search("hi", 1), "mid": search("mid", 3), "lo": search("lo", 2)})
+    assert found == {"hi": "hi", "mid": "mid", "lo": "lo"}
+    # three cycles at code 16, then all three move at once
+    assert moves == [(16, 16, 16)] * 3 + [(10, 10, 10)] * 3
+
+
+def test_offset_search_outside_the_range_fails():
+    with pytest.raises(trim.TrimError):
+        trim.offset_search(Comparators({"hi": 25e-3, "mid": 0.0, "lo": 0.0}).decide, True)
+
+
 @pytest.mark.parametrize("swap", [False, True])
 def test_offset_figures_pick_the_worst_in_either_order(swap):
     first, second = ("hi", "lo") if not swap else ("lo", "hi")

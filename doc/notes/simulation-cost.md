@@ -1,6 +1,6 @@
 # Cost of the whole-circuit runs
 
-The convert, wakeup and powerdown decks integrate the whole circuit with trapezoidal integration and a largest time step of 2 ns (`.tran 2n`), at reltol = 1e-4. With gear and a 1 ns step, which the first decks used, a convert run at tt took 17.3 CPU minutes. Each change was held to the same conversion log: every decision of every step and every code stayed the same, and the supply power moved by 0.1 uW.
+The convert, wakeup and powerdown decks integrate the whole circuit with trapezoidal integration and a largest time step of 2 ns (`.tran 2n`), at reltol = 2e-4 since run X (below). With gear and a 1 ns step, which the first decks used, a convert run at tt took 17.3 CPU minutes. Each change was held to the same conversion log: every decision of every step and every code stayed the same, and the supply power moved by 0.1 uW.
 
 | Deck, corner | gear, 1 ns | trap, 1 ns | trap, 2 ns |
 |---|---|---|---|
@@ -11,6 +11,33 @@ The convert, wakeup and powerdown decks integrate the whole circuit with trapezo
 | wakeup, slow_cold | 5.7 min | 4.7 min | |
 
 These are CPU minutes of `signoff sim signoff/livtri.toml convert --corner CORNER --samples 0 -j 1` (and wakeup), with seven other runs on the machine's eight cores at the same time. The wake-up time and the top-plate common mode at the first sampling agreed to 0.01 ns and 0.01 mV.
+
+## Tolerance
+
+The whole-circuit decks run at reltol = 2e-4 and the trim core at 1e-4 (run X). The whole circuit's decks of run W were rerun with only reltol changed, one ngspice run a deck, five to seven at once on the machine's eight cores:
+
+| Deck, corner | reltol | CPU | against 1e-4 |
+|---|---|---|---|
+| convert, tt | 1e-4 | 12.1 min | |
+| convert, tt | 3e-4 | 8.9 min | every decision of the eight conversions the same, supply current 0.02% apart |
+| convert, tt | 2e-4 | 8.3 min | the same decisions, 0.006% |
+| convert, tt | 1e-3 | 6.8 min | the same decisions, 0.03% |
+| convert, slow_cold and fast_hot | 3e-4 | 8.2 and 7.2 min | the same decisions (against run W's logs), 0.03% |
+| convert, slow_cold and fast_hot | 1e-3 | 6.8 and 7.0 min | the same decisions, 0.07% |
+| wakeup, three corners | 3e-4 | 2.4 to 2.8 min | the same codes, wake-up within 0.03 ns, vcmt and the top-plate common mode within 5 uV |
+| powerdown, fast_hot | 3e-4 and 1e-3 | 0.11 and 0.13 min | every block's current the same to three digits |
+
+The conversions' inputs sit 0.5 h from a code boundary, so equal decisions alone do not show how far the comparator thresholds move. The schematic core's trim run at tt (`signoff sim signoff/livtri.toml trim --corner tt --samples 0 -j 1`) shows it, measured to 10 uV:
+
+| reltol | raw offsets hi / mid / lo | steps hi / mid / lo | CPU |
+|---|---|---|---|
+| 5e-5 | -0.003 / -0.003 / -0.007 mV | 0.674 / 0.679 / 0.677 mV | 0.71 min |
+| 1e-4 | the same to the last digit | the same | 0.66 min |
+| 2e-4 | +0.012 / -0.003 / -0.016 | 0.659 / 0.698 / 0.667 | 0.51 min |
+| 3e-4 | -0.014 / -0.010 / +0.011 | 0.691 / 0.691 / 0.701 | 0.46 min |
+| 1e-3 | +0.556 / +0.201 / -0.556 | 0.510 / 0.203 / 0.510 | 0.49 min |
+
+So 1e-4 is converged, 2e-4 and 3e-4 move a threshold by 10 to 25 uV, and 1e-3 by half a millivolt (on the extracted core by 2 to 3 mV). The trim runs, which measure thresholds to 10 uV, therefore stay at 1e-4. The whole circuit goes to 2e-4: 20 uV at a comparator is 4 to 6% of the 0.5 h margin of its inputs, or about 0.03 h at the input against limits of 2 LSB and 2 h, and convert and wakeup run about a quarter faster. 1e-3 would have saved more, but a comparator moved by half a millivolt would let a bench pass decisions that the circuit does not make.
 
 The trim core keeps a 1 ns step, because 2 ns moved one threshold by 16 uV there, which matters for a residual measured to 10 uV but not for a conversion.
 

@@ -38,4 +38,17 @@ The bench also runs one AC analysis of the cdac and the comparator core at 1 MHz
 
 ## Offset-only runs
 
-The drawn core's configuration holds one row, the offset after trim, so its bench runs `benches/trim.py --offset-only`. It finds the codes in the same way and then measures only the residual at the trim code and the threshold at code 16 (the offset before trim, printed beside the row), guessed from the nominal step, with no step, range or alpha. A nominal run of the extracted core at tt then takes 16 cycles and 1.1 CPU minutes, against 28 cycles and 1.6 CPU minutes for the whole measurement (`signoff sim signoff/livtri_core.toml trim --corner tt --samples 0 -j 1`).
+The drawn core's configuration holds one row, the offset after trim, so its bench runs `benches/trim.py --offset-only --bench-bias --settle`. It measures only the residual at the trim code and the threshold at code 16 (the offset before trim, printed beside the row), with no step, range or alpha. Because the extracted trim DAC needs a dropped cycle after every code change (`--settle`), the search there starts from the raw offset instead of bisecting over the codes:
+
+| Step | Cycles | Bracket |
+|---|---|---|
+| Warm-up | 1 | |
+| Raw threshold at code 16, from +-4 mV | 7 | 80 uV |
+| Move to the code that the raw threshold and a 0.65 mV step predict | 1 dropped | |
+| One decision at the rule's level there (and at half a step for the middle one), then the residual | 4 to 7 | 40 uV |
+| Move to the neighbour across the level, one decision that confirms the code | 1 dropped and 1 | |
+| Where the neighbour does not confirm it: the neighbour becomes the code, its residual, and its own neighbour | 6 to 8 more | |
+
+The rule is the one of the bisection (upper comparator between +50 uV and a step above, lower one likewise below -50 uV, middle one nearest zero against half a nominal step), and `tests/test_trim.py` holds the two searches to the same codes. All three comparators move their codes in the same cycle (the search yields `PHASE` and `drive` holds it until the others are ready), so a move costs one dropped cycle, not one a comparator. A residual located beyond 1.1 nominal steps from the level sends the search to the neighbour at once, since the code is then mostly wrong. The residual's bracket is 40 uV, a twentieth of a step and 2% of the row's 1.9 mV.
+
+In the 16 mismatch samples of run Y (`signoff sim signoff/livtri_core.toml trim --corner tt -j 8`) the search took 17 to 25 cycles, 21.1 on average, against 25 to 27 for the bisection in run W, and found the same codes in every sample. The residuals came to 0.26 to 0.67 mV, each within 14 uV of run W's figure for the same sample (0.26 to 0.66 mV).
