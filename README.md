@@ -23,8 +23,8 @@ The figures below come from the schematic (xschem leaf cells with the kit's junc
 | Supply power at 2 MS/s, vdda and vref | ≤ 250 uW at tt | 148.6 uW | 101.8 uW | 215.8 uW | convert, S |
 | Operating point of the whole circuit (convert, wakeup, powerdown) | no stepping | gmin stepping | gmin stepping | gmin stepping | S |
 | Comparator offset after trim at 27 C, worst of three | ≤ 1.9 mV | 0.68 mV; 0.29 to 0.87 mV in 16 samples | 0.68 mV | 0.65 mV | trim, S |
-| Comparator offset after trim, drawn core extracted, worst of three | ≤ 1.9 mV | 0.26 to 0.66 mV in 16 samples | | | trim of livtri_core, S |
-| Comparator offset before trim, drawn core extracted | reported | 1.91 to 4.35 mV in 16 samples (about 1.2 mV systematic) | | | trim of livtri_core, S |
+| Comparator offset after trim, drawn core extracted, worst of three | ≤ 1.9 mV | 0.26 to 0.67 mV in 16 samples | | | trim of livtri_core, Z |
+| Comparator offset before trim, drawn core extracted | reported | 1.91 to 4.41 mV in 16 samples (about 1.2 mV systematic) | | | trim of livtri_core, Z |
 | Comparator offset before trim, worst of three | reported | 0.007 mV; 0.56 to 5.66 mV in 16 samples | 0.008 mV | 0.008 mV | trim, S |
 | Trim step, least and most of three | 0.6 to 0.7 mV | 0.674 to 0.679 mV; 0.50 to 0.84 mV in 16 samples | 0.668 mV | 0.639 to 0.648 mV | trim, S |
 | Trim range from code 16, down and up | ≥ 9.6 and 9.0 mV | 10.98 and 10.29 mV; at least 9.52 and 9.14 mV in 16 samples | 11.03 and 10.32 mV | 10.28 and 9.66 mV | trim, S |
@@ -45,6 +45,8 @@ The figures below come from the schematic (xschem leaf cells with the kit's junc
 
 Run S is `make check` on this tree: `signoff run signoff/livtri.toml` and `signoff run signoff/livtri_core.toml`, every bench at the three corners and the trim benches in 16 mismatch samples at tt. The trim range and step rows hold at the three corners, which is where the specification sets them; in single mismatch samples the step reaches 0.50 and 0.84 mV and the range down 9.52 mV, because a unit mirror of the trim DAC has about 8% current mismatch. The core's trim run feeds nbias from a bench reference (5 uA into one tail unit, as in the comparator bench), because the bias is not drawn, and gives each new trim code one settling cycle, because the extracted trim DAC is not back within a cycle after its switches change (see the note on the trim bench).
 
+Run Z is `.ci/run` on a clean clone of f7f250a with an empty HOME, after the whole-circuit decks moved to reltol 2e-4 and the core's offset-only search to the raw offset first (notes on simulation cost and on the trim bench). It gave every row above the figure of run S to the digits shown, with the same decision at every step of the 24 conversions as run W (below), which ran the circuit and benches of run S, and sets the two rows of the drawn core. The residuals of the extracted core lie within 14 uV of run W's, sample by sample, since the offset-only search brackets them to 40 uV instead of 10 uV.
+
 The convert log at each corner gives the three decisions and Vm of every step. In run S no early wrong decision is undone by a later step. Three inputs end 1 LSB off, each because one decision meets an input 0.5 h (0.49 mV) from its threshold, within the comparators' residual offset: at tt and fast_hot the input 0.25 LSB above 127/128 (x = -767.5 h) makes the middle comparator read 0 in step 2 against Vm = -768 h, and at every later step the upper comparator, whose threshold at Vm + Vr = -768 h sits outward by its trim residual (about 1 h at the input), reads 0 too, so the code is 127. At slow_cold the lower comparator reads 0 in step 1 against -512 h for x = -511.5 h (255 for 256), and the upper one reads 1 against 512 h for x = 511.5 h (768 for 767), which is the 0.5 h inward shift that the bench prints. Inputs at the centre of a code meet Vm exactly at the last step, where either decision gives the right code.
 
 ### Power-down current by block
@@ -64,14 +66,16 @@ From run S. The bias reference device and the preamp pair and tail, which held 0
 
 | Bench | tt | slow_cold | fast_hot | Budget |
 |---|---|---|---|---|
-| convert, with its trim search | 10.8 min | 11.5 min | 10.5 min | 15 min |
-| wakeup | 4.0 min | 4.4 min | 3.7 min | 6 min |
+| convert, with its trim search | 8.5 min | 8.2 min | 7.2 min | 15 min |
+| wakeup | 2.6 min | 2.8 min | 2.4 min | 6 min |
 | trim, schematic core | 0.66 min | 0.77 min | | 1 min |
-| trim of livtri_core, extracted core | 1.42 min | | | 1 min |
-| powerdown | | | 0.19 min | |
+| trim of livtri_core, extracted core | 1.62 min | | | 1 min |
+| powerdown | | | 0.11 min | |
 | sampler, cdac, comparator, comparator_noise and bias at all three corners | | | | 2.3 min in all |
 
-Run T, one bench at one corner at a time (`signoff sim CONFIG BENCH --corner CORNER --samples 0 -j 1`), nine at once on the machine's eight cores. The whole of run S (`make check`: build, pytest, layout, rules and both sign-offs, with 19 trim runs of the schematic core and 16 of the extracted one) took 89.5 CPU minutes and 15.5 minutes of wall time on eight cores, and `.ci/run` prints its own total beside its wall time: 95.9 CPU minutes and 17 minutes of wall time in run U, `.ci/run` on a clean clone with an empty HOME, which adds the package installs to run S, and 102.8 CPU minutes and 18 minutes in run V, the same on a later clone whose changes were documentation only. The whole CI therefore sits at its 100-minute budget and over it in one of two runs, which `signoff/pending` lists. The whole circuit has about 970 MOSFETs, 1403 before one driver per DAC bit and side. The extracted core's trim run is over its minute because the extracted netlist holds 6537 wiring capacitors; KLU already cut it about tenfold (see the note on simulation cost).
+Convert at tt is one run of `signoff sim signoff/livtri.toml convert --corner tt --samples 0 -j 1` alone on the machine at reltol 2e-4. The other convert, wakeup and powerdown figures are decks of run W rerun at reltol 3e-4 with six others on the machine's eight cores (run X in the note on simulation cost, where 2e-4 ran no slower than 3e-4 at tt). The schematic trim runs are from run T (`signoff sim CONFIG BENCH --corner CORNER --samples 0 -j 1`, nine at once), and the extracted core's trim run at tt is one run alone (22 cycles and one restart after a stalled time step). In its 16 samples that run took 17.5 CPU minutes in all on eight cores (run Y), 21 cycles on average.
+
+`.ci/run` prints its own total beside its wall time. Run Z, on a clean clone with an empty HOME, took 81.4 CPU minutes and 14 minutes of wall time on eight cores, against the budget of 100. The runs before it, at reltol 1e-4 and with the bisection search on the extracted core, took 95.9 (run U), 102.8 (run V) and 122.3 (run W, while another CI run shared the machine) CPU minutes, so the total depends on what else the machine is doing by up to a quarter. The whole circuit has about 970 MOSFETs, 1403 before one driver per DAC bit and side. The extracted core's trim run is over its minute because the extracted netlist holds 708 MOSFETs (every finger and unit its own device) and 6537 wiring capacitors, about 2.9 CPU seconds a cycle against 1.6 for the schematic core, and each new trim code costs a dropped cycle there.
 
 ## Comparator core layout
 

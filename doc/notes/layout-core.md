@@ -102,6 +102,6 @@ first cut, which had 60 to 120 fF here.
 
 ## Trim on the extracted core
 
-The configuration of the drawn core (`signoff/livtri_core.toml`) trims the extracted comparators in 16 mismatch samples at tt, with nbias from a bench reference and one settling cycle after every code change (see the note on the trim bench). In run S of the README the offset after trim is 0.26 to 0.66 mV (at most 1.9 mV) and the offset before trim 1.91 to 4.35 mV, about 1.2 mV of it systematic (see the note on the systematic offset). Each run takes 25 to 27 clock cycles of the core.
+The configuration of the drawn core (`signoff/livtri_core.toml`) trims the extracted comparators in 16 mismatch samples at tt, with nbias from a bench reference and one settling cycle after every code change (see the note on the trim bench). In run S of the README the offset after trim is 0.26 to 0.66 mV (at most 1.9 mV) and the offset before trim 1.91 to 4.35 mV, about 1.2 mV of it systematic (see the note on the systematic offset). Each run took 25 to 27 clock cycles of the core with the bisection search. Since run Z, whose search starts from the raw offset, the runs take 17 to 25 cycles, the offset after trim is 0.26 to 0.67 mV and the offset before trim 1.91 to 4.41 mV.
 
 An earlier run on the first trim DAC, with the bias cell feeding nbias and without the settling cycle, gave 0.61 to 0.66 mV after trim in two samples, and a threshold of +0.22 mV at code 16 without mismatch.
