@@ -7,7 +7,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists logic logic-bench test convert check crossings clean layout rules
+.PHONY: all netlists logic logic-bench test convert check crossings clean layout rules model-sweeps
 
 all: netlists logic
 
@@ -47,6 +47,11 @@ crossings: all
 	  --corner fast_hot_low,slow_passives_fast,fast_passives_slow --samples 0 -j 2 --out build/crossings
 	signoff sim benches/crossings.toml convert --corner slow_cold --at vcm_in=0.45,0.55 --samples 0 -j 2 \
 	  --out build/crossings_vcm
+
+# model sweeps, outside CI: ramp linearity, the -1 dBFS tone, error against settling time
+model-sweeps:
+	@mkdir -p build/model
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) benches/model_sweeps.py | tee build/model/sweeps.txt
 
 # comparator core layout and the flat netlist that LVS holds it to
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
