@@ -30,11 +30,7 @@ def ramp(per_code):
 
 
 def tone_record(converter):
-    cycles = sndr.coherent_cycles(TONE_HZ, RATE)
-    amplitude = 10 ** (TONE_DBFS / 20) * FULL * H_VOLTS
-    t = np.arange(sndr.RECORD)
-    vin = amplitude * np.sin(2 * np.pi * cycles * t / sndr.RECORD + 0.1)
-    return cycles, converter.convert(vin)
+    return model.tone_codes(converter, TONE_HZ, RATE, TONE_DBFS, sndr.RECORD)
 
 
 def main():
@@ -95,7 +91,10 @@ def main():
         if np.any(model.Converter(settling).convert(vin) != ideal):
             break
         exact = ratio
-    print(f"every ramp code exact from T_D = {exact:.2f} tau")
+    if exact is None:
+        print("some ramp code is off even at T_D = 8 tau")
+    else:
+        print(f"every ramp code exact from T_D = {exact:.2f} tau")
 
 
 if __name__ == "__main__":

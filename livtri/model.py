@@ -1,11 +1,4 @@
-"""Behavioural model of the three-comparator redundant SAR and its analog errors.
-
-The algorithm is that of "Conversion Rate Improvement of SAR ADC with Digital Error Correction"
-(section 2.1, Table 1) as the sequencer implements it: Vm is kept in half units of h, so 2 Vm and
-2 Vr(n) are integers through the extra correction step. Around it we model kT/C noise on the sampled
-input, per-unit capacitor mismatch of every DAC copy and its top-plate attenuation, first-order
-settling of each copy's threshold, and each comparator's offset and input noise.
-"""
+"""Behavioural model of the three-comparator redundant SAR and its analog errors."""
 
 import json
 import math
@@ -15,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from livtri import sndr
 from livtri.codes import BITS, FULL, H_VOLTS, VREF
 
 STEPS = BITS                     # nine steps and the correction step
@@ -27,7 +21,8 @@ class ParameterError(ValueError):
     pass
 
 
-# Algorithm, with 2 Vm and 2 Vr(n) in half units of h
+# Algorithm of "Conversion Rate Improvement of SAR ADC with Digital Error Correction", section 2.1.
+# We keep 2 Vm and 2 Vr(n) in half units of h, as the sequencer does, so the correction step stays exact.
 
 def vr2(n):
     """2 Vr(n): Vr(1) = 512 h, halving every step, down to Vr(11) = h/2 after the correction step."""
@@ -299,10 +294,11 @@ class Converter:
         decisions = np.zeros((STEPS, 3, count), dtype=bool)
         trail = [vm2]
         for n in range(1, STEPS + 1):
-            p, m = main_codes(vm2)
+            p_code, n_code = main_codes(vm2)
             flipped = BITS - 1 - n if n < BITS else 0
             for index, name in enumerate(COMPARATORS):
-                target = self.copies[name].threshold_volts(p, m, flipped, n == BITS, params.input_common_mode_v) / H_VOLTS
+                copy = self.copies[name]
+                target = copy.threshold_volts(p_code, n_code, flipped, n == BITS, params.input_common_mode_v) / H_VOLTS
                 seen = target + (start[name] - target) * left_at_decision
                 decisions[n - 1, index] = x > seen + offset_h[name] + noise_h[name] * rng.standard_normal(count)
                 start[name] = target + (start[name] - target) * left_at_change
@@ -314,3 +310,10 @@ class Converter:
             return codes, decisions, np.array(trail)
         return codes
 
+
+def tone_codes(converter, frequency=0.9e6, rate=2e6, dbfs=-1.0, length=4096, phase=0.1):
+    """Codes of a coherent sine record, and its whole number of cycles."""
+    cycles = sndr.coherent_cycles(frequency, rate, length)
+    amplitude = 10 ** (dbfs / 20) * FULL * H_VOLTS
+    vin = amplitude * np.sin(2 * np.pi * cycles * np.arange(length) / length + phase)
+    return cycles, converter.convert(vin)

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 from scipy.stats import norm
 
-from livtri import codes, model
+from livtri import codes, model, sndr
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -204,6 +204,14 @@ def test_slow_settling_errs_only_below_2p1_time_constants():
     assert np.array_equal(model.Converter(quick).convert(x * H), ideal_codes(x))
     errors = model.Converter(slow).convert(x * H) - ideal_codes(x)
     assert np.abs(errors).max() >= 1 and np.sqrt(np.mean(errors ** 2.0)) < 1
+
+
+def test_tone_of_an_ideal_converter():
+    # a -1 dBFS sine on an ideal 10-bit quantizer: 6.02 * 10 + 1.76 - 1 dB
+    cycles, found = model.tone_codes(model.Converter(model.Parameters.ideal()))
+    assert cycles == 1843 and len(found) == 4096
+    assert sndr.measure(found, cycles).sndr_db == pytest.approx(60.96, abs=0.2)
+    assert found.max() - found.min() == pytest.approx(0.891 * 1024, abs=2)
 
 
 # Parameter files
