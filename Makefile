@@ -51,7 +51,8 @@ crossings: all
 # model sweeps, outside CI: ramp linearity, the -1 dBFS tone, error against settling time
 model-sweeps:
 	@mkdir -p build/model
-	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) benches/model_sweeps.py | tee build/model/sweeps.txt
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) benches/model_sweeps.py > build/model/sweeps.txt; \
+	status=$$?; cat build/model/sweeps.txt; exit $$status
 
 # comparator core layout and the flat netlist that LVS holds it to
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

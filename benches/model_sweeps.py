@@ -38,7 +38,8 @@ def main():
     parser.add_argument("--params", default=ROOT / "benches" / "model_typical.toml", type=Path)
     args = parser.parse_args()
     params = model.read_parameters(args.params)
-    print(f"parameters: {args.params.relative_to(ROOT) if args.params.is_absolute() else args.params}")
+    shown = args.params.relative_to(ROOT) if args.params.is_relative_to(ROOT) else args.params
+    print(f"parameters: {shown}")
 
     # ramp linearity at the given parameters
     vin = ramp(RAMP_PER_CODE)
