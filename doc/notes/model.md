@@ -59,7 +59,7 @@ tests/test_model.py builds rtl/sar_logic.sv in Icarus with a bench in tests/case
 
 ## Results
 
-Run `make model-sweeps` at commit 7c417e8, typical parameters of benches/model_typical.toml, mismatch seed 1 and noise seed 2. These are model figures. No corner other than typical was run, and no figure here comes from the extracted comparators.
+Run `make model-sweeps` at commit a008fa0, typical parameters of benches/model_typical.toml, mismatch seed 1 and noise seed 2. These are model figures. No corner other than typical was run, and no figure here comes from the extracted comparators.
 
 | Figure | Value |
 |---|---|
