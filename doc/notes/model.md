@@ -48,6 +48,7 @@ converter = model.Converter(params)              # draws the capacitors once
 codes = converter.convert(vin_volts)             # numpy array of inputs
 codes, decisions, vm2 = converter.convert(vin_volts, trace=True)
 code, vm2_trail = model.replay([(0, 1, 1), ...]) # ten decision triplets to a code
+cycles, codes = model.tone_codes(converter)      # -1 dBFS near 0.9 MHz, 4096 samples
 spectrum = sndr.measure(codes, cycles)           # sndr_db, snr_db, thd_db, enob
 ```
 
