@@ -14,7 +14,7 @@ Three comparators look at the input at once, against Vm, Vm + Vr and Vm - Vr, so
 
 ## Results
 
-The figures below come from the schematic (xschem leaf cells with the kit's junction areas and estimated wire loads), except the row marked extracted, which simulates the drawn comparator core as Magic extracts it. The model does not exist yet. Each figure names the run that made it. Rows that are not met, and parts that are not built, are listed in `signoff/pending`, which CI prints.
+The figures below come from the schematic (xschem leaf cells with the kit's junction areas and estimated wire loads), except the row marked extracted, which simulates the drawn comparator core as Magic extracts it. The behavioural model (livtri/model.py, see the note on the model) is built, but no bench feeds it parameters from block simulations yet, so it holds no row. Each figure names the run that made it. Rows that are not met, and parts that are not built, are listed in `signoff/pending`, which CI prints.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
