@@ -7,7 +7,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists logic logic-bench test convert check crossings clean layout rules
+.PHONY: all netlists logic logic-bench test convert check crossings clean layout rules schematics
 
 all: netlists logic
 
@@ -79,6 +79,23 @@ build/xschem/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(dir $@)) -N $(notdir $@) $<
 	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e 's/^\*+/+/' $@
 	@grep -q '^\.subckt ' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+# schematic pictures for the documents: xschem exports PNG only with a display, so it writes SVG and ImageMagick converts
+SCHEMATICS := $(addprefix doc/schematics/,$(addsuffix .png,$(CELLS)))
+.SECONDARY: $(addprefix build/schematics/,$(addsuffix .svg,$(CELLS)))
+
+schematics: $(SCHEMATICS)
+
+build/schematics/%.svg: cells/%.sch
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	PDK=ihp-sg13g2 xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set dark_colorscheme 0' \
+	  --command 'xschem zoom_full; xschem print svg $(abspath $@) 1200 860; exit' $<
+	@test -s $@ || { echo "no picture from $<"; exit 1; }
+
+doc/schematics/%.png: build/schematics/%.svg cells/picture.py
+	@mkdir -p $(dir $@)
+	$(PYTHON) cells/picture.py $< build/schematics/$*.inline.svg
+	magick -font DejaVu-Sans build/schematics/$*.inline.svg -flatten -colors 16 PNG8:$@
 
 clean:
 	rm -rf build
