@@ -95,7 +95,7 @@ build/schematics/%.svg: cells/%.sch
 doc/schematics/%.png: build/schematics/%.svg cells/picture.py
 	@mkdir -p $(dir $@)
 	$(PYTHON) cells/picture.py $< build/schematics/$*.inline.svg
-	magick -font DejaVu-Sans build/schematics/$*.inline.svg -flatten -colors 16 PNG8:$@
+	magick -font DejaVu-Sans build/schematics/$*.inline.svg -flatten -colors 16 -define png:exclude-chunks=date,time PNG8:$@
 
 clean:
 	rm -rf build
