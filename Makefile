@@ -20,7 +20,7 @@ build/rtl/sar_logic_cosim.vvp: rtl/sar_logic.sv rtl/sar_logic_cosim.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
-build/rtl/sar_logic_tb.vvp: rtl/sar_logic.sv rtl/tb/sar_logic_tb.sv
+build/rtl/sar_logic_tb.vvp: rtl/sar_logic.sv rtl/tb/settling_dac.sv rtl/tb/sar_logic_tb.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 

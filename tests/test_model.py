@@ -75,7 +75,8 @@ def rtl_codes(tmp_path, **plusargs):
     if not shutil.which("iverilog"):
         pytest.fail("iverilog is needed to run the sequencer")
     image = tmp_path / "codes.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", image, ROOT / "rtl" / "sar_logic.sv", CASES / "model_codes_tb.sv"],
+    subprocess.run(["iverilog", "-g2012", "-o", image, ROOT / "rtl" / "sar_logic.sv", ROOT / "rtl" / "tb" / "settling_dac.sv",
+                    CASES / "model_codes_tb.sv"],
                    check=True)
     run = subprocess.run(["vvp", "-n", image] + [f"+{key}={value}" for key, value in plusargs.items()],
                          check=True, capture_output=True, text=True)

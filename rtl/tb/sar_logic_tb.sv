@@ -22,53 +22,8 @@ module sar_logic_tb;
   logic clk_run = 1'b1;
   always #(PERIOD / 2) if (clk_run || clk) clk = ~clk;
 
-  // settling DAC, three copies
-  real tau_ns = 0.1;
-  real x_h = 0.0;                       // differential input in h
-  real offset_h [3] = '{0.0, 0.0, 0.0}; // comparator offsets referred to the input, in h
-  real start_h [3], target_h [3];
-  real changed_at = 0.0;
-
-  function automatic int ones(input logic [BITS-2:0] code);
-    int total = 0;
-    for (int k = 0; k < BITS - 1; k++) if (code[k]) total += 1 << k;
-    return total;
-  endfunction
-
-  function automatic real main_h();
-    int p = int'(dp[BITS:1]) + int'(dp[0]);
-    int n = int'(dn[BITS:1]) + int'(dn[0]);
-    return real'(p - n);
-  endfunction
-
-  function automatic real seen(input int copy, input real at);
-    return target_h[copy] + (start_h[copy] - target_h[copy]) * $exp(-(at - changed_at) / tau_ns);
-  endfunction
-
-  // a code change starts a new settling from wherever each copy stood
-  always @(dp or dn or rhp or rhn or rlp or rln or smp) begin
-    real now;
-    now = $realtime;
-    for (int copy = 0; copy < 3; copy++) start_h[copy] = smp ? x_h : seen(copy, now);
-    target_h[0] = main_h() + ones(rhp) + ones(rhn);
-    target_h[1] = main_h();
-    target_h[2] = main_h() - ones(rlp) - ones(rln);
-    if (smp) for (int copy = 0; copy < 3; copy++) target_h[copy] = x_h;
-    changed_at = now;
-  end
-
-  // latches decide on the falling edge and hold
-  int wrong_decisions = 0;
-  always @(negedge clk) begin
-    real now;
-    now = $realtime;
-    c_hi  <= (x_h > seen(0, now) + offset_h[0]);
-    c_mid <= (x_h > seen(1, now) + offset_h[1]);
-    c_lo  <= (x_h > seen(2, now) + offset_h[2]);
-    if (!smp && ready)
-      for (int copy = 0; copy < 3; copy++)
-        if ((x_h > seen(copy, now)) != (x_h > target_h[copy])) wrong_decisions++;
-  end
+  // settling DAC and comparators
+  settling_dac #(.BITS(BITS)) dac (.*);
 
   // checks
   int failures = 0;
@@ -92,18 +47,18 @@ module sar_logic_tb;
   task automatic convert(input real x, input int tolerance, output int miss);
     int wrong_before;
     wrong_before = 0;
-    x_h = x;
+    dac.x_h = x;
     do @(posedge clk); while (!(smp));
-    wrong_before = wrong_decisions;
+    wrong_before = dac.wrong_decisions;
     do @(posedge clk); while (!(valid));
     #1;
     miss = int'(dout) - ideal(x);
     conversions++;
     if (miss > tolerance || miss < -tolerance) begin
       failures++;
-      $display("FAIL x = %0.3f h tau = %0.1f ns: dout %0d, ideal %0d", x, tau_ns, dout, ideal(x));
+      $display("FAIL x = %0.3f h tau = %0.1f ns: dout %0d, ideal %0d", x, dac.tau_ns, dout, ideal(x));
     end
-    if (wrong_decisions > wrong_before && miss == 0) undone++;
+    if (dac.wrong_decisions > wrong_before && miss == 0) undone++;
   endtask
 
   // OFF: no sampling, no wake, every DAC code at zero
@@ -137,8 +92,7 @@ module sar_logic_tb;
   real eight [8];
 
   initial begin
-    // reset with every input unknown but pd and clk
-    c_hi = 1'bx; c_mid = 1'bx; c_lo = 1'bx;
+    // reset with every input unknown but pd and clk (the comparators start unknown)
     #1 rst_n = 1'b0;
     #(3 * PERIOD);
     check_known("in reset");
@@ -164,14 +118,14 @@ module sar_logic_tb;
     eight[5] = 2.0 * 2 - FULL + 1.0;               // centre of code 2
     eight[6] = 2.0 * 640 - FULL + 1.0;             // centre of code 640
     eight[7] = 2.0 * 1021 - FULL + 1.0;            // centre of code 1021
-    tau_ns = 0.1;
+    dac.tau_ns = 0.1;
     foreach (eight[i]) convert(eight[i], 0, miss);
 
     // full-scale sweep, ideal settling: exact codes
     for (real x = -FULL + 0.37; x < FULL; x += 1.13) convert(x, 0, miss);
 
     // full-scale sweep with the tolerated DAC time constant
-    tau_ns = 9.9;
+    dac.tau_ns = 9.9;
     worst = 0;
     for (real x = -FULL + 0.21; x < FULL; x += 1.07) begin
       convert(x, 1, miss);
@@ -191,12 +145,12 @@ module sar_logic_tb;
     #1 check_known("after power-down");
     check_off("power-down");
     pd = 1'b0;
-    tau_ns = 0.1;
+    dac.tau_ns = 0.1;
     convert(eight[7], 0, miss);
     check_known("at the end");
 
     // clock stopped in step 4, pd raised for 10 us and released, then the clock restarts
-    x_h = eight[6];
+    dac.x_h = eight[6];
     do @(posedge clk); while (!smp);
     repeat (6) @(posedge clk);
     clk_run = 1'b0;
