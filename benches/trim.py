@@ -17,7 +17,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from livtri import attenuation, trim
-from livtri.bench import RISING, Bench, figure
+from livtri.bench import Bench, figure
 
 LSB = 2.0 / 1024
 
@@ -29,24 +29,7 @@ arguments = parser.parse_args()
 full = not arguments.offset_only
 
 bench = Bench()
-bounds = {name: trim.Bounds() for name in trim.COMPARATORS}
-trim_header = bench.trim_header()
-found = None
-with bench.core(trim_header, "trim27", arguments.bench_bias, arguments.settle) as run:
-    # at tt and in its samples the corner is the trim condition itself, so the same run goes on
-    if full:
-        codes, across, expected = trim.search(run.decide, RISING, bounds)
-        if trim_header == bench.header:
-            found = trim.measure(run.decide, codes, across, RISING, expected, bounds)
-    else:
-        codes, across, expected, found_here = trim.offset_search(run.decide, RISING, bounds)
-        if trim_header == bench.header:
-            found = found_here
-    cycles = run.cycles
-if found is None:
-    with bench.core(bench.header, "corner", arguments.bench_bias, arguments.settle) as run:
-        found = trim.measure(run.decide, codes, across, RISING, expected, full=full)
-        cycles += run.cycles
+codes, found, cycles = bench.trim(full, arguments.bench_bias, arguments.settle)
 
 if full:
     alpha = attenuation.measure(bench.header, bench.netlist, bench.folder)

@@ -33,6 +33,13 @@ def corner_vdd(header):
     return float(match[1])
 
 
+def corner_temp(header):
+    match = re.search(r"(?m)^\.temp\s+([\d.eE+-]+)", header)
+    if not match:
+        raise SimulationError("the header gives no temperature")
+    return float(match[1])
+
+
 def level(name):
     """A SPICE level of the project, with $ROOT filled in."""
     return (ROOT / "spice" / f"{name}.sp").read_text().replace("$ROOT", str(ROOT))
@@ -41,6 +48,10 @@ def level(name):
 def defines(netlist_text, name):
     """True where a netlist holds its own .subckt of that name, as an extracted cell does."""
     return re.search(rf"(?im)^\.subckt\s+{re.escape(name)}\s", netlist_text) is not None
+
+
+# ngspice's complaints; a figure whose name holds one of the words (copy_error_lsb) is none
+FAILED = re.compile(r"(?im)^.*\b(error|aborted|timestep too small|singular matrix|no such vector|could not find)\b.*$")
 
 
 def run(deck, folder, name, minutes=30):
@@ -58,7 +69,7 @@ def run(deck, folder, name, minutes=30):
         raise SimulationError(f"{name}: no result after {minutes} minutes") from error
     output = done.stdout + done.stderr
     log.write_text(output)
-    bad = re.search(r"(?im)^.*(error|aborted|timestep too small|singular matrix|no such vector|could not find).*$", output)
+    bad = FAILED.search(output)
     if done.returncode != 0 or bad:
         raise SimulationError(f"{name}: ngspice failed ({bad[0].strip() if bad else f'exit {done.returncode}'}), see {log}")
     return output

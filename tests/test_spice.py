@@ -71,3 +71,10 @@ def test_defines_finds_a_subcircuit_by_its_whole_name():
     assert spice.defines(text, "comparators")
     assert not spice.defines(text, "comparator")
     assert not spice.defines("* .subckt comparators in a comment\n", "comparators")
+
+
+def test_a_figure_named_error_is_no_failure():
+    assert spice.FAILED.search("copy_error_lsb = 0.0069\ntau_ns = 1.14\n") is None
+    assert spice.FAILED.search("Error: no such vector tmp_63\n")
+    assert spice.FAILED.search("doAnalyses: TRAN:  Timestep too small; time = 6.05e-07\n")
+    assert spice.FAILED.search("simulation(s) aborted\n")

@@ -1,0 +1,101 @@
+"""Block figures that the model bench feeds to the behavioural model, and its parameter file."""
+
+import json
+import math
+import re
+
+from . import spice
+from .trim import COMPARATORS
+
+FREQUENCY = 1e6
+VCM = 0.65
+
+# one side of the sampled input: three main arrays and the remainder arrays of the outer copies
+SAMPLING_DECK = """* Livtri sampling capacitance, one side
+{header}
+.include {netlist}
+vtop top 0 dc {vcm} ac 1
+xmid top 0 0 0 0 0 0 0 0 0 0 0 cdac_array
+xhi top 0 0 0 0 0 0 0 0 0 0 0 cdac_array
+xlo top 0 0 0 0 0 0 0 0 0 0 0 cdac_array
+xremhi top 0 0 0 0 0 0 0 0 0 rem_array
+xremlo top 0 0 0 0 0 0 0 0 0 rem_array
+.control
+ac lin 1 {frequency} {frequency}
+let i_imag = imag(i(vtop))
+print i_imag
+.endc
+.end
+"""
+
+
+def deck_from_file(path, header, netlist):
+    """A deck bench's file as a deck of its own: signoff's header and the cell netlist in front of its
+    body, and $ROOT filled in."""
+    lines = path.read_text().splitlines()
+    body = "\n".join(lines[1:]).replace("$ROOT", str(spice.ROOT))
+    return f"{lines[0]}\n{header}\n.include {netlist}\n{body}\n"
+
+
+def sampling_deck(header, netlist):
+    return SAMPLING_DECK.format(header=header, netlist=netlist, vcm=VCM, frequency=FREQUENCY)
+
+
+def capacitance_pf(output, frequency=FREQUENCY):
+    """Capacitance from the imaginary part of the source current of a 1 V AC run."""
+    found = spice.values(output)
+    if "i_imag" not in found:
+        raise spice.SimulationError("the sampling run printed no i_imag")
+    # the current flows out of the source's positive node into the plates
+    capacitance = -found["i_imag"] / (2 * math.pi * frequency) * 1e12
+    if not capacitance > 0:
+        raise spice.SimulationError(f"sampling capacitance of {capacitance} pF")
+    return capacitance
+
+
+def figure_from(output, name):
+    found = spice.values(output)
+    if name not in found:
+        raise spice.SimulationError(f"the run printed no {name}")
+    return found[name]
+
+
+def unit_area_um2(netlist_text):
+    """Area of the unit capacitor of the main array: its one cap_cmim with m=1."""
+    block = re.search(r"(?ims)^\.subckt\s+cdac_array\s.*?^\.ends", netlist_text)
+    if not block:
+        raise spice.SimulationError("the netlist holds no cdac_array")
+    for line in block[0].splitlines():
+        if "cap_cmim" in line and re.search(r"\bm=1\b", line):
+            width = float(re.search(r"\bw=([\d.eE+-]+)", line)[1])
+            length = float(re.search(r"\bl=([\d.eE+-]+)", line)[1])
+            return width * length * 1e12
+    raise spice.SimulationError("cdac_array holds no unit capacitor (cap_cmim with m=1)")
+
+
+def parameters(temperature, sampling_pf, tau_ns, alpha, residual_mv, step_mv, noise_uv, pattern, unit_area):
+    """The model's parameter set at a corner, from the bench's own block runs."""
+    for name in COMPARATORS:
+        if name not in alpha or name not in residual_mv:
+            raise KeyError(f"no figure of the {name} comparator")
+    return {
+        "comparison_time_ns": 1e9 / 24e6 / 2,
+        "temperature_c": temperature,
+        "input_common_mode_v": 0.5,
+        "sampling_capacitance_pf": sampling_pf,
+        "dac_tau_ns": tau_ns,
+        "unit_capacitor_area_um2": unit_area,
+        "capacitor_mismatch_pct_um": 1.0,
+        "mismatch_seed": 1,
+        "noise_seed": 2,
+        "trim_step_mv": step_mv,
+        "offset_pattern": pattern,
+        "attenuation": {name: alpha[name] for name in COMPARATORS},
+        "offset_mv": {name: residual_mv[name] for name in COMPARATORS},
+        "noise_uv_rms": {name: noise_uv for name in COMPARATORS},
+    }
+
+
+def write(path, values):
+    path.write_text(json.dumps(values, indent=2) + "\n")
+    return path
