@@ -32,6 +32,7 @@ for corner in slow fast; do
 done
 
 # CPU time of every tool run so far (children's user and system)
-times | tail -1 | tee "$work/cpu.txt" >&2
+times > "$work/cpu.txt"
+tail -1 "$work/cpu.txt" >&2
 
 exec "$python" -m livtri.flow "$work"
