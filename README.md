@@ -105,7 +105,7 @@ After pd falls the sequencer raises wake for eight cycles. The sampler then hold
 | cells/ | xschem leaf cells, one block a file, with the reason for each size beside the device |
 | layout/ | the Magic script that draws the comparator core, its LVS netlist flattener, the rules script and the picture script |
 | spice/ | the SPICE levels above them: sampler, cdac, comparator, comparators and the top level livtri |
-| rtl/ | sar_logic.sv, its d_cosim wrapper its self-checking bench and the stand-in that runs that bench on the synthesized netlist |
+| rtl/ | sar_logic.sv, its d_cosim wrapper, its self-checking bench and the stand-in that runs that bench on the synthesized netlist |
 | flow/ | the OpenROAD flow of sar_logic (`make flow`): ORFS settings, SDC, per-corner timing script |
 | livtri/ | the measurement procedures of the command benches (trim search, conversion log, wake-up time, flow figures) |
 | benches/ | ngspice decks and command benches |
