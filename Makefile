@@ -7,7 +7,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists logic logic-bench test convert check crossings clean layout rules flow flow-sim
+.PHONY: all netlists logic logic-bench test convert check crossings clean layout rules flow flow-sim flow-sim-final
 
 all: netlists logic
 
@@ -90,18 +90,14 @@ export FLOW_HOME
 flow:
 	flow/run.sh
 
-# the synthesized netlist against the RTL bench, with the kit's cell models (no timing)
-CELL_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+# the RTL bench on the synthesized netlist, synthesized afresh, and on the last flow run's final netlist
 FLOW_SIM := build/flow_sim
 
 flow-sim:
 	rm -rf $(FLOW_SIM) && mkdir -p $(FLOW_SIM)
 	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/$(FLOW_SIM) NUM_CORES=2 synth \
 	  > $(FLOW_SIM)/synth.log 2>&1 || { tail -20 $(FLOW_SIM)/synth.log; exit 1; }
-	sed 's/^module sar_logic\b/module sar_logic_gates/' $(FLOW_SIM)/results/ihp-sg13g2/sar_logic/base/1_2_yosys.v \
-	  > $(FLOW_SIM)/sar_logic_gates.v
-	iverilog -g2012 -o $(FLOW_SIM)/sar_logic_gates_tb.vvp $(FLOW_SIM)/sar_logic_gates.v rtl/tb/sar_logic_gates.sv \
-	  rtl/tb/sar_logic_tb.sv $(CELL_MODELS)/sg13g2_stdcell.v $(CELL_MODELS)/sg13g2_udp.v \
-	  2> $(FLOW_SIM)/iverilog.log || { grep -v 'sorry: ifnone' $(FLOW_SIM)/iverilog.log; exit 1; }
-	vvp -n $(FLOW_SIM)/sar_logic_gates_tb.vvp | tee $(FLOW_SIM)/bench.log
-	grep -q '^failures = 0$$' $(FLOW_SIM)/bench.log && grep -q '^unknown_outputs = 0$$' $(FLOW_SIM)/bench.log
+	flow/gatesim.sh $(FLOW_SIM)/results/ihp-sg13g2/sar_logic/base/1_2_yosys.v $(FLOW_SIM)
+
+flow-sim-final:
+	flow/gatesim.sh build/flow/results/ihp-sg13g2/sar_logic/base/6_final.v build/flow_sim_final

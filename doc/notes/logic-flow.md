@@ -1,6 +1,6 @@
 # OpenROAD flow of the sequencer
 
-sar_logic is placed and routed with the stock OpenROAD-flow-scripts flow under $FLOW_HOME, on ihp-sg13g2 with sg13g2_stdcell, at 24 MHz (41.667 ns). `make flow` runs flow/run.sh, which empties build/flow, runs the flow to the end on two threads, times the final layout once with each corner loaded, and prints three figures. `make flow-sim` synthesizes the RTL again in build/flow_sim with the same settings and runs the RTL testbench on the netlist.
+sar_logic is placed and routed with the stock OpenROAD-flow-scripts flow under $FLOW_HOME, on ihp-sg13g2 with sg13g2_stdcell, at 24 MHz (41.667 ns). `make flow` runs flow/run.sh, which empties build/flow, runs the flow to the end on two threads, times the final layout once with each corner loaded, and prints three figures. `make flow-sim` synthesizes the RTL again in build/flow_sim with the same settings and runs the RTL testbench on the netlist, and `make flow-sim-final` does the same with the final netlist of the last flow run.
 
 ## Setup
 
@@ -39,7 +39,9 @@ The three rows of the specification on these figures are met. An earlier `make f
 
 The child processes of flow/run.sh used 203.2 s user and 18.3 s system time in that run, or 3.7 CPU minutes (build/flow/cpu.txt). Detailed routing took 131 s of this and global routing 28 s. The earlier run, measured with /usr/bin/time around `make -s flow`, took 250.7 s user and 21.0 s system (4.5 CPU minutes) over 202 s of wall time on two threads.
 
-`make flow-sim` ran the RTL testbench on the synthesized netlist (1_2_yosys.v, 881 cells) with the kit's Verilog models and no timing: 3746 conversions, failures = 0, unknown_outputs = 0. This covers the count-of-ones table, saturation and the full-scale sweeps. The netlist in build/flow_sim is byte for byte the same as the one in the flow run. The final netlist, with its tree and repair buffers, was not simulated. LVS was not run, because the flow's `make lvs` fails as installed.
+`make flow-sim` synthesizes the RTL again and runs the RTL testbench on that netlist (1_2_yosys.v, 881 cells) with the kit's Verilog models and no timing. It gave 3746 conversions with failures = 0 and unknown_outputs = 0, which covers the count-of-ones table, the saturation and both full-scale sweeps. That netlist is byte for byte the same as the one in the flow run. `make flow-sim-final` runs the same testbench on the last flow run's final netlist (6_final.v, with the clock tree and repair buffers), and on the run of commit 8ceb1e3 it also gave failures = 0 and unknown_outputs = 0. Both go through flow/gatesim.sh, which exits with 1 unless both counts are zero. As a check of the testbench itself, one sg13g2_nand2_1 of the synthesized netlist was replaced by hand with sg13g2_nor2_1, and the run then gave 3634 failures.
+
+LVS was not run, because the flow's `make lvs` fails as installed.
 
 ## Failures met
 
