@@ -7,7 +7,8 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists logic logic-bench test convert check crossings clean layout rules model-sweeps schematics
+.PHONY: all netlists logic logic-bench test convert check crossings clean layout rules model-sweeps schematics flow flow-sim \
+  flow-sim-final
 
 all: netlists logic
 
@@ -105,3 +106,22 @@ doc/schematics/%.png: build/schematics/%.svg cells/picture.py
 
 clean:
 	rm -rf build
+
+# OpenROAD flow of the sequencer: prints setup_slack_ns, hold_slack_ns and route_violations
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
+
+flow:
+	flow/run.sh
+
+# the RTL bench on the synthesized netlist, synthesized afresh, and on the last flow run's final netlist
+FLOW_SIM := build/flow_sim
+
+flow-sim:
+	rm -rf $(FLOW_SIM) && mkdir -p $(FLOW_SIM)
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/$(FLOW_SIM) NUM_CORES=2 synth \
+	  > $(FLOW_SIM)/synth.log 2>&1 || { tail -20 $(FLOW_SIM)/synth.log; exit 1; }
+	flow/gatesim.sh $(FLOW_SIM)/results/ihp-sg13g2/sar_logic/base/1_2_yosys.v $(FLOW_SIM)
+
+flow-sim-final:
+	flow/gatesim.sh build/flow/results/ihp-sg13g2/sar_logic/base/6_final.v build/flow_sim_final
