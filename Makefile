@@ -35,8 +35,8 @@ test: all
 convert: all
 	signoff sim signoff/livtri.toml convert --corner tt
 
-# everything CI runs: build, tests, the core's layout and rules, then both sign-offs whole
-check: test layout rules
+# everything CI runs: build, tests, the core's layout and rules, the synthesized sequencer's bench, then both sign-offs whole
+check: test layout rules flow-sim
 	status=0; \
 	signoff run signoff/livtri.toml || status=1; \
 	signoff run signoff/livtri_core.toml || status=1; \

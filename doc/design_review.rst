@@ -36,7 +36,7 @@ The plan was reviewed once by reading and calculation, before any circuit existe
      - medium
      - Outer residual offsets pulled inward by half a step make every code boundary non-monotonic and cost about 3 dB of SNDR.
      - The trim search puts the middle comparator at its nearest zero, the upper one between 0 and one step above, and the lower one between 0 and one step below, both taken against 50 uV from zero so that the drift to a corner cannot turn them inward.
-     - ``trim`` bench prints ``hi_residual_sign`` and ``lo_residual_sign`` at every corner. The model's worst sign pattern is pending with the model.
+     - ``trim`` bench prints ``hi_residual_sign`` and ``lo_residual_sign`` at every corner. The model bench converts its tone with the measured residuals and with the worst outward pattern within one step, and holds the worse to the ``sndr`` row.
    * - R6
      - medium
      - The middle preamp's gates sit at 0.60 to 0.70 V, so at slow_cold the tail or the pair keeps only a few mV of margin, and a top plate reaches 1.16 V above a 1.08 V supply.
@@ -56,7 +56,7 @@ The plan was reviewed once by reading and calculation, before any circuit existe
      - low
      - The SNDR budget summed to the wrong total and referred 250 uV of comparator noise wrongly.
      - The budget table was recomputed with every term referred to the input.
-     - ``sndr`` row of the model, pending.
+     - ``sndr`` row of the model bench at every corner (60.37 to 60.59 dB in run AA of the README), with each error term alone in ``make model-sweeps`` (note on the model). Its comparator figures come from the schematic, and the extracted core stays in ``signoff/pending``.
    * - R10
      - low
      - A 1.14 um square unit is under the 1.3 um2 minimum MIM area.

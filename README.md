@@ -14,7 +14,7 @@ Three comparators look at the input at once, against Vm, Vm + Vr and Vm - Vr, so
 
 ## Results
 
-The figures below come from the schematic (xschem leaf cells with the kit's junction areas and estimated wire loads), except the row marked extracted, which simulates the drawn comparator core as Magic extracts it. The behavioural model (livtri/model.py, see the note on the model) is built, but no bench feeds it parameters from block simulations yet, so it holds no row. Each figure names the run that made it. Rows that are not met, and parts that are not built, are listed in `signoff/pending`, which CI prints.
+The figures below come from the schematic (xschem leaf cells with the kit's junction areas and estimated wire loads), except the row marked extracted, which simulates the drawn comparator core as Magic extracts it. The SNDR row comes from the behavioural model (livtri/model.py, see the note on the model), whose bench takes the DAC time constant, the comparator noise, the trim residuals and steps, the copies' attenuation and the sampling capacitance from its own block runs of the schematic at the corner. Each figure names the run that made it. Rows that are not met, and parts that are not built, are listed in `signoff/pending`, which CI prints.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
@@ -42,6 +42,10 @@ The figures below come from the schematic (xschem leaf cells with the kit's junc
 | Latch decision for 0.4 mV | ≤ 8 ns | 0.67 ns | 1.37 ns | 0.45 ns | comparator, S |
 | Comparator input noise, an estimate from .noise | ≤ 200 uV rms | 137 uV | 105 uV | 168 uV | comparator_noise, S |
 | Logic bench failures and unknown outputs after reset | 0 | 0 and 0 | | | logic, S |
+| SNDR of the model, -1 dBFS at 0.9 MHz, worse of the measured residuals and the worst outward pattern | ≥ 56 dB (59 stretch) | 60.47 dB | 60.59 dB | 60.37 dB | model, AA |
+| Sequencer flow on sg13g2_stdcell at 24 MHz: setup and hold slack, worse of the slow and fast corners | ≥ 0 ns | 7.074 and 0.110 ns | | | flow, AA |
+| Routing violations of the sequencer | 0 | 0 | | | flow, AA |
+| Synthesized sequencer on the logic bench, failures and unknown outputs | 0 | 0 and 0 | | | `make flow-sim`, AA |
 
 Run S is `make check` on this tree: `signoff run signoff/livtri.toml` and `signoff run signoff/livtri_core.toml`, every bench at the three corners and the trim benches in 16 mismatch samples at tt. The trim range and step rows hold at the three corners, which is where the specification sets them; in single mismatch samples the step reaches 0.50 and 0.84 mV and the range down 9.52 mV, because a unit mirror of the trim DAC has about 8% current mismatch. The core's trim run feeds nbias from a bench reference (5 uA into one tail unit, as in the comparator bench), because the bias is not drawn, and gives each new trim code one settling cycle, because the extracted trim DAC is not back within a cycle after its switches change (see the note on the trim bench).
 
@@ -115,7 +119,7 @@ After pd falls the sequencer raises wake for eight cycles. The sampler then hold
 
 ## Set-up
 
-The project needs the `signoff` command of this machine, which is the project's sign-off: it runs every bench at the corners, holds each figure to the specification and ends with one verdict line. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. It also needs ngspice with d_cosim and Icarus Verilog, xschem with the IHP SG13G2 kit under `PDK_ROOT`, and Python 3 with numpy, scipy and pytest (from PyPI).
+The project needs the `signoff` command of this machine, which is the project's sign-off: it runs every bench at the corners, holds each figure to the specification and ends with one verdict line. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. It also needs ngspice with d_cosim and Icarus Verilog, xschem with the IHP SG13G2 kit under `PDK_ROOT`, the OpenROAD flow scripts under `FLOW_HOME` for the sequencer's flow, and Python 3 with numpy, scipy and pytest (from PyPI). `make schematics` (outside CI) also needs ImageMagick.
 
 Two commands do all the work:
 
