@@ -1,18 +1,22 @@
 #!/usr/bin/env python3
-"""Convert bench: trim at 27 C, then eight conversions of the whole circuit at the corner."""
+"""Convert bench: trim at 27 C, then eight conversions of the whole circuit at the corner, and the same
+eight inputs through the behavioural model with parameters from the bench's own block runs."""
 
 import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from livtri import codes as adc
-from livtri import spice, top
+from livtri import model, modelbench, spice, top
 from livtri.bench import Bench, figure
 
 bench = Bench()
-trim_codes = bench.trimmed()
+# the block runs give the model its parameters, and their trim gives the codes
+blocks, trim_codes = modelbench.measure_blocks(bench)
 for name, code in trim_codes.items():
     figure(f"trim_{name}", code)
 
@@ -49,3 +53,10 @@ figure("inward_lo_h", shifts["lo"])
 figure("inward_outer_h", max(shifts["hi"], shifts["lo"]))
 figure("mid_shift_h", shifts["mid"])
 figure("power_uw", power)
+
+# the model on the same inputs, with the residuals that this corner's trim left
+params = modelbench.model_parameters(blocks, bench.folder, "measured", common_mode)
+model_codes = model.Converter(params).convert(np.array(inputs))
+transistor_codes = [conversion["code"] for conversion in conversions]
+print("model codes: " + ", ".join(f"{found} (transistors {code})" for found, code in zip(model_codes, transistor_codes)))
+figure("model_difference_lsb", max(abs(int(found) - code) for found, code in zip(model_codes, transistor_codes)))

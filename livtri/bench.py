@@ -55,12 +55,6 @@ class Bench:
                 cycles += run.cycles
         return codes, found, cycles
 
-    def trimmed(self):
-        """Trim codes found at 27 C and 1.2 V on this corner's process and sample."""
-        with self.core(self.trim_header(), "trim27") as run:
-            codes, _, _ = trim.search(run.decide, RISING)
-        return codes
-
 
 def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)

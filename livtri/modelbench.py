@@ -3,8 +3,9 @@
 import json
 import math
 import re
+from pathlib import Path
 
-from . import spice
+from . import attenuation, model, spice
 from .trim import COMPARATORS
 
 FREQUENCY = 1e6
@@ -73,7 +74,8 @@ def unit_area_um2(netlist_text):
     raise spice.SimulationError("cdac_array holds no unit capacitor (cap_cmim with m=1)")
 
 
-def parameters(temperature, sampling_pf, tau_ns, alpha, residual_mv, step_mv, noise_uv, pattern, unit_area):
+def parameters(temperature, sampling_pf, tau_ns, alpha, residual_mv, step_mv, noise_uv, pattern, unit_area,
+               common_mode=0.5):
     """The model's parameter set at a corner, from the bench's own block runs."""
     for name in COMPARATORS:
         if name not in alpha or name not in residual_mv:
@@ -81,7 +83,7 @@ def parameters(temperature, sampling_pf, tau_ns, alpha, residual_mv, step_mv, no
     return {
         "comparison_time_ns": 1e9 / 24e6 / 2,
         "temperature_c": temperature,
-        "input_common_mode_v": 0.5,
+        "input_common_mode_v": common_mode,
         "sampling_capacitance_pf": sampling_pf,
         "dac_tau_ns": tau_ns,
         "unit_capacitor_area_um2": unit_area,
@@ -99,3 +101,32 @@ def parameters(temperature, sampling_pf, tau_ns, alpha, residual_mv, step_mv, no
 def write(path, values):
     path.write_text(json.dumps(values, indent=2) + "\n")
     return path
+
+
+def measure_blocks(bench):
+    """The block figures that the model takes, from runs of the bench's own netlist at its corner, and
+    the trim codes with their figures: (figures, codes)."""
+    header, netlist, folder = bench.header, bench.netlist, bench.folder
+    cdac = spice.run(deck_from_file(spice.ROOT / "benches" / "cdac.sp", header, netlist), folder, "cdac")
+    noise = spice.run(deck_from_file(spice.ROOT / "benches" / "comparator_noise.sp", header, netlist), folder, "noise")
+    codes, found, _ = bench.trim()
+    alpha = attenuation.measure(header, netlist, folder)
+    figures = {
+        "temperature": spice.corner_temp(header),
+        "sampling_pf": capacitance_pf(spice.run(sampling_deck(header, netlist), folder, "sampling")),
+        "tau_ns": figure_from(cdac, "tau_ns"),
+        "alpha": alpha,
+        "residual_mv": {name: found[name]["residual"] * 1e3 for name in COMPARATORS},
+        "step_mv": sum(found[name]["step"] for name in COMPARATORS) / len(COMPARATORS) * 1e3,
+        "noise_uv": figure_from(noise, "noise_uv_rms"),
+        "unit_area": unit_area_um2(Path(netlist).read_text()),
+    }
+    return figures, codes
+
+
+def model_parameters(figures, folder, pattern, common_mode=0.5):
+    """The model's parameters from measure_blocks' figures, written to the run folder and read back."""
+    values = parameters(figures["temperature"], figures["sampling_pf"], figures["tau_ns"], figures["alpha"],
+                        figures["residual_mv"], figures["step_mv"], figures["noise_uv"], pattern,
+                        figures["unit_area"], common_mode)
+    return model.read_parameters(write(Path(folder) / f"model_{pattern}.json", values))
