@@ -52,7 +52,7 @@ Run S is `make check` on this tree: `signoff run signoff/livtri.toml` and `signo
 
 Run Z is `.ci/run` on a clean clone of f7f250a with an empty HOME, after the whole-circuit decks moved to reltol 2e-4 and the core's offset-only search to the raw offset first (notes on simulation cost and on the trim bench). It gave every row above the figure of run S to the digits shown, with the same decision at every step of the 24 conversions as run W (below), which ran the circuit and benches of run S, and sets the two rows of the drawn core. The residuals of the extracted core lie within 14 uV of run W's, sample by sample, since the offset-only search brackets them to 40 uV instead of 10 uV.
 
-Run AA is `.ci/run` on a clean clone of cf2a0e3, which adds the model bench, the sequencer's flow and the bench of its synthesized netlist. It gave every other row the figure of run Z, and sets the SNDR and flow rows. Its one open row, model_agreement, was in `signoff/pending` then. Since then the convert bench also runs the model on its eight inputs, with the residuals that its own trim left and the other parameters from its own block runs (the model bench's, in livtri/modelbench.py). In single runs of it at each corner (run AB, `signoff sim signoff/livtri.toml convert --corner CORNER --samples 0 -j 1`) the model gives the transistors' code for seven of the eight inputs and 128 where the transistors give 127 for the input 0.25 LSB above 127/128, the one that the transistors miss at tt and fast_hot.
+Run AA is `.ci/run` on a clean clone of cf2a0e3, which adds the model bench, the sequencer's flow and the bench of its synthesized netlist. It gave every other row the figure of run Z, and sets the SNDR and flow rows. Its one open row, model_agreement, was in `signoff/pending` then. Since then the convert bench also runs the model on its eight inputs, with the residuals that its own trim left and the other parameters from its own block runs (the model bench's, in livtri/modelbench.py). In single runs of it at each corner (run AB, `signoff sim signoff/livtri.toml convert --corner CORNER --samples 0 -j 1`) the model gives the transistors' code for seven of the eight inputs at tt and fast_hot and six at slow_cold. Each input where they differ is one that the transistors convert 1 LSB off (127 for 128 at tt and fast_hot, 255 for 256 and 768 for 767 at slow_cold), where the model gives the ideal code.
 
 The convert log at each corner gives the three decisions and Vm of every step. In run S no early wrong decision is undone by a later step. Three inputs end 1 LSB off, each because one decision meets an input 0.5 h (0.49 mV) from its threshold, within the comparators' residual offset: at tt and fast_hot the input 0.25 LSB above 127/128 (x = -767.5 h) makes the middle comparator read 0 in step 2 against Vm = -768 h, and at every later step the upper comparator, whose threshold at Vm + Vr = -768 h sits outward by its trim residual (about 1 h at the input), reads 0 too, so the code is 127. At slow_cold the lower comparator reads 0 in step 1 against -512 h for x = -511.5 h (255 for 256), and the upper one reads 1 against 512 h for x = 511.5 h (768 for 767), which is the 0.5 h inward shift that the bench prints. Inputs at the centre of a code meet Vm exactly at the last step, where either decision gives the right code.
 
