@@ -81,7 +81,7 @@ The plan was reviewed once by reading and calculation, before any circuit existe
      - high
      - convert cost 27 CPU minutes at tt and over 40 elsewhere, and the whole CI about 300. 960 of 1400 MOSFETs sat in 80 twelve-device DAC drivers.
      - One driver per bit and side with scaled output devices, shared enable and power-down gating, remainder drivers with only the devices that they need (853 MOSFETs before the new trim DAC). The whole-circuit decks integrate with the trapezoidal rule and a 2 ns largest step, and the extracted core's trim runs factor with KLU (note on simulation cost). The whole-circuit decks run at reltol 2e-4, which moves a comparator threshold by 10 to 20 uV and kept every decision, and the core's offset-only search starts from the raw offset (note on the trim bench).
-     - CPU time printed by ``.ci/run`` and recorded per bench in the README: 81.4 CPU minutes for ``.ci/run`` in run Z, after 95.9, 102.8 and 122.3 in runs U, V and W, and 101.0 in run AA with the model and the flow (budget 120). The extracted core's trim run (1.62 CPU minutes at tt, over its minute) stays in ``signoff/pending``.
+     - CPU time printed by ``.ci/run`` and recorded per bench in the README: 81.4 CPU minutes for ``.ci/run`` in run Z, after 95.9, 102.8 and 122.3 in runs U, V and W, and 101.0 and 110.5 in runs AA and AC with the model and the flow (budget 120). The extracted core's trim run (1.62 CPU minutes at tt, over its minute) stays in ``signoff/pending``.
    * - C3
      - medium
      - The trim step between codes 16 and 17 was 0.18 mV at fast_hot, so the upper residual there was inward.

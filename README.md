@@ -42,7 +42,7 @@ The figures below come from the schematic (xschem leaf cells with the kit's junc
 | Latch decision for 0.4 mV | ≤ 8 ns | 0.67 ns | 1.37 ns | 0.45 ns | comparator, S |
 | Comparator input noise, an estimate from .noise | ≤ 200 uV rms | 137 uV | 105 uV | 168 uV | comparator_noise, S |
 | Logic bench failures and unknown outputs after reset | 0 | 0 and 0 | | | logic, S |
-| Model codes against transistor codes, the eight conversions | ≤ 1 LSB | 1 LSB | 1 LSB | 1 LSB | convert, AB |
+| Model codes against transistor codes, the eight conversions | ≤ 1 LSB | 1 LSB | 1 LSB | 1 LSB | convert, AB and AC |
 | SNDR of the model, -1 dBFS at 0.9 MHz, worse of the measured residuals and the worst outward pattern | ≥ 56 dB (59 stretch) | 60.47 dB | 60.59 dB | 60.37 dB | model, AA |
 | Sequencer flow on sg13g2_stdcell at 24 MHz: setup and hold slack, worse of the slow and fast corners | ≥ 0 ns | 7.074 and 0.110 ns | | | flow, AA |
 | Routing violations of the sequencer | 0 | 0 | | | flow, AA |
@@ -52,7 +52,7 @@ Run S is `make check` on this tree: `signoff run signoff/livtri.toml` and `signo
 
 Run Z is `.ci/run` on a clean clone of f7f250a with an empty HOME, after the whole-circuit decks moved to reltol 2e-4 and the core's offset-only search to the raw offset first (notes on simulation cost and on the trim bench). It gave every row above the figure of run S to the digits shown, with the same decision at every step of the 24 conversions as run W (below), which ran the circuit and benches of run S, and sets the two rows of the drawn core. The residuals of the extracted core lie within 14 uV of run W's, sample by sample, since the offset-only search brackets them to 40 uV instead of 10 uV.
 
-Run AA is `.ci/run` on a clean clone of cf2a0e3, which adds the model bench, the sequencer's flow and the bench of its synthesized netlist. It gave every other row the figure of run Z, and sets the SNDR and flow rows. Its one open row, model_agreement, was in `signoff/pending` then. Since then the convert bench also runs the model on its eight inputs, with the residuals that its own trim left and the other parameters from its own block runs (the model bench's, in livtri/modelbench.py). In single runs of it at each corner (run AB, `signoff sim signoff/livtri.toml convert --corner CORNER --samples 0 -j 1`) the model gives the transistors' code for seven of the eight inputs at tt and fast_hot and six at slow_cold. Each input where they differ is one that the transistors convert 1 LSB off (127 for 128 at tt and fast_hot, 255 for 256 and 768 for 767 at slow_cold), where the model gives the ideal code.
+Run AA is `.ci/run` on a clean clone of cf2a0e3, which adds the model bench, the sequencer's flow and the bench of its synthesized netlist. It gave every other row the figure of run Z, and sets the SNDR and flow rows. Its one open row, model_agreement, was in `signoff/pending` then. Since then the convert bench also runs the model on its eight inputs, with the residuals that its own trim left and the other parameters from its own block runs (the model bench's, in livtri/modelbench.py). In single runs of it at each corner (run AB, `signoff sim signoff/livtri.toml convert --corner CORNER --samples 0 -j 1`) the model gives the transistors' code for seven of the eight inputs at tt and fast_hot and six at slow_cold. Each input where they differ is one that the transistors convert 1 LSB off (127 for 128 at tt and fast_hot, 255 for 256 and 768 for 767 at slow_cold), where the model gives the ideal code. Run AC, `.ci/run` on a clean clone of df35700, gave the same figures in every row and ended SIGNOFF PASS for both configurations.
 
 The convert log at each corner gives the three decisions and Vm of every step. In run S no early wrong decision is undone by a later step. Three inputs end 1 LSB off, each because one decision meets an input 0.5 h (0.49 mV) from its threshold, within the comparators' residual offset: at tt and fast_hot the input 0.25 LSB above 127/128 (x = -767.5 h) makes the middle comparator read 0 in step 2 against Vm = -768 h, and at every later step the upper comparator, whose threshold at Vm + Vr = -768 h sits outward by its trim residual (about 1 h at the input), reads 0 too, so the code is 127. At slow_cold the lower comparator reads 0 in step 1 against -512 h for x = -511.5 h (255 for 256), and the upper one reads 1 against 512 h for x = 511.5 h (768 for 767), which is the 0.5 h inward shift that the bench prints. Inputs at the centre of a code meet Vm exactly at the last step, where either decision gives the right code.
 
@@ -84,7 +84,7 @@ From run S. The bias reference device and the preamp pair and tail, which held 0
 
 Convert at tt is one run of `signoff sim signoff/livtri.toml convert --corner tt --samples 0 -j 1` alone on the machine at reltol 2e-4. The other convert, wakeup and powerdown figures are decks of run W rerun at reltol 3e-4 with six others on the machine's eight cores (run X in the note on simulation cost, where 2e-4 ran no slower than 3e-4 at tt). The schematic trim runs are from run T (`signoff sim CONFIG BENCH --corner CORNER --samples 0 -j 1`, nine at once), and the extracted core's trim run at tt is one run alone (22 cycles and one restart after a stalled time step). In its 16 samples that run took 17.5 CPU minutes in all on eight cores (run Y), 21 cycles on average.
 
-`.ci/run` prints its own total beside its wall time. Run Z, on a clean clone with an empty HOME, took 81.4 CPU minutes and 14 minutes of wall time on eight cores, against the budget of 100. Run AA, with the model bench, the flow and the gate-level bench added, took 101.0 CPU minutes and 16 minutes of wall time, against the budget of 120 that holds once the model and the flow are in. The model at tt is one run alone, and the flow's figure is the time that its script printed in run AA. The runs before it, at reltol 1e-4 and with the bisection search on the extracted core, took 95.9 (run U), 102.8 (run V) and 122.3 (run W, while another CI run shared the machine) CPU minutes, so the total depends on what else the machine is doing by up to a quarter. The whole circuit has about 970 MOSFETs, 1403 before one driver per DAC bit and side. The extracted core's trim run is over its minute because the extracted netlist holds 708 MOSFETs (every finger and unit its own device) and 6537 wiring capacitors, about 2.9 CPU seconds a cycle against 1.6 for the schematic core, and each new trim code costs a dropped cycle there.
+`.ci/run` prints its own total beside its wall time. Run Z, on a clean clone with an empty HOME, took 81.4 CPU minutes and 14 minutes of wall time on eight cores, against the budget of 100. Run AA, with the model bench, the flow and the gate-level bench added, took 101.0 CPU minutes and 16 minutes of wall time, against the budget of 120 that holds once the model and the flow are in. The model at tt is one run alone, and the flow's figure is the time that its script printed in run AA. Run AC, in which convert also runs the model's block runs, took 110.5 CPU minutes and 19 minutes of wall time. The runs before it, at reltol 1e-4 and with the bisection search on the extracted core, took 95.9 (run U), 102.8 (run V) and 122.3 (run W, while another CI run shared the machine) CPU minutes, so the total depends on what else the machine is doing by up to a quarter. The whole circuit has about 970 MOSFETs, 1403 before one driver per DAC bit and side. The extracted core's trim run is over its minute because the extracted netlist holds 708 MOSFETs (every finger and unit its own device) and 6537 wiring capacitors, about 2.9 CPU seconds a cycle against 1.6 for the schematic core, and each new trim code costs a dropped cycle there.
 
 ## Comparator core layout
 
