@@ -44,11 +44,8 @@ def sampling_deck(header, netlist):
 
 def capacitance_pf(output, frequency=FREQUENCY):
     """Capacitance from the imaginary part of the source current of a 1 V AC run."""
-    found = spice.values(output)
-    if "i_imag" not in found:
-        raise spice.SimulationError("the sampling run printed no i_imag")
     # the current flows out of the source's positive node into the plates
-    capacitance = -found["i_imag"] / (2 * math.pi * frequency) * 1e12
+    capacitance = -figure_from(output, "i_imag") / (2 * math.pi * frequency) * 1e12
     if not capacitance > 0:
         raise spice.SimulationError(f"sampling capacitance of {capacitance} pF")
     return capacitance

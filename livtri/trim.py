@@ -176,7 +176,7 @@ def trim_one(name, bounds, rising):
     The middle comparator takes the code nearest zero, the upper one the code whose threshold lies
     between GUARD and one step above it, and the lower one between -GUARD and one step below, so
     that the outer thresholds can only move outward."""
-    level = {"hi": GUARD, "mid": 0.0, "lo": -GUARD}[name]
+    level = LEVEL[name]
     b = yield from boundary(bounds, rising, level)
     upper, lower = (b, b - 1) if rising else (b - 1, b)
     if name == "hi":
