@@ -139,7 +139,7 @@ Vpd pd 0 PWL(0 0 671.367n 0 671.517n {vdd})
 
 .control
 set num_threads=1
-save v(tmp) v(tmn) v(thp) v(thn) v(tlp) v(tln) v(vcmt) v(vdda) i(vvref) i(vvdda)
+save v(tmp) v(tmn) v(thp) v(thn) v(tlp) v(tln) v(vcmt) v(vdda) v(vref_s) i(vvref) i(vvdda)
 save v(bp10) v(bp9) v(bp8) v(bp7) v(bp6) v(bp5) v(bp4) v(bp3) v(bp2) v(bp1) v(bp0) v(bn10) v(bn9) v(bn8) v(bn7) v(bn6) v(bn5) v(bn4) v(bn3) v(bn2) v(bn1) v(bn0)
 save v(xdut.qhp8) v(xdut.qhp7) v(xdut.qhp6) v(xdut.qhp5) v(xdut.qhp4) v(xdut.qhp3) v(xdut.qhp2) v(xdut.qhp1) v(xdut.qhp0) v(xdut.qhn8) v(xdut.qhn7) v(xdut.qhn6) v(xdut.qhn5) v(xdut.qhn4) v(xdut.qhn3) v(xdut.qhn2) v(xdut.qhn1) v(xdut.qhn0) v(xdut.qlp8) v(xdut.qlp7) v(xdut.qlp6) v(xdut.qlp5) v(xdut.qlp4) v(xdut.qlp3) v(xdut.qlp2) v(xdut.qlp1) v(xdut.qlp0) v(xdut.qln8) v(xdut.qln7) v(xdut.qln6) v(xdut.qln5) v(xdut.qln4) v(xdut.qln3) v(xdut.qln2) v(xdut.qln1) v(xdut.qln0)
 tran 0.5n 761.367n
@@ -176,8 +176,11 @@ let dvdac = (512 * (bp10_b - bp10_a) + 256 * (bp9_b - bp9_a)) / 1024
 let alpha_mid = (tmp_b - tmp_a) / dvdac
 let alpha_outer = (thp_b - thp_a) / dvdac
 let alpha_lo = (tlp_b - tlp_a) / dvdac
-let tmp_63 = tmp_a + 0.632 * (tmp_b - tmp_a)
-let tmp_95 = tmp_a + 0.950 * (tmp_b - tmp_a)
+* the mid copy has no remainder, so its codes rest for 100 ns after the step and its level at the end
+* of them is the settled one even where the end of step b is not
+meas tran tmp_f find v(tmp) at=645.367n
+let tmp_63 = tmp_a + 0.632 * (tmp_f - tmp_a)
+let tmp_95 = tmp_a + 0.950 * (tmp_f - tmp_a)
 meas tran tmp_t63 when v(tmp)=$&tmp_63 td=546.367n rise=1
 meas tran tmp_t95 when v(tmp)=$&tmp_95 td=546.367n rise=1
 let thp_63 = thp_a + 0.632 * (thp_b - thp_a)
@@ -186,7 +189,19 @@ meas tran thp_t63 when v(thp)=$&thp_63 td=546.367n rise=1
 meas tran thp_t95 when v(thp)=$&thp_95 td=546.367n rise=1
 let tau_mid = (tmp_t95 - tmp_t63) / 2
 let tau_outer = (thp_t95 - thp_t63) / 2
-let tau_ns = 1e9 * max(tau_mid, tau_outer)
+let tau_fit_ns = 1e9 * max(tau_mid, tau_outer)
+
+* what is left of the MSB driver's step at the decision, half a clock period after the code changes,
+* as a first-order time constant: it rules where the rise is slow to start or far from first order;
+* below exp(-9) of the step it is only simulation noise
+meas tran vref_d find v(vref_s) at=567.200n
+meas tran bp10_d find v(bp10) at=567.200n
+let left_d = abs(vref_d - bp10_d) / abs(vref_d - bp10_a)
+let tau_decision_ns = 0
+if left_d > 1.234e-4
+  let tau_decision_ns = 20.833 / ln(1 / left_d)
+end
+let tau_ns = max(tau_fit_ns, tau_decision_ns)
 
 * differential top plates at the ends of the test steps
 meas tran tmp_a find v(tmp) at=545.367n
@@ -325,6 +340,8 @@ let pd_top_mv = 1e3 * pd_top
 let pd_vcmt_mv = 1e3 * vcmt_pd
 
 echo "tau_ns = $&tau_ns"
+echo "tau_fit_ns = $&tau_fit_ns"
+echo "tau_decision_ns = $&tau_decision_ns"
 echo "alpha_mid = $&alpha_mid"
 echo "alpha_outer = $&alpha_outer"
 echo "alpha_lo = $&alpha_lo"
