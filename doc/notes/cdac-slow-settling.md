@@ -7,4 +7,4 @@ We found this while planting that slip as the fault aimed at the model. The benc
 - tau_fit_ns, the same 63% to 95% fit, but for the mid copy against its level 100 ns later (the mid copy has no remainder, so nothing else moves its plate in between);
 - tau_decision_ns, the part of the bit-10 bottom-plate step still missing from vref 20.833 ns after the code changes, where the comparators decide, written as the time constant that leaves that part. Below exp(-9) of the step it is simulation noise and counts as 0.
 
-The real drivers give the same figures as before at every corner (tau_decision_ns is 0, 1.143 ns at tt and 1.447 ns at slow_cold from `signoff sim signoff/livtri.toml cdac`). The unsized pull-up gives 107 ns at slow_cold (fit 16.9 ns) and 44.8 ns at fast_hot, and the model's SNDR at fast_hot falls to 27.3 dB. A pull-up with l=1.3u instead of 0.13u, whose rise is slow to start, gives a fit of 9.2 ns and 15.2 ns at the decision.
+The real drivers give the same figures as before at every corner (tau_decision_ns is 0, and tau_ns 1.143, 1.447 and 0.818 ns at tt, slow_cold and fast_hot in single runs of `signoff sim signoff/livtri.toml cdac --corner CORNER --samples 0 -j 1`). The unsized pull-up gives 107 ns at slow_cold (fit 16.9 ns) and 44.8 ns at fast_hot, and the model's SNDR at fast_hot falls to 27.3 dB. A pull-up with l=1.3u instead of 0.13u, whose rise is slow to start, gives a fit of 9.2 ns and 15.2 ns at the decision.
