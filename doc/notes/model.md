@@ -26,18 +26,18 @@ A bench writes the parameters as TOML or JSON with exactly these keys. A missing
 | comparison_time_ns | ns | 20.833 |
 | temperature_c | C | 27 |
 | input_common_mode_v | V | 0.5 |
-| sampling_capacitance_pf | pF per side | 6.7 |
-| dac_tau_ns | ns | 1.14 |
+| sampling_capacitance_pf | pF per side | 8.87 |
+| dac_tau_ns | ns | 1.143 |
 | unit_capacitor_area_um2 | um² | 1.3225 |
 | capacitor_mismatch_pct_um | % um | 1.0 |
 | mismatch_seed, noise_seed | integer | 1, 2 |
-| trim_step_mv | mV | 0.67 |
+| trim_step_mv | mV | 0.676 |
 | offset_pattern | "measured" or "worst_outward" | worst_outward |
-| attenuation.hi, .mid, .lo | | 0.650, 0.963, 0.650 |
+| attenuation.hi, .mid, .lo | | 0.6345, 0.9285, 0.6345 |
 | offset_mv.hi, .mid, .lo | mV at the comparator | unused when worst_outward |
-| noise_uv_rms.hi, .mid, .lo | uV rms at the comparator | 142 |
+| noise_uv_rms.hi, .mid, .lo | uV rms at the comparator | 136.7 |
 
-The typical set is benches/model_typical.toml, from the cdac bench (tau, alpha at tt), the trim step and the comparator noise at tt. The comparator noise comes from .noise and is an estimate.
+The typical set is benches/model_typical.toml, which holds what the model bench measured at tt in run AD (`.ci/run` on a clean clone of 1f6878e): the cdac bench's tau and attenuation, the sampling capacitance from its AC run, the trim step and the comparator noise. The comparator noise comes from .noise and is an estimate.
 
 ## Use
 
@@ -60,19 +60,19 @@ tests/test_model.py builds rtl/sar_logic.sv in Icarus with a bench in tests/case
 
 ## Results
 
-Run `make model-sweeps` at commit a008fa0, typical parameters of benches/model_typical.toml, mismatch seed 1 and noise seed 2. These are model figures. No corner other than typical was run, and no figure here comes from the extracted comparators.
+Run `make model-sweeps` with the typical parameters of benches/model_typical.toml above, mismatch seed 1 and noise seed 2. These are model figures. No corner other than typical was run, and no figure here comes from the extracted comparators.
 
 | Figure | Value |
 |---|---|
-| DNL, 64 conversions a code | -0.56 / +0.52 LSB |
-| INL, end-point | -0.45 / +0.21 LSB |
+| DNL, 64 conversions a code | -0.59 / +0.55 LSB |
+| INL, end-point | -0.49 / +0.22 LSB |
 | Missing codes | 0 |
-| SNDR, -1 dBFS, 1843 cycles in 4096 (899.9 kHz) | 60.49 dB |
-| SNR / THD | 60.58 dB / -77.7 dB |
-| ENOB | 9.76 |
-| SNDR over mismatch seeds 1 to 8 | 60.24 to 60.50 dB |
+| SNDR, -1 dBFS, 1843 cycles in 4096 (899.9 kHz) | 60.47 dB |
+| SNR / THD | 60.56 dB / -77.4 dB |
+| ENOB | 9.75 |
+| SNDR over mismatch seeds 1 to 8 | 60.22 to 60.51 dB |
 
-The same tone with one term at a time gives 60.95 dB for quantization alone, 60.93 dB with kT/C, 60.82 dB with capacitor mismatch, 60.95 dB with settling, 60.94 dB with the worst outward offsets and 60.24 dB with comparator noise. Comparator noise dominates, because 142 uV at an outer comparator is 218 uV at the input.
+The same tone with one term at a time gives 60.95 dB for quantization alone, 60.93 dB with kT/C, 60.82 dB with capacitor mismatch, 60.95 dB with settling, 60.91 dB with the worst outward offsets and 60.26 dB with comparator noise. Comparator noise dominates, because 137 uV at an outer comparator is 215 uV at the input.
 
 The experiment of the paper's section 4 repeats on an ideal converter but for settling, over a ramp of 16 inputs a code:
 
@@ -86,7 +86,7 @@ Every ramp code is exact from T_D = 3.5 tau. The paper's figures show single con
 
 ## Outward offsets are not all undone
 
-An outward residual is not fully absorbed. With the worst outward pattern, 19 % of the conversions of a ramp of 32 inputs a code are 1 LSB off, and the code stays monotonic with no missing code. The boundary at 512 h (codes 767 and 768) shows why: the upper comparator reads an input just above it low at step 1, Vm then climbs from below, and at step 10 the same comparator decides that boundary at Vm(10) + 1 h with the same offset. The boundary moves by the offset referred to the input (1.05 h for 0.67 mV through 0.65). This costs about 0.01 dB of SNDR at typical. With residuals of the same size inward, the code of the same ramp steps backwards 681 times, as the design review found.
+An outward residual is not fully absorbed. With the worst outward pattern of the earlier typical set (a 0.67 mV trim step and an outer attenuation of 0.650, before the set took the model bench's figures), 19 % of the conversions of a ramp of 32 inputs a code are 1 LSB off, and the code stays monotonic with no missing code. The boundary at 512 h (codes 767 and 768) shows why: the upper comparator reads an input just above it low at step 1, Vm then climbs from below, and at step 10 the same comparator decides that boundary at Vm(10) + 1 h with the same offset. The boundary moves by the offset referred to the input (1.05 h for 0.67 mV through 0.65). This costs about 0.01 dB of SNDR at typical. With residuals of the same size inward, the code of the same ramp steps backwards 681 times, as the design review found.
 
 ## Not modelled or not run
 
