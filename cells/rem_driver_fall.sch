@@ -4,52 +4,69 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -360 -200 0 0 {name=p1 lab=c}
-C {ipin.sym} -360 -160 0 0 {name=p2 lab=en}
-C {ipin.sym} -360 -120 0 0 {name=p3 lab=en_b}
-C {ipin.sym} -360 -80 0 0 {name=p4 lab=pd_buf}
-C {iopin.sym} 560 10 0 0 {name=p8 lab=r}
-C {iopin.sym} -360 -40 0 0 {name=p5 lab=vref}
-C {iopin.sym} -360 0 0 0 {name=p6 lab=vdda}
-C {iopin.sym} -360 40 0 0 {name=p7 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -60 0 0 {name=M1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -90 0 1 {name=l1 lab=c}
-C {lab_pin.sym} -20 -60 0 0 {name=l2 lab=en}
-C {lab_pin.sym} 20 -60 0 1 {name=l3 lab=vssa}
-T {passes the code once en is high, minimum L for the lowest off-current} -20 -15 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 -60 0 0 {name=M2 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 -90 0 1 {name=l4 lab=c}
-C {lab_pin.sym} 140 -60 0 0 {name=l5 lab=en_b}
-C {lab_pin.sym} 180 -60 0 1 {name=l6 lab=vdda}
-T {passes the high code level, long L for leakage in power-down} 140 -115 0 0 0.2 0.2 {}
+N -160 -140 20 -140 {lab=c}
+N 20 -140 340 -140 {lab=c}
+N 20 -110 20 -140 {lab=c}
+N 340 -110 340 -140 {lab=c}
+N 20 -50 20 0 {}
+N 340 -50 340 0 {}
+N 20 50 20 0 {}
+N 340 50 340 0 {}
+N 20 0 340 0 {}
+N 340 0 560 0 {}
+N -160 140 20 140 {lab=pd_buf}
+N 20 140 340 140 {lab=pd_buf}
+N 20 110 20 140 {lab=pd_buf}
+N 340 110 340 140 {lab=pd_buf}
+N -100 -80 -20 -80 {lab=en}
+N -100 80 -20 80 {lab=en_b}
+N 260 -80 300 -80 {lab=en_b}
+N 260 80 300 80 {lab=en}
+N 20 -80 100 -80 {lab=vssa}
+N 20 80 100 80 {lab=vssa}
+N 340 -80 420 -80 {lab=vdda}
+N 340 80 420 80 {lab=vdda}
+N 560 0 560 -80 {}
+N 560 -80 600 -80 {}
+N 560 0 560 80 {}
+N 560 80 600 80 {}
+N 640 -80 640 -110 {lab=vref}
+N 640 -110 640 -160 {lab=vref}
+N 640 -160 740 -160 {lab=vref}
+N 640 -50 640 0 {lab=r}
+N 640 50 640 0 {lab=r}
+N 640 0 960 0 {lab=r}
+N 640 80 640 110 {lab=vssa}
+N 640 110 640 240 {lab=vssa}
+N -160 240 640 240 {lab=vssa}
+C {ipin.sym} -160 -140 0 0 {name=p1 lab=c}
+C {ipin.sym} -100 -80 0 0 {name=p2 lab=en}
+C {ipin.sym} -100 80 0 0 {name=p3 lab=en_b}
+C {ipin.sym} -160 140 0 0 {name=p4 lab=pd_buf}
+C {iopin.sym} 960 0 0 0 {name=p8 lab=r}
+C {iopin.sym} 740 -160 0 0 {name=p5 lab=vref}
+C {iopin.sym} 420 -80 0 0 {name=p6 lab=vdda}
+C {iopin.sym} -160 240 0 1 {name=p7 lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -80 0 0 {name=M1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {passes the code once en is high,
+minimum L for the lowest off-current} -40 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -80 0 0 {name=M2 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {passes the high code level,
+long L for leakage in power-down} 280 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 80 0 0 {name=M3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 80 0 0 {name=l7 lab=en_b}
-C {lab_pin.sym} 20 110 0 1 {name=l8 lab=pd_buf}
-C {lab_pin.sym} 20 80 0 1 {name=l9 lab=vssa}
-T {x at vssa while en is low, so r holds vref} -20 125 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 80 0 0 {name=M4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 140 80 0 0 {name=l10 lab=en}
-C {lab_pin.sym} 180 110 0 1 {name=l11 lab=pd_buf}
-C {lab_pin.sym} 180 80 0 1 {name=l12 lab=vdda}
-T {x at vdda in power-down, so r goes to vssa} 140 25 0 0 0.2 0.2 {}
-N 20 -30 20 10 {}
-N 20 10 20 50 {}
-N 180 -30 180 10 {}
-N 180 10 180 50 {}
-N 20 10 180 10 {}
-N 180 10 340 10 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 380 -60 0 0 {name=Mp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 400 -90 0 1 {name=l13 lab=vref}
-C {lab_pin.sym} 400 -60 0 1 {name=l14 lab=vref}
-T {idle at vref, 3k at ss for the 256-unit cap, off with gate at vdda in power-down} 360 -115 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 80 0 0 {name=Mn l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 400 110 0 1 {name=l15 lab=vssa}
-C {lab_pin.sym} 400 80 0 1 {name=l16 lab=vssa}
-T {to vssa when set and in power-down, Ron matched to Mp} 360 125 0 0 0.2 0.2 {}
-N 340 -60 340 10 {}
-N 340 10 340 80 {}
-N 340 80 360 80 {}
-N 340 -60 360 -60 {}
-N 400 -30 400 10 {}
-N 400 10 400 50 {}
-N 400 10 560 10 {}
+T {x at vssa while en is low,
+so r holds vref} -40 165 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 80 0 0 {name=M4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {x at vdda in power-down,
+so r goes to vssa} 280 165 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 -80 0 0 {name=Mp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {idle at vref, 3k at ss for the 256-unit cap,
+off with gate at vdda in power-down} 720 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 80 0 0 {name=Mn l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {to vssa when set and in power-down,
+Ron matched to Mp} 720 60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 260 -80 0 0 {name=l1 lab=en_b}
+C {lab_pin.sym} 260 80 0 0 {name=l2 lab=en}
+C {lab_pin.sym} 100 -80 0 1 {name=l3 lab=vssa}
+C {lab_pin.sym} 100 80 0 1 {name=l4 lab=vssa}
+C {lab_pin.sym} 420 80 0 1 {name=l5 lab=vdda}
