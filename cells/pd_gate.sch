@@ -4,54 +4,54 @@ K {}
 V {}
 S {}
 E {}
-N -80 -140 20 -140 {lab=vdda}
-N 20 -140 220 -140 {lab=vdda}
-N 220 -140 340 -140 {lab=vdda}
-N -80 150 20 150 {lab=vssa}
-N 20 150 220 150 {lab=vssa}
-N 20 -110 20 -140 {lab=vdda}
-N 220 -110 220 -140 {lab=vdda}
-N 340 -110 340 -140 {lab=vdda}
-N 20 80 20 150 {lab=vssa}
-N 220 120 220 150 {lab=vssa}
-N -80 -15 -20 -15 {lab=pd}
-N -20 -80 -20 -15 {lab=pd}
-N -20 -15 -20 50 {lab=pd}
-N 20 -50 20 -15 {lab=pd_b}
-N 20 -15 20 20 {lab=pd_b}
-N 20 -15 100 -15 {lab=pd_b}
-N 100 -80 100 -15 {lab=pd_b}
-N 100 -15 100 20 {lab=pd_b}
-N 100 -80 180 -80 {lab=pd_b}
-N 100 20 180 20 {lab=pd_b}
-N 220 -50 220 -30 {lab=pdx}
-N 340 -50 340 -30 {lab=pdx}
-N 220 -30 340 -30 {lab=pdx}
-N 220 -30 220 -10 {lab=pdx}
-N 340 -30 440 -30 {lab=pdx}
-N 220 50 220 60 {lab=stack}
-N -80 210 140 210 {lab=rst_n}
-N 140 90 140 210 {lab=rst_n}
-N 140 90 180 90 {lab=rst_n}
-C {ipin.sym} -80 -15 0 0 {name=p3 lab=pd}
-C {ipin.sym} -80 210 0 0 {name=p4 lab=rst_n}
-C {opin.sym} 440 -30 0 0 {name=p5 lab=pdx}
-C {iopin.sym} -80 -140 2 0 {name=p1 lab=vdda}
-C {iopin.sym} -80 150 2 0 {name=p2 lab=vssa}
+N -120 -200 20 -200 {lab=vdda}
+N 20 -200 260 -200 {lab=vdda}
+N 260 -200 460 -200 {lab=vdda}
+N 20 -200 20 -110 {lab=vdda}
+N 20 -110 20 -80 {lab=vdda}
+N 260 -200 260 -110 {lab=vdda}
+N 260 -110 260 -80 {lab=vdda}
+N 460 -200 460 -110 {lab=vdda}
+N 460 -110 460 -80 {lab=vdda}
+N -120 240 20 240 {lab=vssa}
+N 20 240 260 240 {lab=vssa}
+N 260 240 380 240 {lab=vssa}
+N 20 80 20 110 {lab=vssa}
+N 20 110 20 240 {lab=vssa}
+N 260 150 260 180 {lab=vssa}
+N 260 180 260 240 {lab=vssa}
+N 260 50 380 50 {lab=vssa}
+N 380 50 380 240 {lab=vssa}
+N -120 0 -20 0 {lab=pd}
+N -20 -80 -20 0 {lab=pd}
+N -20 0 -20 80 {lab=pd}
+N 20 -50 20 0 {lab=#net1}
+N 20 0 20 50 {lab=#net1}
+N 20 0 160 0 {lab=#net1}
+N 160 -80 160 0 {lab=#net1}
+N 160 0 160 50 {lab=#net1}
+N 160 -80 220 -80 {lab=#net1}
+N 160 50 220 50 {lab=#net1}
+N 260 -50 260 0 {lab=pdx}
+N 260 0 260 20 {lab=pdx}
+N 260 0 460 0 {lab=pdx}
+N 460 -50 460 0 {lab=pdx}
+N 460 0 560 0 {lab=pdx}
+N 260 80 260 120 {lab=#net2}
+N -120 150 220 150 {lab=rst_n}
+C {ipin.sym} -120 0 0 0 {name=p3 lab=pd}
+C {ipin.sym} -120 150 0 0 {name=p4 lab=rst_n}
+C {opin.sym} 560 0 0 0 {name=p5 lab=pdx}
+C {iopin.sym} -120 -200 2 0 {name=p1 lab=vdda}
+C {iopin.sym} -120 240 2 0 {name=p2 lab=vssa}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -80 0 0 {name=Mp1 l=0.2u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 50 0 0 {name=Mn1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -80 0 0 {name=Mp2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 -80 0 0 {name=Mp3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 20 0 0 {name=Mn2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 90 0 0 {name=Mn3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -80 2 0 {name=l1 lab=vdda}
-C {lab_pin.sym} 20 50 2 0 {name=l2 lab=vssa}
-C {lab_pin.sym} 220 -80 2 0 {name=l3 lab=vdda}
-C {lab_pin.sym} 340 -80 2 0 {name=l4 lab=vdda}
-C {lab_pin.sym} 220 20 2 0 {name=l5 lab=vssa}
-C {lab_pin.sym} 220 90 2 0 {name=l6 lab=vssa}
-C {lab_pin.sym} 300 -80 0 0 {name=l7 lab=rst_n}
-T {pd inverter, long PMOS: off in power-down} -200 -110 0 0 0.2 0.2 {}
-T {on in power-down} -160 70 0 0 0.2 0.2 {}
-T {NAND: pdx = pd or not rst_n, drives about 120 fF of pd gates and wire} 180 -200 0 0 0.2 0.2 {}
-T {stack, 1 um for a 0.3 ns release} 240 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 80 0 0 {name=Mn1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 -80 0 0 {name=Mp2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 -80 0 1 {name=Mp3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 50 0 0 {name=Mn2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 150 0 0 {name=Mn3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 -80 0 1 {name=l7 lab=rst_n}
+T {pd inverter, long PMOS: off in power-down} -100 -240 0 0 0.2 0.2 {}
+T {on in power-down} 40 120 0 0 0.2 0.2 {}
+T {NAND: pdx = pd or not rst_n, drives about 120 fF of pd gates and wire} 200 -240 0 0 0.2 0.2 {}
+T {stack, 1 um for a 0.3 ns release} 400 140 0 0 0.2 0.2 {}
