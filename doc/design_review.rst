@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once by reading and calculation, before any circuit existed, and every finding below changed the plan. A second reading of the plan added the case W1. After the first circuit converted at tt, a review of its netlists and logs gave the cases C1 to C6, and a reading of the plan as changed by them gave D1 to D5. The numbers in the failing cases are hand and numpy estimates unless the last column names a run. Each finding is covered by the test or run in its last column, or stands in ``signoff/pending``.
+The plan was reviewed once by reading and calculation, before any circuit existed, and every finding below changed the plan. A second reading of the plan added the case W1. After the first circuit converted at tt, a review of its netlists and logs gave the cases C1 to C6, and a reading of the plan as changed by them gave D1 to D5. Planting the circuit fault aimed at the model gave M1. The numbers in the failing cases are hand and numpy estimates unless the last column names a run. Each finding is covered by the test or run in its last column, or stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ The plan was reviewed once by reading and calculation, before any circuit existe
      - medium
      - A planted circuit fault aimed at the whole-circuit bench reruns 45 CPU minutes, past the 30-minute CI aim.
      - Circuit faults aim at the short benches (trim, bias, powerdown, model).
-     - CPU and wall time printed by ``.ci/run``. The planted fault ``ungated_remainder`` aims at the ``cdac`` bench; the fault aimed at the model is pending with the model.
+     - CPU and wall time printed by ``.ci/run``. The planted fault ``ungated_remainder`` aims at the ``cdac`` bench, and ``unsized_msb_pullup`` at the ``model`` bench (M1).
    * - R9
      - low
      - The SNDR budget summed to the wrong total and referred 250 uV of comparator noise wrongly.
@@ -127,3 +127,8 @@ The plan was reviewed once by reading and calculation, before any circuit existe
      - A new power-down state could add top-switch and driver leakage past 1.0 uA.
      - Devices newly off in power-down are sized for least leakage, and the budget is rebuilt from the measured split by block.
      - ``powerdown`` bench and its split by block (C5).
+   * - M1
+     - medium
+     - With the bit-10 pull-up left at the symbol's size (w=0.15u, one finger) the cdac bench read about 8 ns, because it fitted the rise against the top plate's level at the end of a 25 ns step that was far from settled. The true settling leaves 82% of the step at the decision at slow_cold, but the model took 8 ns and kept its SNDR near 58 dB, so the fault would not have been caught.
+     - The bench takes the fit against the mid copy's level 100 ns later, and the time constant that leaves what the bit-10 bottom plate still lacks at the decision, and prints the larger as ``tau_ns`` (note on slow settling). The real drivers give the same figures as before.
+     - Planted fault ``unsized_msb_pullup``: ``sndr`` fails at every corner (25.7, 23.0 and 27.3 dB at tt, slow_cold and fast_hot, with 68, 107 and 45 ns). ``cdac`` prints ``tau_fit_ns`` and ``tau_decision_ns``.
