@@ -8,7 +8,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
 .PHONY: all netlists logic logic-bench test convert check crossings clean layout rules model-sweeps schematics flow flow-sim \
-  flow-sim-final
+  flow-sim-final datasheet
 
 all: netlists logic
 
@@ -103,6 +103,14 @@ doc/schematics/%.png: build/schematics/%.svg cells/picture.py
 	@mkdir -p $(dir $@)
 	$(PYTHON) cells/picture.py $< build/schematics/$*.inline.svg
 	magick -font DejaVu-Sans build/schematics/$*.inline.svg -flatten -colors 16 -define png:exclude-chunks=date,time PNG8:$@
+
+# datasheet curves: the model at the typical parameters, the recorded power figures, and a wake-up run at tt
+# (outside CI, needs matplotlib)
+WAKE_RUN := build/datasheet
+
+datasheet: all
+	signoff sim signoff/livtri.toml wakeup --corner tt --samples 0 -j 1 --out build/datasheet
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) doc/datasheet/plots.py --wake-run $(WAKE_RUN)/spec/wakeup/tt
 
 clean:
 	rm -rf build

@@ -52,8 +52,13 @@ xadc vinp vinn vref vdda 0 vddd 0 clk rst_n pd trim_hi4 trim_hi3 trim_hi2 trim_h
 .tran 2n {release + 35.3 * period}
 .control
 set num_threads=1
-save xadc.smp xadc.tmp xadc.tmn xadc.vcmt xadc.nbias xadc.c_hi xadc.c_mid xadc.c_lo valid
+save xadc.smp xadc.tmp xadc.tmn xadc.vcmt xadc.nbias xadc.c_hi xadc.c_mid xadc.c_lo valid pd ready
 run
+
+* waveforms for the datasheet's wake-up plot, in the run folder
+set wr_singlescale
+set wr_vecnames
+wrdata wakeup_wave.txt v(pd) v(xadc.nbias) v(xadc.vcmt) v(xadc.smp) v(xadc.tmp) v(xadc.tmn) v(ready) v(valid)
 meas tran latch_hi_0 find v(xadc.c_hi) at=0
 meas tran latch_mid_0 find v(xadc.c_mid) at=0
 meas tran latch_lo_0 find v(xadc.c_lo) at=0
