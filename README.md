@@ -32,6 +32,7 @@ The figures below come from the schematic (xschem leaf cells with the kit's junc
 | Residual offset at the input (residual / alpha), worst of three | ≤ 1 LSB | 0.55 LSB; 0.23 to 0.70 LSB in 16 samples | 0.54 LSB | 0.53 LSB | trim, S |
 | Wake-up, pd release to the first in-spec sampling | ≤ 1.0 us (0.5 stretch) | 0.439 us | 0.439 us | 0.439 us | wakeup, S |
 | Bias start-up current, lower of ramp and release | ≥ 1 uA | 4.80 uA | 2.76 uA | 7.36 uA | bias, S |
+| Bias loop gain at the operating point, broken at M4's gate, highest over frequency | ≤ 0.8 | 0.454 | 0.462 | 0.448 | bias_loop, `signoff sim` (note on the bias loop) |
 | vcmt error 300 ns after release, 18 pF on it | ≤ 10 mV | 0.29 mV | 1.86 mV | 2.16 mV | bias, S |
 | Power-down current, vdda and vref, clock stopped | ≤ 1.0 uA at fast_hot (budget 0.6) | | | 0.321 uA | powerdown, S |
 | Input switch Ron, worst over 0 to 1 V | < 100 Ohm | 32 Ohm | 55 Ohm | 25 Ohm | sampler, S |
