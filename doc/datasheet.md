@@ -95,6 +95,7 @@ The design budgets below are the project's own rows, which the specification's r
 | vcmt 300 ns after release, 18 pF on it | ≤ 10 mV | 0.29 mV | 1.86 mV | 2.16 mV | AD |
 | Inward shift of the outer thresholds that the conversions force | ≤ 2 h | 0 h | 0.5 h | 0 h | AD |
 | Power-down current, design budget | ≤ 0.6 uA at fast_hot | | | 0.321 uA | AD |
+| Bias loop gain at the operating point, highest over frequency | ≤ 0.8 | 0.454 | 0.462 | 0.448 | `signoff sim` of bias_loop |
 
 All of these come from the schematic.
 
@@ -103,7 +104,6 @@ All of these come from the schematic.
 - The whole circuit reaches its operating point only by dynamic gmin stepping, never by plain Newton iteration, at every corner.
 - The SNDR row names the extracted comparators, but its noise, trim residuals and trim step still come from the schematic comparators.
 - The whole-circuit runs (conversion, wake-up, power) use the schematic comparators with estimated wire loads, not the extracted core.
-- The constant-gm bias loop's gain and stability are not reported, only its start-up.
 
 ## Curves
 
