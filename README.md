@@ -93,6 +93,23 @@ Convert at tt is one run of `signoff sim signoff/livtri.toml convert --corner tt
 
 `make layout` draws the three comparators with `layout/comparators.tcl` in Magic (270.5 x 232 um): each preamp input pair common-centroid with dummies, the load resistors interdigitated, the StrongARM and SR latch mirror images about one axis, and the trim DAC's unit mirrors and cascodes with dummies at both ends. It is clean in the kit's DRC and matches its schematic in LVS (run S). `make rules` measures two kit rules on the GDS with our own script (`layout/rules.py`, tests in `tests/test_rules.py`): LU.b (the farthest N+ point of the core is 9.5 um from a substrate tie, against 20 um) and the wide-metal spacing classes. doc/notes/layout-core.md describes the rows and the wiring, and `make doc/comparators.png` redraws the picture.
 
+## Datasheet
+
+doc/datasheet.md gives the macro's pins, operating conditions, every row at each corner with its source and run, and its curves: the model's transfer, DNL and INL, its spectrum at -1 dBFS and 0.9 MHz and its SNDR against frequency and amplitude, the power by supply and the power-down current by block, the wake-up waveform from the transistors, and the core layout. `make datasheet` redraws the curves (doc/datasheet/plots.py) from the model at the typical parameters, the recorded power figures and its own run of the wakeup bench at tt.
+
+## Planted faults
+
+Each fault is a patch that `signoff run` applies to a copy of the project, whose first lines say that it is a deliberate test bug. A fault is caught when the row named turns from met to missed.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| no_vm_saturation | the sequencer's Vm update loses its saturation at ±(1024 - Vr(n+1)) h | logic_bench |
+| ungated_remainder | the rising remainder drivers take their code without the shared enable | remainder_step_kept (cdac bench) |
+| unsized_msb_pullup | the bit-10 pull-up of the DAC is left at the size the symbol is placed with (w=0.15u) | sndr (model bench): 25.7, 23.0 and 27.3 dB at tt, slow_cold and fast_hot |
+| sparse_substrate_ties | the core's substrate ties are placed 140 um apart instead of 14 um | LU.b in `make rules` on the core's layout (livtri_core) |
+
+The model's fault first went uncaught, because the cdac bench fitted the slow rise against a level that had not settled and read about 8 ns. It now also takes the time constant that leaves what the bit-10 plate still lacks at the decision (note on slow settling, design review M1).
+
 ## Ports
 
 | Port | Direction | Level | Meaning |
@@ -112,7 +129,7 @@ After pd falls the sequencer raises wake for eight cycles. The sampler then hold
 
 | Folder | Contents |
 |---|---|
-| cells/ | xschem leaf cells, one block a file, with the reason for each size beside the device |
+| cells/ | xschem leaf cells drawn as wired schematics, one block a file, with the reason for each size beside the device (pictures in doc/schematics/, `make schematics`) |
 | layout/ | the Magic script that draws the comparator core, its LVS netlist flattener, the rules script and the picture script |
 | spice/ | the SPICE levels above them: sampler, cdac, comparator, comparators and the top level livtri |
 | rtl/ | sar_logic.sv, its d_cosim wrapper, its self-checking bench and the stand-in that runs that bench on the synthesized netlist |
@@ -120,12 +137,12 @@ After pd falls the sequencer raises wake for eight cycles. The sampler then hold
 | livtri/ | the measurement procedures of the command benches (trim search, conversion log, wake-up time, flow figures) |
 | benches/ | ngspice decks and command benches |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest tests of the measurement procedures |
-| doc/ | the design review, the crossings record, the design notes and the layout picture |
+| tests/ | pytest tests of the measurement procedures, the planted faults (tests/faults/) and the test inputs (tests/cases/) |
+| doc/ | the datasheet and its curves (`make datasheet`), the design review, the crossings record, the design notes, the schematic pictures and the layout picture |
 
 ## Set-up
 
-The project needs the `signoff` command of this machine, which is the project's sign-off: it runs every bench at the corners, holds each figure to the specification and ends with one verdict line. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. It also needs ngspice with d_cosim and Icarus Verilog, xschem with the IHP SG13G2 kit under `PDK_ROOT`, the OpenROAD flow scripts under `FLOW_HOME` for the sequencer's flow, and Python 3 with numpy, scipy and pytest (from PyPI). `make schematics` (outside CI) also needs ImageMagick.
+The project needs the `signoff` command of this machine, which is the project's sign-off: it runs every bench at the corners, holds each figure to the specification and ends with one verdict line. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. It also needs ngspice with d_cosim and Icarus Verilog, xschem with the IHP SG13G2 kit under `PDK_ROOT`, the OpenROAD flow scripts under `FLOW_HOME` for the sequencer's flow, and Python 3 with numpy, scipy and pytest (from PyPI). `make schematics` (outside CI) also needs ImageMagick, and `make datasheet` (outside CI) matplotlib.
 
 Two commands do all the work:
 
