@@ -6,7 +6,7 @@ Livtri is a 10-bit, 2 MS/s differential SAR ADC hard macro on IHP SG13G2, built 
 
 - 10 bits at 2 MS/s from a 24 MHz clock, twelve clock cycles a conversion (two of sampling, ten steps, the last one a correction step)
 - ±1.0 V differential full scale against a 1.0 V reference (1 LSB = 1.953 mV), input common mode 0.5 V
-- bootstrapped bottom-plate sampling, three DAC copies with a remainder array for ±Vr
+- bootstrapped bottom-plate sampling, three DAC copies, the outer two with remainder arrays for ±Vr
 - three trimmed comparators (resistively loaded preamp, StrongARM latch, 5-bit offset trim on static pins)
 - 149 uW at 2 MS/s, 1.2 V, 27 C, reference current included and logic excluded
 - power-down current 0.32 uA at 1.32 V and 85 C, wake-up in 0.44 us
