@@ -29,7 +29,7 @@ arguments = parser.parse_args()
 full = not arguments.offset_only
 
 bench = Bench()
-codes, found, cycles = bench.trim(full, arguments.bench_bias, arguments.settle)
+codes, found, cycles = bench.trim("full" if full else "offset", arguments.bench_bias, arguments.settle)
 
 if full:
     alpha = attenuation.measure(bench.header, bench.netlist, bench.folder)

@@ -363,6 +363,37 @@ def measure(decide, codes, across, rising, expected, bounds=None, full=True):
                           for name in COMPARATORS})
 
 
+def step_one(bounds, code, across, rising, expected, at):
+    """Residual at the trim code and the step to the code across zero from it, both bracketed to FINE,
+    for a run that gives a new code a settling cycle: the comparator starts on code `at`, takes the
+    one of the two codes that it stands on first, and moves once. Returns {"residual", "step"}."""
+    sign = 1 if rising else -1
+    direction = sign * (across - code)
+    low, high = expected
+    ask = Asker(bounds, at)
+
+    def neighbour(residual):
+        near, far = residual + direction * 0.5 * STEP_GUESS, residual + direction * 1.45 * STEP_GUESS
+        return (yield from ask.locate(across, (min(near, far), max(near, far)), FINE))
+
+    if at == across:
+        below, above = bounds.get(code)
+        centre = (below + above) / 2 if below is not None and above is not None else (low + high) / 2
+        threshold = yield from neighbour(centre)
+        residual = yield from ask.locate(code, (low - DRIFT, high + DRIFT), FINE)
+    else:
+        residual = yield from ask.locate(code, (low - DRIFT, high + DRIFT), FINE)
+        threshold = yield from neighbour(residual)
+    return {"residual": residual, "step": abs(threshold - residual)}
+
+
+def measure_steps(decide, codes, across, rising, expected, at, bounds=None):
+    """Figures of each comparator by step_one, with `at` the code that each one stands on."""
+    bounds = bounds if bounds is not None else {name: Bounds() for name in COMPARATORS}
+    return drive(decide, {name: step_one(bounds[name], codes[name], across[name], rising, expected[name], at[name])
+                          for name in COMPARATORS})
+
+
 def offset_figures(codes, found):
     """The printed figures of an offset-only run: each comparator's code, residual and raw threshold,
     then the worst residual and the worst raw threshold of the three."""

@@ -414,3 +414,96 @@ def test_settle_drops_one_cycle_after_each_code_change(settle):
     assert run.cycles == (7 if settle else 5)
     assert run.settling == (2 if settle else 0)
     assert [seen["lo"] for seen in run.seen] == ([15, 15, 14, 14, 14, 15, 15] if settle else [15, 15, 14, 14, 15])
+
+
+@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("offsets", OFFSET_CASES)
+def test_steps_after_the_offset_search_in_the_same_run(offsets, rising):
+    comparators = Settling(offsets, rising=rising)
+    bounds = {name: trim.Bounds() for name in trim.COMPARATORS}
+    codes, across, expected, _ = trim.offset_search(comparators.decide, rising, bounds)
+    moves = comparators.moves
+    at = dict(comparators.last)
+    found = trim.measure_steps(comparators.decide, codes, across, rising, expected, at, bounds)
+    for name in trim.COMPARATORS:
+        assert set(found[name]) == {"residual", "step"}
+        assert found[name]["residual"] == pytest.approx(comparators.threshold(name, codes[name]), abs=trim.FINE / 2)
+        assert found[name]["step"] == pytest.approx(STEP[name], abs=trim.FINE)
+    # the three move together, once at most
+    assert comparators.moves - moves <= 1
+
+
+def test_steps_in_a_fresh_corner_run():
+    # trimmed at 27 C, then every threshold 0.1 mV higher at the corner
+    offsets = {"hi": 3.1e-3, "mid": -4.45e-3, "lo": 0.2e-3}
+    codes, across, expected, _ = trim.offset_search(Comparators(offsets).decide, True)
+    corner = Settling({name: value + 0.1e-3 for name, value in offsets.items()})
+    found = trim.measure_steps(corner.decide, codes, across, True, expected, codes)
+    for name in trim.COMPARATORS:
+        assert found[name]["residual"] == pytest.approx(corner.threshold(name, codes[name]), abs=trim.FINE / 2)
+        assert found[name]["step"] == pytest.approx(STEP[name], abs=trim.FINE)
+    assert corner.moves == 1
+    assert corner.cycles <= 16
+
+
+def test_steps_fail_on_a_garbled_cycle():
+    codes = {"hi": 17, "mid": 16, "lo": 15}
+    across = {"hi": 16, "mid": 17, "lo": 16}
+    expected = {"hi": (0.05e-3, 0.7e-3), "mid": (-0.3e-3, 0.0), "lo": (-0.7e-3, -0.05e-3)}
+    with pytest.raises(trim.TrimError):
+        trim.measure_steps(lambda settings: {"hi": True, "mid": "1"}, codes, across, True, expected, codes)
+
+
+class FakeRun:
+    """A core run on Settling comparators, with Core's context, cycle count and last settings."""
+
+    def __init__(self, comparators):
+        self.comparators = comparators
+        self.last = None
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *_):
+        pass
+
+    @property
+    def cycles(self):
+        return self.comparators.cycles
+
+    def decide(self, settings):
+        self.last = settings
+        return self.comparators.decide(settings)
+
+
+def fake_bench(header, runs):
+    from livtri.bench import Bench
+
+    bench = Bench.__new__(Bench)
+    bench.header = header
+    bench.core = lambda header, name, bench_bias=False, settle=False: runs.pop(0)
+    return bench
+
+
+def test_bench_step_mode_goes_on_in_the_trim_run_at_the_trim_condition():
+    offsets = {"hi": 3.1e-3, "mid": -4.45e-3, "lo": 0.2e-3}
+    run = FakeRun(Settling(offsets))
+    bench = fake_bench(".temp 27\n.param vdd=1.2\n", [run])
+    codes, found, cycles = bench.trim("step", bench_bias=True, settle=True)
+    assert cycles == run.cycles
+    for name in trim.COMPARATORS:
+        assert found[name]["step"] == pytest.approx(STEP[name], abs=trim.FINE)
+        assert found[name]["residual"] == pytest.approx(run.comparators.threshold(name, codes[name]), abs=trim.FINE / 2)
+
+
+def test_bench_step_mode_measures_a_corner_in_a_second_run():
+    offsets = {"hi": 3.1e-3, "mid": -4.45e-3, "lo": 0.2e-3}
+    trim_run = FakeRun(Settling(offsets))
+    corner_run = FakeRun(Settling({name: value - 0.1e-3 for name, value in offsets.items()}))
+    bench = fake_bench(".temp 85\n.param vdd=1.32\n", [trim_run, corner_run])
+    codes, found, cycles = bench.trim("step")
+    assert cycles == trim_run.cycles + corner_run.cycles
+    for name in trim.COMPARATORS:
+        assert found[name]["residual"] == pytest.approx(corner_run.comparators.threshold(name, codes[name]), abs=trim.FINE / 2)
+    with pytest.raises(ValueError):
+        bench.trim("steps")
