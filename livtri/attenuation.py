@@ -7,7 +7,9 @@ other with 1 V differential, holds the remainder plates at AC ground as their dr
 top switches open and reads the differential swing of each top-plate pair.
 """
 
-from . import spice
+from pathlib import Path
+
+from . import core, spice
 
 FREQUENCY = 1e6
 TOPS = {"hi": ("thp", "thn"), "mid": ("tmp", "tmn"), "lo": ("tlp", "tln")}
@@ -40,15 +42,19 @@ rhold r vssa 1
 .ends rem_driver_fall"""
 
 
-def deck(header, netlist):
+def deck(header, netlist, bench_bias=False):
     bottoms = " ".join([f"bp{bit}" for bit in BITS] + [f"bn{bit}" for bit in BITS])
     codes = " ".join([f"dp{bit}" for bit in BITS] + [f"dn{bit}" for bit in BITS])
     remainders = " ".join(f"r{side}{bit}" for side in ("hp", "hn", "lp", "ln") for bit in REMAINDER)
+    # A drawn core comes extracted in the netlist, as in the trim run. Its operating point ends in gmin
+    # stepping anyway, and the plain Newton attempt before it took 12 of 16 CPU seconds, so it is skipped.
+    drawn = spice.defines(Path(netlist).read_text(), "comparators")
+    bias = [*core.BENCH_BIAS, f"vvcmt vcmt 0 {core.VCM}"] if bench_bias else ["xbias nbias vcmt pd wake vref vdda 0 bias"]
     lines = [
         "* Livtri DAC copies into the comparators, alpha",
         header,
         f".include {netlist}",
-        spice.level("comparators"),
+        ".options noopiter" if drawn else spice.level("comparators"),
         spice.level("cdac"),
         DRIVERS,
         "vdda vdda 0 {vdd}",
@@ -59,7 +65,7 @@ def deck(header, netlist):
         "vsmp smp_top 0 0",
         "vdrv drv_en 0 0",
         "vclk clk 0 {vdd}",
-        "xbias nbias vcmt pd wake vref vdda 0 bias",
+        *bias,
     ]
     for bit in BITS:
         lines.append(f"vbp{bit} bp{bit} 0 dc 0.5 ac 0.5")
@@ -90,8 +96,8 @@ def deck(header, netlist):
     return "\n".join(lines)
 
 
-def measure(header, netlist, folder):
-    return read(spice.run(deck(header, netlist), folder, "alpha"))
+def measure(header, netlist, folder, bench_bias=False):
+    return read(spice.run(deck(header, netlist, bench_bias), folder, "alpha"))
 
 
 def read(output):
