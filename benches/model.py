@@ -1,8 +1,12 @@
 #!/usr/bin/env python3
 """Model bench: the DAC time constant, the comparator noise, the trim residuals and steps, the copies'
 attenuation and the sampling capacitance at the corner from the bench's own block runs, then the
-behavioural model on a coherent -1 dBFS tone near 0.9 MHz at 2 MS/s."""
+behavioural model on a coherent -1 dBFS tone near 0.9 MHz at 2 MS/s.
 
+With --drawn-core the netlist holds the drawn comparator core alone, as in the core's configuration: the
+comparator figures come from it, and the DAC figures from the schematic DAC cells in build/xschem."""
+
+import argparse
 import sys
 from pathlib import Path
 
@@ -13,8 +17,12 @@ from livtri import model, modelbench, sndr  # noqa: E402
 from livtri.bench import Bench, figure  # noqa: E402
 from livtri.trim import COMPARATORS  # noqa: E402
 
+parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+parser.add_argument("--drawn-core", action="store_true", help="comparators from the drawn core, DAC cells from build/xschem")
+arguments = parser.parse_args()
+
 bench = Bench()
-figures, _ = modelbench.measure_blocks(bench)
+figures, _ = (modelbench.measure_drawn_core if arguments.drawn_core else modelbench.measure_blocks)(bench)
 
 # the model with the measured residuals, then with the worst outward pattern within one step
 records = {}

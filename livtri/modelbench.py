@@ -11,6 +11,10 @@ from .trim import COMPARATORS
 FREQUENCY = 1e6
 VCM = 0.65
 
+DAC_CELLS = ("driver_enable", "cdac_driver", "cdac_driver_2x", "cdac_driver_4x", "cdac_driver_8x", "rem_driver_rise",
+             "rem_driver_fall", "top_switch", "cdac_array", "rem_array")
+BUILT = spice.ROOT / "build" / "xschem"
+
 # one side of the sampled input: three main arrays and the remainder arrays of the outer copies
 SAMPLING_DECK = """* Livtri sampling capacitance, one side
 {header}
@@ -108,17 +112,57 @@ def measure_blocks(bench):
     noise = spice.run(deck_from_file(spice.ROOT / "benches" / "comparator_noise.sp", header, netlist), folder, "noise")
     codes, found, _ = bench.trim()
     alpha = attenuation.measure(header, netlist, folder)
-    figures = {
+    return block_figures(bench, netlist, cdac, noise, found, alpha), codes
+
+
+def measure_drawn_core(bench):
+    """measure_blocks for a bench whose netlist holds the drawn comparator core alone: the noise, the
+    residuals and the steps from that core with nbias from the bench reference, each new trim code
+    settled for a cycle as in the core's trim bench; tau, the sampling capacitance and the unit area
+    from the schematic DAC cells, and alpha from those cells with the drawn core on the top plates."""
+    header, netlist, folder = bench.header, bench.netlist, bench.folder
+    dac = dac_netlist(folder)
+    both = Path(folder) / "dac_and_core.spice"
+    # the drawn core first, since ngspice keeps a subcircuit's first definition
+    both.write_text(Path(netlist).read_text() + "\n" + dac.read_text())
+    cdac = spice.run(deck_from_file(spice.ROOT / "benches" / "cdac.sp", header, dac), folder, "cdac")
+    noise = spice.run(deck_from_file(spice.ROOT / "benches" / "core_noise.sp", header, netlist), folder, "noise")
+    codes, found, _ = bench.trim("step", bench_bias=True, settle=True)
+    alpha = attenuation.measure(header, both, folder, bench_bias=True)
+    return block_figures(bench, dac, cdac, noise, found, alpha), codes
+
+
+def dac_netlist(folder, cells=DAC_CELLS, built=BUILT):
+    """The schematic netlists of the DAC cells in one file of the run folder. The DAC is not drawn, so a
+    configuration of the drawn core takes them from the project's build (make netlists)."""
+    texts = []
+    for cell in cells:
+        path = Path(built) / f"{cell}.spice"
+        if not path.is_file():
+            raise spice.SimulationError(f"no schematic netlist {path}: run make netlists")
+        text = path.read_text()
+        if not spice.defines(text, cell):
+            raise spice.SimulationError(f"{path} defines no subcircuit {cell}")
+        texts.append(text)
+    out = Path(folder) / "dac_cells.spice"
+    out.write_text("\n".join(texts))
+    return out
+
+
+def block_figures(bench, dac, cdac, noise, found, alpha):
+    """The figures dict of measure_blocks from its runs' outputs, with the sampling capacitance and the
+    unit area from the DAC netlist."""
+    header, folder = bench.header, bench.folder
+    return {
         "temperature": spice.corner_temp(header),
-        "sampling_pf": capacitance_pf(spice.run(sampling_deck(header, netlist), folder, "sampling")),
+        "sampling_pf": capacitance_pf(spice.run(sampling_deck(header, dac), folder, "sampling")),
         "tau_ns": figure_from(cdac, "tau_ns"),
         "alpha": alpha,
         "residual_mv": {name: found[name]["residual"] * 1e3 for name in COMPARATORS},
         "step_mv": sum(found[name]["step"] for name in COMPARATORS) / len(COMPARATORS) * 1e3,
         "noise_uv": figure_from(noise, "noise_uv_rms"),
-        "unit_area": unit_area_um2(Path(netlist).read_text()),
+        "unit_area": unit_area_um2(Path(dac).read_text()),
     }
-    return figures, codes
 
 
 def model_parameters(figures, folder, pattern, common_mode=0.5):

@@ -49,3 +49,59 @@ def test_deck_from_a_bench_file(tmp_path):
     assert deck.splitlines()[:3] == ["Title line", "* header", ".include cells.spice"]
     assert f".include {spice.ROOT}/spice/cdac.sp" in deck
     assert "$ROOT" not in deck
+
+
+def test_dac_netlist_joins_the_schematic_cells(tmp_path):
+    built = tmp_path / "xschem"
+    built.mkdir()
+    for cell in ("cdac_array", "rem_array"):
+        (built / f"{cell}.spice").write_text(f"** {cell}\n.subckt {cell} top b0\n.ends\n")
+    out = modelbench.dac_netlist(tmp_path, ("cdac_array", "rem_array"), built)
+    assert out == tmp_path / "dac_cells.spice"
+    text = out.read_text()
+    assert text.index(".subckt cdac_array") < text.index(".subckt rem_array")
+
+
+def test_dac_netlist_fails_on_a_missing_or_garbled_cell(tmp_path):
+    built = tmp_path / "xschem"
+    built.mkdir()
+    (built / "cdac_array.spice").write_text(".subckt cdac_array top b0\n.ends\n")
+    with pytest.raises(spice.SimulationError, match="make netlists"):
+        modelbench.dac_netlist(tmp_path, ("cdac_array", "rem_array"), built)
+    (built / "rem_array.spice").write_text("** xschem left the subcircuit commented out\n**.subckt rem_array top r0\n")
+    with pytest.raises(spice.SimulationError, match="no subcircuit"):
+        modelbench.dac_netlist(tmp_path, ("cdac_array", "rem_array"), built)
+
+
+def test_dac_cells_are_the_model_bench_cells_less_the_comparators():
+    # the schematic model bench lists the same DAC cells beside the comparator cells and the bias
+    import tomllib
+
+    config = tomllib.loads((spice.ROOT / "signoff" / "livtri.toml").read_text())
+    model_bench = next(bench for bench in config["bench"] if bench["name"] == "model")
+    comparator_cells = {"preamp", "strongarm", "sr_latch", "trim_dac", "comp_clkbuf", "bias"}
+    assert set(modelbench.DAC_CELLS) == set(model_bench["cell"]) - comparator_cells
+
+
+def test_alpha_deck_of_a_drawn_core_with_the_bench_reference(tmp_path):
+    from livtri import attenuation
+
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(".subckt preamp inp inn outp outn nbias pd vdda vssa\n.ends preamp\n")
+    drawn = tmp_path / "drawn.spice"
+    drawn.write_text("* comparators, extracted by Magic\n.subckt comparators tmp tmn\n.ends comparators\n")
+    plain = attenuation.deck("* header", schematic)
+    assert "Xhi thn thp clk" in plain and "xbias nbias vcmt pd wake vref vdda 0 bias" in plain
+    assert "noopiter" not in plain
+    deck = attenuation.deck("* header", drawn, bench_bias=True)
+    assert "Xhi thn thp clk" not in deck and ".options noopiter" in deck
+    assert "xbias" not in deck
+    assert "ibias vdda nbias 5u" in deck and "vvcmt vcmt 0 0.65" in deck
+
+
+def test_core_noise_deck_drives_the_upper_comparator():
+    deck = modelbench.deck_from_file(spice.ROOT / "benches" / "core_noise.sp", "* header", "cells.spice")
+    assert deck.splitlines()[0] == "Livtri comparator core noise"
+    assert "comparators" in deck and "noise v(xcore.hi_pp, xcore.hi_pn) vp" in deck
+    assert "Vp thn cm dc 0 ac 1" in deck
+    assert not any(line.lower().startswith(".option") and "klu" in line.lower() for line in deck.splitlines())
