@@ -52,3 +52,7 @@ The drawn core's configuration holds one row, the offset after trim, so its benc
 The rule is the one of the bisection (upper comparator between +50 uV and a step above, lower one likewise below -50 uV, middle one nearest zero against half a nominal step), and `tests/test_trim.py` holds the two searches to the same codes. All three comparators move their codes in the same cycle (the search yields `PHASE` and `drive` holds it until the others are ready), so a move costs one dropped cycle, not one a comparator. A residual located beyond 1.1 nominal steps from the level sends the search to the neighbour at once, since the code is then mostly wrong. The residual's bracket is 40 uV, a twentieth of a step and 2% of the row's 1.9 mV.
 
 In the 16 mismatch samples of run Y (`signoff sim signoff/livtri_core.toml trim --corner tt -j 8`) the search took 17 to 25 cycles, 21.1 on average, against 25 to 27 for the bisection in run W, and found the same codes in every sample. The residuals came to 0.26 to 0.67 mV, each within 14 uV of run W's figure for the same sample (0.26 to 0.66 mV).
+
+## Residual and step runs
+
+The drawn core's model bench needs each residual and the trim step, but not the raw offset, the range or alpha, so it calls the trim in mode "step" (`Bench.trim("step", bench_bias=True, settle=True)`). The codes come from the offset-only search above. At the corner the run then brackets the residual at the trim code and the threshold at the neighbouring code across zero, both to 10 uV (`trim.measure_steps`). Each comparator starts on the code it stands on, so at tt, where the search run goes on, the upper one often starts on its neighbour. The three move in the same cycle, which costs one dropped cycle. In its single runs this took 21 cycles at 27 C and 15 to 16 at slow_cold and fast_hot, and 35 in one run at tt (see the note on the model bench of the drawn core).
