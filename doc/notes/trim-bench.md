@@ -55,4 +55,4 @@ In the 16 mismatch samples of run Y (`signoff sim signoff/livtri_core.toml trim 
 
 ## Residual and step runs
 
-The drawn core's model bench needs each residual and the trim step, but not the raw offset, the range or alpha, so it calls the trim in mode "step" (`Bench.trim("step", bench_bias=True, settle=True)`). The codes come from the offset-only search above. At the corner the run then brackets the residual at the trim code and the threshold at the neighbouring code across zero, both to 10 uV (`trim.measure_steps`). Each comparator starts on the code it stands on, so at tt, where the search run goes on, the upper one often starts on its neighbour. The three move in the same cycle, which costs one dropped cycle. In its single runs this took 21 cycles at 27 C and 15 to 16 at slow_cold and fast_hot, and 35 in one run at tt (see the note on the model bench of the drawn core).
+The drawn core's model bench needs each residual and the trim step, but not the raw offset, the range or alpha, so it calls the trim in mode "step" (`Bench.trim("step", bench_bias=True, settle=True)`). The codes come from the offset-only search above. At the corner the run then brackets the residual at the trim code and the threshold at the neighbouring code across zero, both to 10 uV (`trim.measure_steps`). Each comparator starts on the code it stands on, so at tt, where the search run goes on, a comparator may start on its neighbour. The three move in the same cycle, which costs one dropped cycle. In its single runs this took 21 cycles at 27 C and 15 to 16 at slow_cold and fast_hot, and 35 in one run at tt (see the note on the model bench of the drawn core).
