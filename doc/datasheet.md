@@ -70,6 +70,7 @@ Every row of the specification, at each corner. Source says what was simulated: 
 | Power-down current, vdda and vref | ≤ 1.0 uA at fast_hot | | | 0.321 uA | schematic | AD |
 | Supply power at 2 MS/s | ≤ 250 uW at tt | 148.6 uW | 101.8 uW | 215.8 uW | schematic | AD |
 | SNDR, -1 dBFS at 0.9 MHz | ≥ 56 dB (stretch 59) | 60.47 dB | 60.59 dB | 60.37 dB | model | AD |
+| SNDR, -1 dBFS at 0.9 MHz, comparators from the extracted core | ≥ 56 dB at the worst corner | 60.59 dB | 60.68 dB | 60.48 dB | model and extracted | `signoff sim` of the core's model bench |
 | Model codes against transistor codes, eight conversions | ≤ 1 LSB | 1 LSB | 1 LSB | 1 LSB | model and schematic | AD |
 | Sequencer bench, failures and unknown outputs after reset | 0 | 0 and 0 | | | RTL in Icarus | AD |
 | Sequencer flow at 24 MHz, setup and hold slack, worse of slow and fast | ≥ 0 ns | 7.074 and 0.110 ns | | | OpenROAD | AD |
@@ -102,7 +103,6 @@ All of these come from the schematic.
 ### Not met or not shown
 
 - The whole circuit reaches its operating point only by dynamic gmin stepping, never by plain Newton iteration, at every corner.
-- The SNDR row names the extracted comparators, but its noise, trim residuals and trim step still come from the schematic comparators.
 - The whole-circuit runs (conversion, wake-up, power) use the schematic comparators with estimated wire loads, not the extracted core.
 
 ## Curves
