@@ -104,6 +104,7 @@ All of these come from the schematic.
 
 - The whole circuit reaches its operating point only by dynamic gmin stepping, never by plain Newton iteration, at every corner.
 - The whole-circuit runs (conversion, wake-up, power) use the schematic comparators with estimated wire loads, not the extracted core.
+- In the drawn core each comparator's output wire runs beside a top-plate wire of its DAC copy with 24 fF between them, so on floating top plates a decision moves the plate by about 11 mV, some 6 LSB at the input (note on the model bench on the drawn core). The schematic level does not have this coupling.
 
 ## Curves
 
