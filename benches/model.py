@@ -22,7 +22,7 @@ parser.add_argument("--drawn-core", action="store_true", help="comparators from 
 arguments = parser.parse_args()
 
 bench = Bench()
-figures, _ = (modelbench.measure_drawn_core if arguments.drawn_core else modelbench.measure_blocks)(bench)
+figures, codes = (modelbench.measure_drawn_core if arguments.drawn_core else modelbench.measure_blocks)(bench)
 
 # the model with the measured residuals, then with the worst outward pattern within one step
 records = {}
@@ -43,5 +43,6 @@ figure("noise_uv_rms", figures["noise_uv"])
 figure("sampling_pf", figures["sampling_pf"])
 figure("trim_step_mv", figures["step_mv"])
 for name in COMPARATORS:
+    figure(f"trim_{name}", codes[name])
     figure(f"alpha_{name}", figures["alpha"][name])
     figure(f"residual_{name}_mv", figures["residual_mv"][name])

@@ -110,7 +110,7 @@ def measure_blocks(bench):
     header, netlist, folder = bench.header, bench.netlist, bench.folder
     cdac = spice.run(deck_from_file(spice.ROOT / "benches" / "cdac.sp", header, netlist), folder, "cdac")
     noise = spice.run(deck_from_file(spice.ROOT / "benches" / "comparator_noise.sp", header, netlist), folder, "noise")
-    codes, found, _ = bench.trim()
+    codes, found, _ = bench.trim("step")
     alpha = attenuation.measure(header, netlist, folder)
     return block_figures(bench, netlist, cdac, noise, found, alpha), codes
 

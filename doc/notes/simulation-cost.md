@@ -43,6 +43,18 @@ The trim core keeps a 1 ns step, because 2 ns moved one threshold by 16 uV there
 
 Two other savings were tried on the extracted core and not kept. Dropping the coupling capacitors under 0.1 fF (1.8% of the 3.46 pF that Magic extracts) made a trim run 40% faster and moved the thresholds by up to 19 uV, but signoff extracts with no threshold, and Magic's own extraction from its database, which would have let us set one, leaves out the rppd resistors (`signoff run` refuses it as an extraction of the cell).
 
+## Trim runs of the model's block figures
+
+The model takes only each comparator's residual and trim step, so the block runs of the model bench and of convert run the trim in step mode (the search from the raw offset, then the step to the neighbouring code) instead of the full bisection with the range at both ends. One run each of `signoff sim signoff/livtri.toml model --corner CORNER --samples 0 -j 1`, five at once on eight cores:
+
+| Corner | full | step | codes hi / mid / lo | sndr_db full / step |
+|---|---|---|---|---|
+| tt | 52.9 s | 46.3 s | 17 / 16 / 15 in both | 60.471 / 60.476 |
+| slow_cold | 60.4 s | 53.5 s | 17 / 16 / 15 in both | 60.591 / 60.591 |
+| fast_hot | 54.9 s | 50.4 s | 17 / 16 / 15 in both | 60.367 / 60.374 |
+
+The residuals agree within 8 uV and the steps within 6 uV. Nine such runs in CI (model, its planted fault and convert at three corners) save about one CPU minute.
+
 ## Linear solver
 
 ngspice here factors with Sparse 1.3 unless a deck asks for KLU. On the extracted comparator core (4868 equations with the PSP devices' inner nodes, 6537 wiring capacitors) Sparse spent 55 of 66 seconds of a two-cycle run factoring, and KLU ran the same 285 time points in 6 seconds. The trim runs of the core therefore ask for KLU. Its first Newton iteration at the operating point stopped on a singular matrix between two rppd segments of the trim reference in 3 of 16 samples, where Sparse went on, so the core runs go straight to gmin stepping (`noopiter`), which reaches the same point.
