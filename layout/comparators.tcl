@@ -268,8 +268,11 @@ proc column_free {x low high columns obstacles {clearance 1}} {
 # between a vssa and a vdda shield, so that both sides of a pair see the same neighbours.
 # When the rows mark an axis anchor, the spines of the centered nets sit on it and those of each
 # mirror pair either side of it, and no other spine comes near them.
+# The shielded pair (a top-plate pair) takes adjacent tracks of the same span between two vssa
+# shield tracks, and adjacent spines of the same extent between two shield spines, shield_low and
+# shield_high, which the caller ties to vssa. Every other spine keeps at least one shield away.
 # Returns {width spines height}, spines a dict net -> {x ylow yhigh} of the spines right of the block.
-proc draw_block {x0 y0 rows spined {bundle {}} {mirror {}} {centered {}}} {
+proc draw_block {x0 y0 rows spined {bundle {}} {mirror {}} {centered {}} {shielded {}}} {
     set anchors {}
     foreach pass {1 2} {
         set placed_rows {}
@@ -328,7 +331,8 @@ proc draw_block {x0 y0 rows spined {bundle {}} {mirror {}} {centered {}}} {
     set spine_nets $spined
     # nbias is a slow diode-connected node, so its spine sits between the supplies, away from clocks
     set quiet [lmap net {vdda nbias vssa} { expr {$net in $spine_nets ? $net : [continue]} }]
-    set spine_nets [list {*}$quiet {*}[lmap net $spine_nets { expr {$net in $quiet ? [continue] : $net} }]]
+    set shields [expr {[llength $shielded] > 0 ? [list shield_low {*}$shielded shield_high] : {}}]
+    set spine_nets [list {*}$quiet {*}$shields {*}[lmap net $spine_nets { expr {$net in $quiet || $net in $shielded ? [continue] : $net} }]]
     set spine_x {}
     set k 0
     foreach net $spine_nets {
@@ -427,6 +431,17 @@ proc draw_block {x0 y0 rows spined {bundle {}} {mirror {}} {centered {}}} {
                 lset list $at [list $left $low $high]
                 lset list $other [list $right [expr {2 * $axis - $high}] [expr {2 * $axis - $low}]]
             }
+            # the shielded pair on top of the channel half, both shields tied to vssa at their spines
+            set order {}
+            set plates [lmap span $list { expr {[lindex $span 0] in $shielded ? $span : [continue]} }]
+            if {[llength $plates] == 2} {
+                set low [tcl::mathfunc::min {*}[lmap span $plates { lindex $span 1 }]]
+                set high [tcl::mathfunc::max {*}[lmap span $plates { lindex $span 2 }]]
+                set list [lmap span $list { expr {[lindex $span 0] in $shielded ? [list [lindex $span 0] $low $high] : $span} }]
+                set reach [expr {[dict get $spine_x shield_high] + 0.15}]
+                lappend list [list shield_low $low $reach] [list shield_high $low $reach]
+                set order [list shield_low {*}$shielded shield_high]
+            }
             set bundled [lmap span $list { expr {[lindex $span 0] in $bundle ? $span : [continue]} }]
             if {[llength $bundled] > 0} {
                 set low [tcl::mathfunc::min {*}[lmap span $bundled { lindex $span 1 }]]
@@ -440,20 +455,18 @@ proc draw_block {x0 y0 rows spined {bundle {}} {mirror {}} {centered {}}} {
                         lappend list [list $shield $low [expr {max($high, [dict get $spine_x $shield] + 0.15)}]]
                     }
                 }
-                set order [list vssa {*}[lmap net $bundle { expr {[lsearch -index 0 $bundled $net] >= 0 ? $net : [continue]} }] vdda]
-                lassign [pack [lmap span $list { expr {[lindex $span 0] in $order ? [continue] : $span} }]] tracks assigned
-                foreach net $order {
-                    dict set assigned $net $tracks
-                    incr tracks
-                }
-            } else {
-                lassign [pack $list] tracks assigned
+                lappend order vssa {*}[lmap net $bundle { expr {[lsearch -index 0 $bundled $net] >= 0 ? $net : [continue]} }] vdda
+            }
+            lassign [pack [lmap span $list { expr {[lindex $span 0] in $order ? [continue] : $span} }]] tracks assigned
+            foreach net $order {
+                dict set assigned $net $tracks
+                incr tracks
             }
             foreach span $list {
                 lassign $span net low high
                 set ty [expr {$y + [dict get $assigned $net] * $::pitch + 0.1}]
                 dict lappend track_y $net $ty
-                if {$net in $bundle} { dict lappend bundle_y "$k $half" $ty }
+                if {$net in $bundle || $net in $shielded} { dict lappend bundle_y "$k $half" $ty }
                 rect metal3 $low [expr {$ty - 0.1}] $high [expr {$ty + 0.1}]
                 if {[dict exists $spine_x $net]} {
                     set sx [dict get $spine_x $net]
@@ -497,10 +510,10 @@ proc draw_block {x0 y0 rows spined {bundle {}} {mirror {}} {centered {}}} {
                 } elseif {$pin in {D S}} {
                     rect metal1 [expr {$x - 0.15}] [expr {$y - 0.35}] [expr {$x + 0.15}] $y
                 }
-                # A bundle stub runs across the whole bundle, so that the nets of a pair cross the same
-                # tracks and carry the same stub length whatever their place in the stack.
+                # A stub of the bundle or of the shielded pair runs across its whole group, so that the
+                # nets of a pair cross the same tracks and carry the same stub length whatever their place.
                 set reach $ty
-                if {$net in $bundle} {
+                if {$net in $bundle || $net in $shielded} {
                     set reach [expr {$half == 0 ? [tcl::mathfunc::max {*}[dict get $bundle_y "$channel $half"]] : [tcl::mathfunc::min {*}[dict get $bundle_y "$channel $half"]]}]
                 }
                 rect metal2 [expr {$x - 0.1}] [expr {min($y, $ty - 0.15, $reach - 0.15)}] [expr {$x + 0.1}] [expr {max($y, $ty + 0.15, $reach + 0.15)}]
@@ -514,9 +527,10 @@ proc draw_block {x0 y0 rows spined {bundle {}} {mirror {}} {centered {}}} {
     foreach net [list {*}$spine_nets {*}$local] {
         set sx [dict get $spine_x $net]
         set ys [expr {[dict exists $track_y $net] ? [dict get $track_y $net] : [list $y0]}]
-        set at [lsearch $mirror $net]
-        if {$at >= 0 && [dict exists $track_y [lindex $mirror [expr {$at ^ 1}]]]} {
-            lappend ys {*}[dict get $track_y [lindex $mirror [expr {$at ^ 1}]]]
+        set pairs [list {*}$mirror {*}$shields]
+        set at [lsearch $pairs $net]
+        if {$at >= 0 && [dict exists $track_y [lindex $pairs [expr {$at ^ 1}]]]} {
+            lappend ys {*}[dict get $track_y [lindex $pairs [expr {$at ^ 1}]]]
         }
         set low [tcl::mathfunc::min {*}$ys]
         set high [tcl::mathfunc::max {*}$ys]
@@ -804,15 +818,17 @@ if {$top eq "preamp"} {
         foreach bit {4 3 2 1 0} { dict set map t$bit trim_$name$bit }
         set local [list $plus $minus c_$name {*}[lmap bit {4 3 2 1 0} {set _ trim_$name$bit}]]
         set rows [comparator_rows $name $map]
-        lassign [draw_block $x0 0 $rows [list {*}$local {*}$shared] [bundle_nets] [mirror_nets] [list [net lclk]]] width spines
+        lassign [draw_block $x0 0 $rows [list {*}$local {*}$shared] [bundle_nets] [mirror_nets] [list [net lclk]] \
+            [list $plus $minus]] width spines
         dict for {net span} $spines {
             lassign $span x low high
-            if {$net in $shared} {
-                spine $x [dict get $bus_y $net] $high
-                set y [dict get $bus_y $net]
+            # the top-plate shields run as far down as the plates, and join vssa at the bus
+            set tied [expr {[string match shield_* $net] ? "vssa" : $net}]
+            spine $x [expr {$net in $shared ? [dict get $bus_y $net] : $bottom}] $high
+            if {$tied in $shared} {
+                set y [dict get $bus_y $tied]
                 rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
             } else {
-                spine $x $bottom $high
                 dict set left $net $x
             }
         }
