@@ -527,10 +527,13 @@ proc draw_block {x0 y0 rows spined {bundle {}} {mirror {}} {centered {}} {shield
     foreach net [list {*}$spine_nets {*}$local] {
         set sx [dict get $spine_x $net]
         set ys [expr {[dict exists $track_y $net] ? [dict get $track_y $net] : [list $y0]}]
-        set pairs [list {*}$mirror {*}$shields]
-        set at [lsearch $pairs $net]
-        if {$at >= 0 && [dict exists $track_y [lindex $pairs [expr {$at ^ 1}]]]} {
-            lappend ys {*}[dict get $track_y [lindex $pairs [expr {$at ^ 1}]]]
+        set at [lsearch $mirror $net]
+        if {$at >= 0 && [dict exists $track_y [lindex $mirror [expr {$at ^ 1}]]]} {
+            lappend ys {*}[dict get $track_y [lindex $mirror [expr {$at ^ 1}]]]
+        }
+        # the shielded pair and both shields end on the upper shield track
+        if {$net in $shields} {
+            set ys [concat {*}[lmap other $shields { dict get $track_y $other }]]
         }
         set low [tcl::mathfunc::min {*}$ys]
         set high [tcl::mathfunc::max {*}$ys]
