@@ -5,7 +5,7 @@
 The core is drawn by `layout/comparators.tcl`, which `make layout` runs in Magic in batch mode.
 It writes `build/layout/comparators.gds`, and `layout/flatten.py` writes the flat netlist that
 LVS holds it to (`build/layout/comparators.spice`, from the xschem netlists and the two SPICE
-levels, without the wire loads). The core measures 270.5 x 232 um (62,800 um²).
+levels, without the wire loads). The core measures 274.1 x 234 um (64,100 um²).
 
 The three comparators (hi, mid, lo) sit side by side, each in twelve rows from the bottom. The
 trim DAC fills the lower rows, and the preamp, StrongARM and SR latch the upper ones, so the latch
@@ -48,7 +48,10 @@ spine near the median of its terminals. The lclk spine sits on the axis, and the
 and rb, xp and xn, pp and pn, s and r at mirror places either side of it, with the same vertical
 extent and at least two pitches from any other spine. No other spine comes near them. Only ports and shared nets have spines at the right
 of their comparator, and a Metal3 bus below the core carries clk, nbias, pd, vref, vdda and
-vssa. In every channel half, s, sb, xp, pp, pn, xn, rb and r take adjacent tracks in that
+vssa. The two top plates of each copy float during conversion, so they are shielded: their
+spines sit side by side between two vssa spines, and in the channel of the preamp gates their
+tracks lie between two vssa tracks, with both gate stubs across the group
+(top-plate-coupling.md). In every channel half, s, sb, xp, pp, pn, xn, rb and r take adjacent tracks in that
 order, between a vssa and a vdda track, so both sides of each pair have the same neighbours.
 Their Metal2 stubs run across the whole bundle, so both nets of a pair cross the same tracks
 whatever their place in the stack. The lclk tracks reach as far right of the axis as left.
@@ -87,12 +90,13 @@ comparators are drawn alike and give the same figures.
 |---|---|
 | sb, rb | 13.0, 13.1 |
 | StrongARM xp, xn | 8.2, 8.2 |
-| preamp pp, pn | 43.3, 43.6 |
+| preamp pp, pn | 43.5, 43.7 |
 | SR latch s, r | 7.4, 7.4 |
-| SR latch q, qb | 28.1, 27.9 |
+| SR latch q, qb | 28.1, 29.6 |
 | lclk | 22.4 |
+| top plates p, n | 67.4, 67.2 |
 
-pp and pn now match within 0.3 fF, where the earlier trim DAC left pn 1.6 fF above pp because of
+pp and pn now match within 0.2 fF, where the earlier trim DAC left pn 1.6 fF above pp because of
 its extra steering switch. Both grew by about 15 fF, since each output runs past sixteen switches
 instead of eight or nine. The k3 and k2 tracks run under both rows of switches and take 9 to
 10 fF of it, alike on both sides. About 6 fF of each is the pair's own source metal against
@@ -103,5 +107,7 @@ first cut, which had 60 to 120 fF here.
 ## Trim on the extracted core
 
 The configuration of the drawn core (`signoff/livtri_core.toml`) trims the extracted comparators in 16 mismatch samples at tt, with nbias from a bench reference and one settling cycle after every code change (see the note on the trim bench). In run S of the README the offset after trim is 0.26 to 0.66 mV (at most 1.9 mV) and the offset before trim 1.91 to 4.35 mV, about 1.2 mV of it systematic (see the note on the systematic offset). Each run took 25 to 27 clock cycles of the core with the bisection search. Since run Z, whose search starts from the raw offset, the runs take 17 to 25 cycles, the offset after trim is 0.26 to 0.67 mV and the offset before trim 1.91 to 4.41 mV.
+
+On the shielded core the whole run of `signoff/livtri_core.toml` gave 0.21 to 0.73 mV after trim and 1.59 to 6.91 mV before trim, in 16 to 31 cycles. The redrawn core's netlist lists its devices in another order, so each sample's mismatch draws fall on other devices and the samples do not compare one by one with run Z.
 
 An earlier run on the first trim DAC, with the bias cell feeding nbias and without the settling cycle, gave 0.61 to 0.66 mV after trim in two samples, and a threshold of +0.22 mV at code 16 without mismatch.
