@@ -32,23 +32,25 @@ A bisection search with the full measurement (code 16, code 0 and code 31 as wel
 
 ## Results
 
-Each corner is one run of `signoff sim signoff/livtri_core.toml model --corner CORNER --samples 0 -j 1`, alone on the machine, timed with `time` (user time, signoff included).
+Each corner is one run of `signoff sim signoff/livtri_core.toml model --corner CORNER --samples 0 -j 1` on the core with shielded top plates (top-plate-coupling.md), timed with `/usr/bin/time` (user time, signoff included). The tt and slow_cold runs ran side by side, and the fast_hot run beside two others.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| sndr_db | 60.59 dB | 60.68 dB | 60.48 dB |
-| sndr_measured_db and sndr_worst_outward_db | 60.60 and 60.59 dB | 60.68 and 60.68 dB | 60.52 and 60.48 dB |
-| noise_uv_rms | 102.7 uV | 80.1 uV | 124.2 uV |
-| residual hi, mid, lo | 0.578, -0.048, -0.684 mV | 0.361, -0.055, -0.475 mV | 0.783, -0.085, -0.097 mV |
-| trim_step_mv | 0.628 mV | 0.417 mV | 0.877 mV |
+| sndr_db | 60.59 dB | 60.67 dB | 60.48 dB |
+| sndr_measured_db and sndr_worst_outward_db | 60.63 and 60.59 dB | 60.67 and 60.68 dB | 60.51 and 60.48 dB |
+| noise_uv_rms | 102.7 uV | 80.0 uV | 124.1 uV |
+| residual hi, mid, lo | 0.561, -0.069, -0.066 mV | 0.347, -0.068, -0.483 mV | 0.769, -0.093, -0.104 mV |
+| trim_step_mv | 0.627 mV | 0.417 mV | 0.873 mV |
 | tau_ns | 1.143 ns | 1.447 ns | 0.818 ns |
-| alpha hi (lo), mid | 0.6178, 0.8932 | 0.6186, 0.8949 | 0.6157, 0.8887 |
+| alpha hi (lo), mid | 0.6169, 0.8912 | 0.6177, 0.8930 | 0.6146, 0.8865 |
 | sampling_pf | 8.875 pF | 9.685 pF | 8.064 pF |
-| CPU | 3.37 min | 3.78 min | 3.26 min |
+| CPU | 2.07 min | 2.69 min | 2.90 min |
 
-The row runs at fast_hot alone, the lowest of the three, although all three lie within 0.2 dB. There the run took 23 s for the cdac deck, 16 s for the noise, 85 s for the trim search at 27 C, 53 s at the corner, 15 s for alpha and under a second for the rest. The schematic model bench gave 60.47 dB at tt and 60.37 dB at fast_hot (run AA), so the drawn core is 0.1 dB better. Its lower noise outweighs its lower alpha.
+Before the plates were shielded the same runs gave 60.59, 60.68 and 60.48 dB, and took 3.37, 3.78 and 3.26 CPU minutes, each alone on the machine. The residuals moved by up to 0.62 mV. The thresholds at code 16 sit 0.06 mV lower than before, which is enough to move a comparator to the neighbouring code, and at tt the lower comparator now ends at -0.07 mV where it ended at -0.68 mV.
 
-The extracted core lowers alpha from 0.6345 to 0.6178 for the outer copies and from 0.9285 to 0.8932 for the middle one at tt. Each top-plate pair runs side by side through the core with 30 fF between its two spines, and the p spine carries 24 fF to its comparator's output, against a 10 fF wire load in the schematic level.
+The row runs at fast_hot alone, the lowest of the three, although all three lie within 0.2 dB. On the first drawing that run took 23 s for the cdac deck, 16 s for the noise, 85 s for the trim search at 27 C, 53 s at the corner, 15 s for alpha and under a second for the rest. The schematic model bench gave 60.47 dB at tt and 60.37 dB at fast_hot (run AA), so the drawn core is 0.1 dB better. Its lower noise outweighs its lower alpha.
+
+The extracted core lowers alpha from 0.6345 to 0.6169 for the outer copies and from 0.9285 to 0.8912 for the middle one at tt. Each top plate carries 67 fF of wiring against a 10 fF wire load in the schematic level, 31 fF of it to the other plate of its pair and 34 fF to the vssa shields around them.
 
 ## The bench reference against the bias cell
 
@@ -67,6 +69,6 @@ fast_hot stays the worst corner either way, and there the bench reference reads 
 - The alpha run with the extracted core took 16 CPU seconds, 12 of them in a plain Newton attempt that ends in gmin stepping anyway. With `noopiter` (drawn core only) it took 4 s at the default tolerance, with alpha the same to nine digits.
 - The first noise deck took an AC run for the gain and a noise run, each with its own operating point on Sparse 1.3 (46 CPU seconds). The gain now comes from the noise run, with `noopiter`, in 17 s, and the figure is the same to five digits. KLU would be faster, but ngspice refuses `.noise` with it.
 
-## Not seen by this bench
+## Floating top plates
 
-The output spine of each comparator (c_hi, c_mid, c_lo) runs beside the p top-plate spine of its copy (thp, tmp, tlp) with 23.9 fF between them. The trim runs drive the top plates through 1 kOhm, where that charge is gone within a nanosecond, and the model has no such term. In the converter the top plates float during conversion. A trial deck with the extracted core, tmp and tmn on 2.49 pF each (the middle copy's total at alpha 0.893) and +5 mV sampled between them, showed tmp step by +11 mV when c_mid rose. The next decision then came out low, and the comparator toggled every cycle on a constant input. That is about 6 LSB at the input, decided by the comparator's own previous decision, and it stands in `signoff/pending` until a bench with floating top plates (the convert bench on the extracted core) or a redrawn core shows it gone.
+The trim runs drive the top plates through 1 kOhm, and the model has no term for charge that the comparators couple into them. In the converter the plates float during conversion. In the first drawing each output spine ran beside the p top-plate spine of its copy with 23.9 fF between them. A trial deck with the extracted core, tmp and tmn on 2.49 pF each and +5 mV sampled between them, showed tmp step by +11 mV when c_mid rose, and the comparator then toggled every cycle on a constant input. The plates are now shielded, and the kick bench of the core's configuration holds the step of a decision on floating plates to 0.25 mV at every corner. It measures 4 to 8 uV, against 10.7 mV on the first drawing (top-plate-coupling.md).

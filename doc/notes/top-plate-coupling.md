@@ -58,4 +58,6 @@ On the shielded core the steps are a few microvolts, near the resolution of the 
 | | alpha hi (lo), mid | 0.6157, 0.8887 | 0.6146, 0.8865 |
 | | CPU | 3.26 min | 2.90 min |
 
-The plates now carry 3 to 5 fF more, which lowers alpha by 0.2%. The SNDR does not move.
+The plates now carry 3 to 5 fF more, which lowers alpha by 0.2%. The SNDR does not move. The shielded core's trim and model runs shared the machine with two other runs, and the first drawing's model run had it alone.
+
+The whole run of `signoff/livtri_core.toml` on the shielded core (`signoff run signoff/livtri_core.toml -j 3`) ended SIGNOFF PASS in 26.0 CPU minutes. It gave the kick figures above, 60.48 dB at fast_hot and 0.21 to 0.73 mV after trim in the 16 samples at tt.
