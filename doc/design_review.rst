@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once by reading and calculation, before any circuit existed, and every finding below changed the plan. A second reading of the plan added the case W1. After the first circuit converted at tt, a review of its netlists and logs gave the cases C1 to C6, and a reading of the plan as changed by them gave D1 to D5. Planting the circuit fault aimed at the model gave M1. The numbers in the failing cases are hand and numpy estimates unless the last column names a run. Each finding is covered by the test or run in its last column, or stands in ``signoff/pending``.
+The plan was reviewed once by reading and calculation, before any circuit existed, and every finding below changed the plan. A second reading of the plan added the case W1. After the first circuit converted at tt, a review of its netlists and logs gave the cases C1 to C6, and a reading of the plan as changed by them gave D1 to D5. Planting the circuit fault aimed at the model gave M1, and a trial of the drawn core with floating top plates gave E1. The numbers in the failing cases are hand and numpy estimates unless the last column names a run. Each finding is covered by the test or run in its last column, or stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +132,8 @@ The plan was reviewed once by reading and calculation, before any circuit existe
      - With the bit-10 pull-up left at the symbol's size (w=0.15u, one finger) the cdac bench read about 8 ns, because it fitted the rise against the top plate's level at the end of a 25 ns step that was far from settled. The true settling leaves 82% of the step at the decision at slow_cold, but the model took 8 ns and kept its SNDR near 58 dB, so the fault would not have been caught.
      - The bench takes the fit against the mid copy's level 100 ns later, and the time constant that leaves what the bit-10 bottom plate still lacks at the decision, and prints the larger as ``tau_ns`` (note on slow settling). The real drivers give the same figures as before.
      - Planted fault ``unsized_msb_pullup``: ``sndr`` fails at every corner (25.7, 23.0 and 27.3 dB at tt, slow_cold and fast_hot, with 68, 107 and 45 ns). ``cdac`` prints ``tau_fit_ns`` and ``tau_decision_ns``.
+   * - E1
+     - high
+     - In the first drawing of the core each comparator's output spine ran beside the p top-plate spine of its copy with 23.9 fF between them. On floating top plates a decision moved the middle copy's plates by 10.7 mV, about 6 LSB at the input. The trim runs drive the plates through 1 kOhm and the model has no such term, so no row saw it.
+     - Each top-plate pair is drawn between vssa shield tracks and shield spines, with every other spine at least one shield away (note on top-plate coupling). No switching net has more than 0.1 fF to a plate.
+     - ``top_plate_kick`` row of the core's kick bench at every corner, which holds the extracted core on floating DAC capacitance and prints no figure if a decision is missed (10.68 mV on the first drawing, 0.004 to 0.008 mV on the shielded core, single ``signoff sim`` runs).

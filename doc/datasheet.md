@@ -57,24 +57,25 @@ The sign-off corners are tt (typical process, 1.2 V, 27 C), slow_cold (ss, 1.08 
 
 ## Performance
 
-Every row of the specification, at each corner. Source says what was simulated: the schematic (xschem leaf cells with estimated wire loads, as transistors in ngspice), the extracted comparator core (the Magic layout after extraction), or the behavioural model (livtri/model.py with parameters from block runs of the schematic at the same corner). Runs are named as in the README: run AD is `.ci/run` on a clean clone of 1f6878e, and run Z on f7f250a.
+Every row of the specification, at each corner. Source says what was simulated: the schematic (xschem leaf cells with estimated wire loads, as transistors in ngspice), the extracted comparator core (the Magic layout after extraction), or the behavioural model (livtri/model.py with parameters from block runs of the schematic at the same corner). Runs are named as in the README: run AF is `.ci/run` on a clean clone of 80c80ff, which ended SIGNOFF PASS for both configurations. The curves below use run AD, `.ci/run` on a clean clone of 1f6878e, before the core's top plates were shielded.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source | Run |
 |---|---|---|---|---|---|---|
-| Conversion error, eight inputs after trim | ±2 LSB | 1 LSB | 1 LSB | 1 LSB | schematic | AD |
-| Comparator offset after trim at 27 C, extracted core, worst of three | ≤ 1.9 mV | 0.26 to 0.67 mV in 16 samples | | | extracted | Z |
-| Comparator offset after trim, schematic, worst of three | ≤ 1.9 mV | 0.68 mV; 0.29 to 0.87 mV in 16 samples | 0.68 mV | 0.65 mV | schematic | AD |
-| Comparator offset before trim, extracted core | reported | 1.91 to 4.41 mV in 16 samples | | | extracted | Z |
-| Wake-up, pd release to the first in-spec sampling | ≤ 1.0 us (stretch 0.5) | 0.439 us | 0.439 us | 0.439 us | schematic | AD |
-| Bias start-up current | ≥ 1 uA | 4.80 uA | 2.76 uA | 7.36 uA | schematic | AD |
-| Power-down current, vdda and vref | ≤ 1.0 uA at fast_hot | | | 0.321 uA | schematic | AD |
-| Supply power at 2 MS/s | ≤ 250 uW at tt | 148.6 uW | 101.8 uW | 215.8 uW | schematic | AD |
-| SNDR, -1 dBFS at 0.9 MHz | ≥ 56 dB (stretch 59) | 60.47 dB | 60.59 dB | 60.37 dB | model | AD |
-| SNDR, -1 dBFS at 0.9 MHz, comparators from the extracted core | ≥ 56 dB at the worst corner | 60.59 dB | 60.68 dB | 60.48 dB | model and extracted | `signoff sim` of the core's model bench |
-| Model codes against transistor codes, eight conversions | ≤ 1 LSB | 1 LSB | 1 LSB | 1 LSB | model and schematic | AD |
-| Sequencer bench, failures and unknown outputs after reset | 0 | 0 and 0 | | | RTL in Icarus | AD |
-| Sequencer flow at 24 MHz, setup and hold slack, worse of slow and fast | ≥ 0 ns | 7.074 and 0.110 ns | | | OpenROAD | AD |
-| Sequencer routing violations | 0 | 0 | | | OpenROAD | AD |
+| Conversion error, eight inputs after trim | ±2 LSB | 1 LSB | 1 LSB | 1 LSB | schematic | AF |
+| Comparator offset after trim at 27 C, extracted core, worst of three | ≤ 1.9 mV | 0.21 to 0.73 mV in 16 samples | | | extracted | AF |
+| Comparator offset after trim, schematic, worst of three | ≤ 1.9 mV | 0.68 mV; 0.29 to 0.87 mV in 16 samples | 0.68 mV | 0.65 mV | schematic | AF |
+| Comparator offset before trim, extracted core | reported | 1.59 to 6.91 mV in 16 samples | | | extracted | AF |
+| Wake-up, pd release to the first in-spec sampling | ≤ 1.0 us (stretch 0.5) | 0.439 us | 0.439 us | 0.439 us | schematic | AF |
+| Bias start-up current | ≥ 1 uA | 4.80 uA | 2.76 uA | 7.36 uA | schematic | AF |
+| Power-down current, vdda and vref | ≤ 1.0 uA at fast_hot | | | 0.321 uA | schematic | AF |
+| Supply power at 2 MS/s | ≤ 250 uW at tt | 148.6 uW | 101.8 uW | 215.8 uW | schematic | AF |
+| SNDR, -1 dBFS at 0.9 MHz | ≥ 56 dB (stretch 59) | 60.48 dB | 60.59 dB | 60.37 dB | model | AF |
+| SNDR, -1 dBFS at 0.9 MHz, comparators from the extracted core | ≥ 56 dB at the worst corner | 60.59 dB | 60.67 dB | 60.48 dB | model and extracted | AF at fast_hot, `signoff sim` of the core's model bench at tt and slow_cold |
+| Top-plate step of a decision on floating plates | ≤ 0.25 mV | 0.0057 mV | 0.0080 mV | 0.0039 mV | extracted | AF |
+| Model codes against transistor codes, eight conversions | ≤ 1 LSB | 1 LSB | 1 LSB | 1 LSB | model and schematic | AF |
+| Sequencer bench, failures and unknown outputs after reset | 0 | 0 and 0 | | | RTL in Icarus | AF |
+| Sequencer flow at 24 MHz, setup and hold slack, worse of slow and fast | ≥ 0 ns | 7.074 and 0.110 ns | | | OpenROAD | AF |
+| Sequencer routing violations | 0 | 0 | | | OpenROAD | AF |
 
 The SNDR row holds the worse of two models at each corner, one with the trim residuals that the bench measured and one with the worst outward pattern within a trim step. The comparator noise in it comes from `.noise` of the schematic comparator and is an estimate, because ngspice has no periodic noise analysis.
 
@@ -82,21 +83,21 @@ The design budgets below are the project's own rows, which the specification's r
 
 | Row | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
-| Input switch Ron, worst over 0 to 1 V | < 100 Ohm | 32 Ohm | 55 Ohm | 25 Ohm | AD |
-| End-of-sampling gaps, smp_top to switches and switches to drv_en | ≥ 200 ps | 689 and 798 ps | 937 and 1069 ps | 558 and 645 ps | AD |
-| DAC top-plate time constant after an MSB step | ≤ 3 ns | 1.14 ns | 1.45 ns | 0.82 ns | AD |
-| Step-1 remainder step lost at the end of sampling | ≤ 1 h | 0.010 h | 0.028 h | 0.022 h | AD |
-| Preamp tail and pair margins | ≥ 50 mV | 179 and 293 mV | 120 and 293 mV | 236 and 315 mV | AD |
-| Latch decision for 0.4 mV | ≤ 8 ns | 0.67 ns | 1.37 ns | 0.45 ns | AD |
-| Comparator input noise, estimate from .noise | ≤ 200 uV rms | 137 uV | 105 uV | 168 uV | AD |
-| Trim step, least and most of three | 0.6 to 0.7 mV | 0.674 to 0.679 mV | 0.668 mV | 0.639 to 0.648 mV | AD |
-| Trim range from code 16, down and up | ≥ 9.6 and 9.0 mV | 10.98 and 10.29 mV | 11.03 and 10.32 mV | 10.28 and 9.66 mV | AD |
-| Outer residuals outward | 1 | 1 | 1 | 1 | AD |
-| Residual offset at the input, worst of three | ≤ 1 LSB | 0.55 LSB | 0.54 LSB | 0.53 LSB | AD |
-| vcmt 300 ns after release, 18 pF on it | ≤ 10 mV | 0.29 mV | 1.86 mV | 2.16 mV | AD |
-| Inward shift of the outer thresholds that the conversions force | ≤ 2 h | 0 h | 0.5 h | 0 h | AD |
-| Power-down current, design budget | ≤ 0.6 uA at fast_hot | | | 0.321 uA | AD |
-| Bias loop gain at the operating point, highest over frequency | ≤ 0.8 | 0.454 | 0.462 | 0.448 | `signoff sim` of bias_loop |
+| Input switch Ron, worst over 0 to 1 V | < 100 Ohm | 32 Ohm | 55 Ohm | 25 Ohm | AF |
+| End-of-sampling gaps, smp_top to switches and switches to drv_en | ≥ 200 ps | 689 and 798 ps | 937 and 1069 ps | 558 and 645 ps | AF |
+| DAC top-plate time constant after an MSB step | ≤ 3 ns | 1.14 ns | 1.45 ns | 0.82 ns | AF |
+| Step-1 remainder step lost at the end of sampling | ≤ 1 h | 0.010 h | 0.028 h | 0.022 h | AF |
+| Preamp tail and pair margins | ≥ 50 mV | 179 and 293 mV | 120 and 293 mV | 236 and 315 mV | AF |
+| Latch decision for 0.4 mV | ≤ 8 ns | 0.67 ns | 1.37 ns | 0.45 ns | AF |
+| Comparator input noise, estimate from .noise | ≤ 200 uV rms | 137 uV | 105 uV | 168 uV | AF |
+| Trim step, least and most of three | 0.6 to 0.7 mV | 0.674 to 0.679 mV | 0.668 mV | 0.639 to 0.648 mV | AF |
+| Trim range from code 16, down and up | ≥ 9.6 and 9.0 mV | 10.98 and 10.29 mV | 11.03 and 10.32 mV | 10.28 and 9.66 mV | AF |
+| Outer residuals outward | 1 | 1 | 1 | 1 | AF |
+| Residual offset at the input, worst of three | ≤ 1 LSB | 0.55 LSB | 0.54 LSB | 0.53 LSB | AF |
+| vcmt 300 ns after release, 18 pF on it | ≤ 10 mV | 0.29 mV | 1.86 mV | 2.16 mV | AF |
+| Inward shift of the outer thresholds that the conversions force | ≤ 2 h | 0 h | 0.5 h | 0 h | AF |
+| Power-down current, design budget | ≤ 0.6 uA at fast_hot | | | 0.321 uA | AF |
+| Bias loop gain at the operating point, highest over frequency | ≤ 0.8 | 0.454 | 0.462 | 0.448 | AF |
 
 All of these come from the schematic.
 
@@ -104,7 +105,7 @@ All of these come from the schematic.
 
 - The whole circuit reaches its operating point only by dynamic gmin stepping, never by plain Newton iteration, at every corner.
 - The whole-circuit runs (conversion, wake-up, power) use the schematic comparators with estimated wire loads, not the extracted core.
-- In the drawn core each comparator's output wire runs beside a top-plate wire of its DAC copy with 24 fF between them, so on floating top plates a decision moves the plate by about 11 mV, some 6 LSB at the input (note on the model bench on the drawn core). The schematic level does not have this coupling.
+- The specification's SNDR row names the extracted comparators. Its row at every corner takes the comparator figures from the schematic, and the row with the extracted core's figures runs in CI at fast_hot only, the lowest of the three corners in single runs.
 
 ## Curves
 
@@ -144,4 +145,4 @@ After pd falls nbias reaches 90% of its level in 11 ns. vcmt comes within 1% of 
 
 ![core](comparators.png)
 
-The three comparators drawn in Magic (270.5 x 232 um): preamp input pairs common-centroid with dummies, interdigitated load resistors, mirrored StrongARM latches, and the trim DAC's unit mirrors with dummies at both ends. It is clean in the kit's DRC and matches its schematic in LVS (run AD).
+The three comparators drawn in Magic (274.1 x 234 um): preamp input pairs common-centroid with dummies, interdigitated load resistors, mirrored StrongARM latches, and the trim DAC's unit mirrors with dummies at both ends. It is clean in the kit's DRC and matches its schematic in LVS (run AF).

@@ -22,13 +22,13 @@ The PMOS gate comes from NAND(d, en) and the NMOS gate from NOR(d, en_b). Both g
 
 ### Remainder drivers
 
-A remainder driver passes its code only while en is high, and holds its idle level otherwise. drv_en therefore gates the code and never the output, and the idle pattern is part of the sampled charge. The step-1 code changes on the clock edge that ends sampling, before smp_top has opened the top plates, and a driver that followed it at once lost part of the step to vcmt (cdac-remainder-loss.md).
+A remainder driver passes its code only while en is high, and holds its idle level otherwise. drv_en therefore gates the code and never the output, and the idle pattern is part of the sampled charge. The step-1 code changes on the clock edge that ends sampling, before smp_top has opened the top plates, and a driver that followed it at once lost part of the step to vcmt (the note "Remainder step lost to vcmt at the end of sampling").
 
-rem_driver_rise is NAND(c, en) on the shared en_b footer, followed by the output inverter, five transistors in all. rem_driver_fall passes c to the output inverter through a transmission gate while en is high, and pd_buf through a second one while en is low, six transistors in all. pd_buf is low while sampling, so r holds vref, and high in power-down, so r goes to vssa. The output devices are Mp = 1u to vref and Mn = 0.3u to vssa in both cells, sized for the 256-unit cap, with Mn matched to the Ron of Mp (cdac-copy-offset.md).
+rem_driver_rise is NAND(c, en) on the shared en_b footer, followed by the output inverter, five transistors in all. rem_driver_fall passes c to the output inverter through a transmission gate while en is high, and pd_buf through a second one while en is low, six transistors in all. pd_buf is low while sampling, so r holds vref, and high in power-down, so r goes to vssa. The output devices are Mp = 1u to vref and Mn = 0.3u to vssa in both cells, sized for the 256-unit cap, with Mn matched to the Ron of Mp (the note "Outer copies sampled an offset").
 
 ### Enable and power-down
 
-driver_enable has 14 transistors. en_b = NAND(drv_en, pd_b) falls first when drv_en rises, and en = NOR(en_b, not drv_en) rises only once en_b is low, because a NOR header that rose while the hold NMOS of the other drivers still conducted would fight twenty of them (cdac-enable-timing.md). When drv_en falls, en falls one small inverter later and en_b rises through a 2u PMOS. At slow_cold the bit-10 PMOS turns on 0.6 ns after drv_en rises and off 0.55 ns after it falls. The input switches start to conduct about 0.9 ns after drv_en falls at tt (sampler bench), so the drivers let go first.
+driver_enable has 14 transistors. en_b = NAND(drv_en, pd_b) falls first when drv_en rises, and en = NOR(en_b, not drv_en) rises only once en_b is low, because a NOR header that rose while the hold NMOS of the other drivers still conducted would fight twenty of them (the note "Slow driver release through the shared enable rails"). When drv_en falls, en falls one small inverter later and en_b rises through a 2u PMOS. At slow_cold the bit-10 PMOS turns on 0.6 ns after drv_en rises and off 0.55 ns after it falls. The input switches start to conduct about 0.9 ns after drv_en falls at tt (sampler bench), so the drivers let go first.
 
 The cdac's pd port carries pd or reset from the top level. pd forces en low and en_b high whatever drv_en does, and pd_buf high. In that state:
 

@@ -35,12 +35,12 @@ The trim code is offset binary with code 16 neutral. Each bit k has a cascoded m
 
 A higher code pulls more current from outp, which the preamp reads as a lower inp. So a higher code moves the threshold, referred to v(inp) - v(inn), up by one step. Code 0 gives -16 steps, code 31 gives +15 steps.
 
-Two rules keep the steps even (see comparator-trim-switches.md and comparator-trim-cascode-bias.md):
+Two rules keep the steps even (see the note "Comparator: trim switches that loaded one preamp output" and the note "Comparator: trim cascode bias after a code change"):
 
 - Each path is a single switch between an output and its mirror. An output sees either a conducting path, whose load is in proportion to its current, or an off drain, and both outputs carry the same off drains (a dummy on outp matches the extra unit's switch). The kickback of the latch therefore meets equal loads at code 16 and loads in proportion to the trim current elsewhere.
 - A bit that is not steered to an output goes to vdda, so no mirror drain or cascode ever collapses, and a code change does not kick the diode x or the cascode bias y.
 
-In power-down a PMOS header (MPH) cuts that path to vdda and an NMOS (MUBS) cuts the replica leg, because the off-current of the four-unit MUB through the replica mirror was 66 nA a comparator at fast_hot. The DAC then draws about 38 nA from vdda at fast_hot in power-down at code 16, against 44 nA for the first circuit. With the replica leg open, pb would be held only by leakage, which stopped the operating point of the whole circuit at slow_cold, so a PMOS (MPBH) gated by pdb pulls pb to vdda in power-down (comparator-trim-operating-point.md).
+In power-down a PMOS header (MPH) cuts that path to vdda and an NMOS (MUBS) cuts the replica leg, because the off-current of the four-unit MUB through the replica mirror was 66 nA a comparator at fast_hot. The DAC then draws about 38 nA from vdda at fast_hot in power-down at code 16, against 44 nA for the first circuit. With the replica leg open, pb would be held only by leakage, which stopped the operating point of the whole circuit at slow_cold, so a PMOS (MPBH) gated by pdb pulls pb to vdda in power-down (the note "Trim DAC with one switch a path: operating point at slow_cold").
 
 The diode of nine units (w = 1 um, l = 2 um) takes its current from vref through R1 (rppd w = 0.5 um, l = 947 um), less what R2 (l = 2706 um, from x to vssa) draws, so the unit current is (vref - 1.35 Vx) / R1 / 9, where Vx is the diode's Vgs (0.16 V at fast_hot, 0.23 V at tt, 0.32 V at slow_cold). The mirror outputs are cascoded with a gate bias y = Vx + Vgs from a replica stack of four units, so every mirror drain sits at Vx like the diode. The DAC draws about 1.6 uA from vref and about 3.2 uA from vdda at every code (16 units and the replica).
 
@@ -74,4 +74,4 @@ The noise is the preamp output noise integrated from 1 kHz to 100 GHz and divide
 
 The margins read the PSP vdss of the devices (@n...[vdss]), which works on the schematic only.
 
-Not run yet on this bench: mismatch and the crossing corners. The trim bench covers the trim in four mismatch samples at tt (doc/notes/trim-bench.md).
+Not run yet on this bench: mismatch and the crossing corners. The trim bench covers the trim in four mismatch samples at tt (the note "Trim bench").

@@ -51,7 +51,7 @@ of their comparator, and a Metal3 bus below the core carries clk, nbias, pd, vre
 vssa. The two top plates of each copy float during conversion, so they are shielded: their
 spines sit side by side between two vssa spines, and in the channel of the preamp gates their
 tracks lie between two vssa tracks, with both gate stubs across the group
-(top-plate-coupling.md). In every channel half, s, sb, xp, pp, pn, xn, rb and r take adjacent tracks in that
+(note on top-plate coupling). In every channel half, s, sb, xp, pp, pn, xn, rb and r take adjacent tracks in that
 order, between a vssa and a vdda track, so both sides of each pair have the same neighbours.
 Their Metal2 stubs run across the whole bundle, so both nets of a pair cross the same tracks
 whatever their place in the stack. The lclk tracks reach as far right of the axis as left.
@@ -60,7 +60,7 @@ likewise in the PMOS rows.
 
 Magic leaves EXTBlock out of its rppd GDS, so `layout/extblock.py` copies each resistor's pSD
 onto 111/0 after the write. Resistor segments are whole microns long, because the extraction
-drops the fraction from each one (layout-resistor-segments.md). The trim DAC sizes live in the
+drops the fraction from each one (the note "Trim reference lost 22 um of R1 in LVS"). The trim DAC sizes live in the
 `trim_dac` procedure only.
 
 ## Pins
@@ -101,7 +101,7 @@ its extra steering switch. Both grew by about 15 fF, since each output runs past
 instead of eight or nine. The k3 and k2 tracks run under both rows of switches and take 9 to
 10 fF of it, alike on both sides. About 6 fF of each is the pair's own source metal against
 pre_tail and 3 fF the other output. q and qb carry about 8 fF more than before, mostly against
-the clk spine and lclk, and they switch after the decision. See layout-wiring-load.md for the
+the clk spine and lclk, and they switch after the decision. See the note "The extracted core never decides high" for the
 first cut, which had 60 to 120 fF here.
 
 ## Trim on the extracted core

@@ -21,4 +21,4 @@ Still unequal: sb couples 3.6 fF to lclk against 0.5 fF on rb, and rb 3.3 fF to 
 against nothing on sb to r. Both come from nets that cross the StrongARM from one side (lclk
 from the clock buffer on the left, s from the sb inverter to the SR core on the right).
 
-Both were removed later by mirroring the latch rows about one axis (layout-systematic-offset.md).
+Both were removed later by mirroring the latch rows about one axis (the note "Systematic offset of the drawn core").

@@ -30,4 +30,4 @@ Fix: the StrongARM and SR latch NMOS and PMOS now sit in the two top rows, the P
 their NMOS, with the preamp pair and its capacitors in the row below and the loads below that.
 Internal nets are strapped by local Metal4 spines near the median of their terminals, and only
 ports and shared nets keep the spines at the right edge. sb and rb are now 15.6 and 15.7 fF,
-pp and pn 28 and 27 fF (layout-core.md has the table), and the comparators decide both ways.
+pp and pn 28 and 27 fF (the note "Comparator core layout" has the table), and the comparators decide both ways.

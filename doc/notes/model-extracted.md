@@ -32,7 +32,7 @@ A bisection search with the full measurement (code 16, code 0 and code 31 as wel
 
 ## Results
 
-Each corner is one run of `signoff sim signoff/livtri_core.toml model --corner CORNER --samples 0 -j 1` on the core with shielded top plates (top-plate-coupling.md), timed with `/usr/bin/time` (user time, signoff included). The tt and slow_cold runs ran side by side, and the fast_hot run beside two others.
+Each corner is one run of `signoff sim signoff/livtri_core.toml model --corner CORNER --samples 0 -j 1` on the core with shielded top plates (note on top-plate coupling), timed with `/usr/bin/time` (user time, signoff included). The tt and slow_cold runs ran side by side, and the fast_hot run beside two others.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -71,4 +71,4 @@ fast_hot stays the worst corner either way, and there the bench reference reads 
 
 ## Floating top plates
 
-The trim runs drive the top plates through 1 kOhm, and the model has no term for charge that the comparators couple into them. In the converter the plates float during conversion. In the first drawing each output spine ran beside the p top-plate spine of its copy with 23.9 fF between them. A trial deck with the extracted core, tmp and tmn on 2.49 pF each and +5 mV sampled between them, showed tmp step by +11 mV when c_mid rose, and the comparator then toggled every cycle on a constant input. The plates are now shielded, and the kick bench of the core's configuration holds the step of a decision on floating plates to 0.25 mV at every corner. It measures 4 to 8 uV, against 10.7 mV on the first drawing (top-plate-coupling.md).
+The trim runs drive the top plates through 1 kOhm, and the model has no term for charge that the comparators couple into them. In the converter the plates float during conversion. In the first drawing each output spine ran beside the p top-plate spine of its copy with 23.9 fF between them. A trial deck with the extracted core, tmp and tmn on 2.49 pF each and +5 mV sampled between them, showed tmp step by +11 mV when c_mid rose, and the comparator then toggled every cycle on a constant input. The plates are now shielded, and the kick bench of the core's configuration holds the step of a decision on floating plates to 0.25 mV at every corner. It measures 4 to 8 uV, against 10.7 mV on the first drawing (note on top-plate coupling).

@@ -1,6 +1,6 @@
 # Comparator outputs kicked the floating top plates
 
-In the first drawing of the core each comparator's output spine (c_hi, c_mid, c_lo) ran beside the p top-plate spine of its copy (thp, tmp, tlp) over the whole height of the comparator, with 23.9 fF between them. In the converter the top plates float during conversion, so the charge of every output edge stayed on the p plate. A decision moved the middle copy's plates by 10.7 mV, about 6 LSB at the input, and the next decision then depended on the previous one. The trim runs drive the plates through 1 kOhm and the model has no such term, so neither saw it (model-extracted.md).
+In the first drawing of the core each comparator's output spine (c_hi, c_mid, c_lo) ran beside the p top-plate spine of its copy (thp, tmp, tlp) over the whole height of the comparator, with 23.9 fF between them. In the converter the top plates float during conversion, so the charge of every output edge stayed on the p plate. A decision moved the middle copy's plates by 10.7 mV, about 6 LSB at the input, and the next decision then depended on the previous one. The trim runs drive the plates through 1 kOhm and the model has no such term, so neither saw it (note on the model bench on the drawn core).
 
 ## Cause
 
