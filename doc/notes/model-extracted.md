@@ -1,6 +1,8 @@
 # Model bench on the drawn comparator core
 
-The drawn core's configuration (`signoff/livtri_core.toml`) has its own model bench, `python3 benches/model.py --drawn-core`, and its own row, sndr_extracted (model.sndr_db at least 56 dB). The bench runs the same behavioural model as the model bench of `signoff/livtri.toml`, on the same coherent -1 dBFS tone, and prints the same figures. Only the block runs that feed the model differ. The comparator figures come from the extracted core, which is all that `$SIGNOFF_NETLIST` holds there. The DAC is not drawn, so its figures come from the schematic DAC cells, which is what the product has. The bench reads them from `build/xschem` (built by `make netlists`, which CI runs before signoff) into `dac_cells.spice` in its run folder, and fails with a pointer to `make netlists` when one is missing.
+The model bench of `signoff/livtri.toml`, which the specification's sndr row judges at every corner, runs as `python3 benches/model.py --drawn-core` on the drawn core alone (its `cell` is `comparators`, which that configuration lists with its layout, so `$SIGNOFF_NETLIST` holds the core as extracted). The whole-circuit benches of that configuration keep the schematic comparators. The bench runs the same behavioural model as on the schematic, on the same coherent -1 dBFS tone, and prints the same figures. Only the block runs that feed the model differ. The comparator figures come from the extracted core. The DAC is not drawn, so its figures come from the schematic DAC cells, which is what the product has. The bench reads them from `build/xschem` (built by `make netlists`, which CI runs before signoff) into `dac_cells.spice` in its run folder, and fails with a pointer to `make netlists` when one is missing. The planted fault unsized_msb_pullup patches a DAC cell and rebuilds the netlists, so the bench sees it there too.
+
+Until then the bench ran in the drawn core's configuration, with its own row sndr_extracted at fast_hot alone, and the sndr row took its comparator figures from the schematic comparators, although the specification names the extracted ones. The figures below are from those runs (`signoff sim signoff/livtri_core.toml model`), on the same bench and netlist.
 
 | Figure | Deck | Netlist | nbias |
 |---|---|---|---|
@@ -32,7 +34,7 @@ A bisection search with the full measurement (code 16, code 0 and code 31 as wel
 
 ## Results
 
-Each corner is one run of `signoff sim signoff/livtri_core.toml model --corner CORNER --samples 0 -j 1` on the core with shielded top plates (note on top-plate coupling), timed with `/usr/bin/time` (user time, signoff included). The tt and slow_cold runs ran side by side, and the fast_hot run beside two others.
+Each corner is one run of `signoff sim signoff/livtri_core.toml model --corner CORNER --samples 0 -j 1` at 80c80ff on the core with shielded top plates (note on top-plate coupling), timed with `/usr/bin/time` (user time, signoff included). The tt and slow_cold runs ran side by side, and the fast_hot run beside two others.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -48,7 +50,7 @@ Each corner is one run of `signoff sim signoff/livtri_core.toml model --corner C
 
 Before the plates were shielded the same runs gave 60.59, 60.68 and 60.48 dB, and took 3.37, 3.78 and 3.26 CPU minutes, each alone on the machine. The residuals moved by up to 0.62 mV. The thresholds at code 16 sit 0.06 mV lower than before, which is enough to move a comparator to the neighbouring code, and at tt the lower comparator now ends at -0.07 mV where it ended at -0.68 mV.
 
-The row runs at fast_hot alone, the lowest of the three, although all three lie within 0.2 dB. On the first drawing that run took 23 s for the cdac deck, 16 s for the noise, 85 s for the trim search at 27 C, 53 s at the corner, 15 s for alpha and under a second for the rest. The schematic model bench gave 60.47 dB at tt and 60.37 dB at fast_hot (run AA), so the drawn core is 0.1 dB better. Its lower noise outweighs its lower alpha.
+On the first drawing that run took 23 s for the cdac deck, 16 s for the noise, 85 s for the trim search at 27 C, 53 s at the corner, 15 s for alpha and under a second for the rest. The schematic model bench gave 60.47 dB at tt and 60.37 dB at fast_hot (run AA), so the drawn core is 0.1 dB better. Its lower noise outweighs its lower alpha.
 
 The extracted core lowers alpha from 0.6345 to 0.6169 for the outer copies and from 0.9285 to 0.8912 for the middle one at tt. Each top plate carries 67 fF of wiring against a 10 fF wire load in the schematic level, 31 fF of it to the other plate of its pair and 34 fF to the vssa shields around them.
 
