@@ -73,14 +73,17 @@ def test_dac_netlist_fails_on_a_missing_or_garbled_cell(tmp_path):
         modelbench.dac_netlist(tmp_path, ("cdac_array", "rem_array"), built)
 
 
-def test_dac_cells_are_the_model_bench_cells_less_the_comparators():
-    # the schematic model bench lists the same DAC cells beside the comparator cells and the bias
+def test_dac_cells_are_those_of_the_whole_circuit():
+    # the model bench runs the drawn core alone and reads the DAC cells that convert simulates
     import tomllib
 
     config = tomllib.loads((spice.ROOT / "signoff" / "livtri.toml").read_text())
-    model_bench = next(bench for bench in config["bench"] if bench["name"] == "model")
-    comparator_cells = {"preamp", "strongarm", "sr_latch", "trim_dac", "comp_clkbuf", "bias"}
-    assert set(modelbench.DAC_CELLS) == set(model_bench["cell"]) - comparator_cells
+    benches = {bench["name"]: bench for bench in config["bench"]}
+    assert benches["model"]["cell"] == ["comparators"]
+    assert "--drawn-core" in benches["model"]["command"]
+    dac_like = {cell for cell in benches["convert"]["cell"]
+                if cell.startswith(("cdac", "rem_", "driver_", "top_"))}
+    assert set(modelbench.DAC_CELLS) == dac_like
 
 
 def test_alpha_deck_of_a_drawn_core_with_the_bench_reference(tmp_path):
