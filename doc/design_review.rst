@@ -56,7 +56,7 @@ The plan was reviewed once by reading and calculation, before any circuit existe
      - low
      - The SNDR budget summed to the wrong total and referred 250 uV of comparator noise wrongly.
      - The budget table was recomputed with every term referred to the input.
-     - ``sndr`` row of the model bench at every corner (60.37 to 60.59 dB in run AA of the README), with each error term alone in ``make model-sweeps`` (note on the model). Its comparator figures come from the schematic. ``sndr_extracted`` of the drawn core's configuration takes the noise, residuals and step from the extracted core at fast_hot, the worst corner (note on the model bench on the drawn core).
+     - ``sndr`` row of the model bench at every corner, with the noise, residuals, step and attenuation from the extracted core (60.48 to 60.67 dB in run AG of the README; 60.37 to 60.59 dB with the schematic comparators in run AA), and each error term alone in ``make model-sweeps`` (notes on the model and on the model bench on the drawn core).
    * - R10
      - low
      - A 1.14 um square unit is under the 1.3 um2 minimum MIM area.

@@ -194,16 +194,16 @@ def main():
 
 
 def wake_times(run):
-    """release from the deck's log and the wake-up time from the post script's log, in ns."""
+    """release from the deck's log and the wake-up time from the bench's log, in ns."""
     release = wake = None
     for line in (run / "run.log").read_text().splitlines():
         if line.startswith("release_ns ="):
             release = float(line.split("=")[1]) * 1e9
-    for line in (run / "post.log").read_text().splitlines():
+    for line in (run / "command.log").read_text().splitlines():
         if line.startswith("wake_us ="):
             wake = float(line.split("=")[1]) * 1e3
     if release is None or wake is None:
-        raise SystemExit(f"{run} gives no release_ns in run.log or no wake_us in post.log")
+        raise SystemExit(f"{run} gives no release_ns in run.log or no wake_us in command.log")
     return release, wake
 
 

@@ -14,7 +14,7 @@ Three comparators look at the input at once, against Vm, Vm + Vr and Vm - Vr, so
 
 ## Results
 
-The figures below come from the schematic (xschem leaf cells with the kit's junction areas and estimated wire loads), except the row marked extracted, which simulates the drawn comparator core as Magic extracts it. The SNDR row comes from the behavioural model (livtri/model.py, see the note on the model), whose bench takes the DAC time constant, the comparator noise, the trim residuals and steps, the copies' attenuation and the sampling capacitance from its own block runs of the schematic at the corner. Each figure names the run that made it. Rows that are not met, and parts that are not built, are listed in `signoff/pending`, which CI prints.
+The figures below come from the schematic (xschem leaf cells with the kit's junction areas and estimated wire loads), except the rows marked extracted, which simulate the drawn comparator core as Magic extracts it. The SNDR row comes from the behavioural model (livtri/model.py, see the note on the model), whose bench takes the comparator noise, the trim residuals and steps and the copies' attenuation from its own runs of the extracted core at the corner, and the DAC time constant and the sampling capacitance from its runs of the schematic DAC cells (note on the model bench on the drawn core). Each figure names the run that made it. Rows that are not met, and parts that are not built, are listed in `signoff/pending`, which CI prints.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
@@ -44,8 +44,7 @@ The figures below come from the schematic (xschem leaf cells with the kit's junc
 | Comparator input noise, an estimate from .noise | ≤ 200 uV rms | 137 uV | 105 uV | 168 uV | comparator_noise, S |
 | Logic bench failures and unknown outputs after reset | 0 | 0 and 0 | | | logic, S |
 | Model codes against transistor codes, the eight conversions | ≤ 1 LSB | 1 LSB | 1 LSB | 1 LSB | convert, AB, AC and AF |
-| SNDR of the model, -1 dBFS at 0.9 MHz, worse of the measured residuals and the worst outward pattern | ≥ 56 dB (59 stretch) | 60.48 dB | 60.59 dB | 60.37 dB | model, AF |
-| SNDR of the model with the comparator figures of the drawn core, extracted | ≥ 56 dB at the worst corner | 60.59 dB | 60.67 dB | 60.48 dB | model of livtri_core, AF at fast_hot, `signoff sim` at tt and slow_cold |
+| SNDR of the model, -1 dBFS at 0.9 MHz, comparators extracted, worse of the measured residuals and the worst outward pattern | ≥ 56 dB (59 stretch) | 60.59 dB | 60.67 dB | 60.48 dB | model, AG |
 | Top-plate step of a decision on floating plates, drawn core extracted | ≤ 0.25 mV | 0.0057 mV | 0.0080 mV | 0.0039 mV | kick of livtri_core, AF |
 | Sequencer flow on sg13g2_stdcell at 24 MHz: setup and hold slack, worse of the slow and fast corners | ≥ 0 ns | 7.074 and 0.110 ns | | | flow, AA |
 | Routing violations of the sequencer | 0 | 0 | | | flow, AA |
@@ -57,7 +56,9 @@ Run Z is `.ci/run` on a clean clone of f7f250a with an empty HOME, after the who
 
 Run AA is `.ci/run` on a clean clone of cf2a0e3, which adds the model bench, the sequencer's flow and the bench of its synthesized netlist. It gave every other row the figure of run Z, and sets the SNDR and flow rows. Its one open row, model_agreement, was in `signoff/pending` then. Since then the convert bench also runs the model on its eight inputs, with the residuals that its own trim left and the other parameters from its own block runs (the model bench's, in livtri/modelbench.py). In single runs of it at each corner (run AB, `signoff sim signoff/livtri.toml convert --corner CORNER --samples 0 -j 1`) the model gives the transistors' code for seven of the eight inputs at tt and fast_hot and six at slow_cold. Each input where they differ is one that the transistors convert 1 LSB off (127 for 128 at tt and fast_hot, 255 for 256 and 768 for 767 at slow_cold), where the model gives the ideal code. Run AC, `.ci/run` on a clean clone of df35700, gave the same figures in every row and ended SIGNOFF PASS for both configurations.
 
-Run AF is `.ci/run` on a clean clone of 80c80ff with an empty HOME, on the core whose top-plate pairs are drawn between shields (note on top-plate coupling), with the model's block runs trimming in step mode (note on simulation cost). Both configurations ended SIGNOFF PASS. It gave every row of livtri the worst figure shown above (the model's SNDR at tt moved from 60.47 to 60.48 dB, with the same trim codes), and sets the rows of the drawn core. The offsets of the extracted core cannot be compared with run Z sample by sample, because the shielded core's netlist lists its devices in another order, so each sample's mismatch falls on other devices. The SNDR of the drawn core at tt and slow_cold are single runs of `signoff sim signoff/livtri_core.toml model --corner CORNER --samples 0 -j 1`, since CI runs that row at fast_hot alone.
+Run AF is `.ci/run` on a clean clone of 80c80ff with an empty HOME, on the core whose top-plate pairs are drawn between shields (note on top-plate coupling), with the model's block runs trimming in step mode (note on simulation cost). Both configurations ended SIGNOFF PASS. It gave every row of livtri the worst figure shown above (the model's SNDR at tt moved from 60.47 to 60.48 dB, with the same trim codes), and sets the rows of the drawn core. The offsets of the extracted core cannot be compared with run Z sample by sample, because the shielded core's netlist lists its devices in another order, so each sample's mismatch falls on other devices. Its model bench still took the comparator figures from the schematic comparators (60.48, 60.59 and 60.37 dB), and the drawn core's configuration ran the same bench on the extracted core at fast_hot alone (60.48 dB).
+
+Run AG is `.ci/run` on a clean clone of a1f13a1, in which the model bench of `signoff/livtri.toml` takes its comparator figures from the extracted core at every corner, as the specification's SNDR row says, and the drawn core's configuration drops its own model bench. It gave the SNDR row above and every other row the figure of run AF.
 
 The convert log at each corner gives the three decisions and Vm of every step. In run S no early wrong decision is undone by a later step. Three inputs end 1 LSB off, each because one decision meets an input 0.5 h (0.49 mV) from its threshold, within the comparators' residual offset: at tt and fast_hot the input 0.25 LSB above 127/128 (x = -767.5 h) makes the middle comparator read 0 in step 2 against Vm = -768 h, and at every later step the upper comparator, whose threshold at Vm + Vr = -768 h sits outward by its trim residual (about 1 h at the input), reads 0 too, so the code is 127. At slow_cold the lower comparator reads 0 in step 1 against -512 h for x = -511.5 h (255 for 256), and the upper one reads 1 against 512 h for x = 511.5 h (768 for 767), which is the 0.5 h inward shift that the bench prints. Inputs at the centre of a code meet Vm exactly at the last step, where either decision gives the right code.
 
@@ -83,14 +84,13 @@ From run S. The bias reference device and the preamp pair and tail, which held 0
 | trim, schematic core | 0.66 min | 0.77 min | | 1 min |
 | trim of livtri_core, extracted core | 0.99 min; 1.32 min on average in 16 samples | | | 1 min |
 | powerdown | | | 0.11 min | |
-| model, with its block runs | 0.77 min | 0.89 min | 0.84 min | 2 min |
-| model of livtri_core, comparator runs on the extracted core | 2.07 min | 2.69 min | 2.86 min | 2 min |
+| model, with its block runs, comparators extracted | 2.07 min | 2.69 min | 2.86 min | 2 min |
 | kick of livtri_core | 0.24 min | 0.24 min | 0.21 min | |
 | bias_loop | 2 s | 2 s | 2 s | |
 | flow of the sequencer, both corners | 4.1 min | | | |
 | sampler, cdac, comparator, comparator_noise and bias at all three corners | | | | 2.3 min in all |
 
-Convert at tt is one run of `signoff sim signoff/livtri.toml convert --corner tt --samples 0 -j 1` alone on the machine at reltol 2e-4. The other convert, wakeup and powerdown figures are decks of run W rerun at reltol 3e-4 with six others on the machine's eight cores (run X in the note on simulation cost, where 2e-4 ran no slower than 3e-4 at tt). The schematic trim runs are from run T (`signoff sim CONFIG BENCH --corner CORNER --samples 0 -j 1`, nine at once), and the extracted core's trim run at tt is one run alone (22 cycles and one restart after a stalled time step). In its 16 samples that run took 17.5 CPU minutes in all on eight cores (run Y), 21 cycles on average. On the shielded core it takes 0.99 CPU minutes at tt alone (16 cycles), and 21.2 CPU minutes in its 16 samples on four cores (23.7 cycles on average, because their raw offsets reach 6.9 mV). The model figures are single runs of `signoff sim signoff/livtri.toml model --corner CORNER --samples 0 -j 1` with the trim in step mode, five at once (note on simulation cost). The model of livtri_core at fast_hot is one run alone, and at tt and slow_cold runs that shared the machine with two others (note on top-plate coupling), and the kick figures are single runs with /usr/bin/time.
+Convert at tt is one run of `signoff sim signoff/livtri.toml convert --corner tt --samples 0 -j 1` alone on the machine at reltol 2e-4. The other convert, wakeup and powerdown figures are decks of run W rerun at reltol 3e-4 with six others on the machine's eight cores (run X in the note on simulation cost, where 2e-4 ran no slower than 3e-4 at tt). The schematic trim runs are from run T (`signoff sim CONFIG BENCH --corner CORNER --samples 0 -j 1`, nine at once), and the extracted core's trim run at tt is one run alone (22 cycles and one restart after a stalled time step). In its 16 samples that run took 17.5 CPU minutes in all on eight cores (run Y), 21 cycles on average. On the shielded core it takes 0.99 CPU minutes at tt alone (16 cycles), and 21.2 CPU minutes in its 16 samples on four cores (23.7 cycles on average, because their raw offsets reach 6.9 mV). The model figures are single runs of the same bench on the extracted core, then in the drawn core's configuration (`signoff sim signoff/livtri_core.toml model --corner CORNER --samples 0 -j 1` at 80c80ff), at fast_hot alone and at tt and slow_cold beside two other runs (note on top-plate coupling). With the schematic comparators it took 0.77, 0.89 and 0.84 CPU minutes (note on simulation cost), and the kick figures are single runs with /usr/bin/time.
 
 `.ci/run` prints its own total beside its wall time. Run Z, on a clean clone with an empty HOME, took 81.4 CPU minutes and 14 minutes of wall time on eight cores, against the budget of 100. Run AA, with the model bench, the flow and the gate-level bench added, took 101.0 CPU minutes and 16 minutes of wall time, against the budget of 120 that holds once the model and the flow are in. The model at tt is one run alone, and the flow's figure is the time that its script printed in run AA. Run AC, in which convert also runs the model's block runs, took 110.5 CPU minutes and 19 minutes of wall time. The runs before it, at reltol 1e-4 and with the bisection search on the extracted core, took 95.9 (run U), 102.8 (run V) and 122.3 (run W, while another CI run shared the machine) CPU minutes, so the total depends on what else the machine is doing by up to a quarter. The whole circuit has about 970 MOSFETs, 1403 before one driver per DAC bit and side. The extracted core's trim run is over its minute because the extracted netlist holds 708 MOSFETs (every finger and unit its own device) and 6537 wiring capacitors, about 2.9 CPU seconds a cycle against 1.6 for the schematic core, and each new trim code costs a dropped cycle there. Run AF, on a clean clone of 80c80ff alone on the machine, took 91.9 CPU minutes and 18 minutes of wall time, with the shielded core, its kick bench and the core's model bench. Runs AD (1f6878e) and AE (e2d9598, while other simulations shared the machine) had printed 107.6 and 127.5.
 

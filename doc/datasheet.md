@@ -10,7 +10,7 @@ Livtri is a 10-bit, 2 MS/s differential SAR ADC hard macro on IHP SG13G2, built 
 - three trimmed comparators (resistively loaded preamp, StrongARM latch, 5-bit offset trim on static pins)
 - 149 uW at 2 MS/s, 1.2 V, 27 C, reference current included and logic excluded
 - power-down current 0.32 uA at 1.32 V and 85 C, wake-up in 0.44 us
-- SNDR 60.37 dB or more on the behavioural model at -1 dBFS and 0.9 MHz, at every corner
+- SNDR 60.48 dB or more on the behavioural model with the extracted comparators, at -1 dBFS and 0.9 MHz, at every corner
 
 ## Block diagram
 
@@ -57,7 +57,7 @@ The sign-off corners are tt (typical process, 1.2 V, 27 C), slow_cold (ss, 1.08 
 
 ## Performance
 
-Every row of the specification, at each corner. Source says what was simulated: the schematic (xschem leaf cells with estimated wire loads, as transistors in ngspice), the extracted comparator core (the Magic layout after extraction), or the behavioural model (livtri/model.py with parameters from block runs of the schematic at the same corner). Runs are named as in the README: run AF is `.ci/run` on a clean clone of 80c80ff, which ended SIGNOFF PASS for both configurations. The curves below use run AD, `.ci/run` on a clean clone of 1f6878e, before the core's top plates were shielded.
+Every row of the specification, at each corner. Source says what was simulated: the schematic (xschem leaf cells with estimated wire loads, as transistors in ngspice), the extracted comparator core (the Magic layout after extraction), or the behavioural model (livtri/model.py with parameters from block runs at the same corner, of the extracted core for the comparators and of the schematic for the DAC). Runs are named as in the README: run AF is `.ci/run` on a clean clone of 80c80ff and run AG on a1f13a1, and both ended SIGNOFF PASS for both configurations. The curves below use run AD, `.ci/run` on a clean clone of 1f6878e, before the core's top plates were shielded.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source | Run |
 |---|---|---|---|---|---|---|
@@ -69,15 +69,14 @@ Every row of the specification, at each corner. Source says what was simulated: 
 | Bias start-up current | ≥ 1 uA | 4.80 uA | 2.76 uA | 7.36 uA | schematic | AF |
 | Power-down current, vdda and vref | ≤ 1.0 uA at fast_hot | | | 0.321 uA | schematic | AF |
 | Supply power at 2 MS/s | ≤ 250 uW at tt | 148.6 uW | 101.8 uW | 215.8 uW | schematic | AF |
-| SNDR, -1 dBFS at 0.9 MHz | ≥ 56 dB (stretch 59) | 60.48 dB | 60.59 dB | 60.37 dB | model | AF |
-| SNDR, -1 dBFS at 0.9 MHz, comparators from the extracted core | ≥ 56 dB at the worst corner | 60.59 dB | 60.67 dB | 60.48 dB | model and extracted | AF at fast_hot, `signoff sim` of the core's model bench at tt and slow_cold |
+| SNDR, -1 dBFS at 0.9 MHz | ≥ 56 dB (stretch 59) | 60.59 dB | 60.67 dB | 60.48 dB | model and extracted | AG |
 | Top-plate step of a decision on floating plates | ≤ 0.25 mV | 0.0057 mV | 0.0080 mV | 0.0039 mV | extracted | AF |
 | Model codes against transistor codes, eight conversions | ≤ 1 LSB | 1 LSB | 1 LSB | 1 LSB | model and schematic | AF |
 | Sequencer bench, failures and unknown outputs after reset | 0 | 0 and 0 | | | RTL in Icarus | AF |
 | Sequencer flow at 24 MHz, setup and hold slack, worse of slow and fast | ≥ 0 ns | 7.074 and 0.110 ns | | | OpenROAD | AF |
 | Sequencer routing violations | 0 | 0 | | | OpenROAD | AF |
 
-The SNDR row holds the worse of two models at each corner, one with the trim residuals that the bench measured and one with the worst outward pattern within a trim step. The comparator noise in it comes from `.noise` of the schematic comparator and is an estimate, because ngspice has no periodic noise analysis.
+The SNDR row holds the worse of two models at each corner, one with the trim residuals that the bench measured and one with the worst outward pattern within a trim step. The comparator noise in it comes from `.noise` of the extracted core and is an estimate, because ngspice has no periodic noise analysis. The core's runs feed nbias from a bench reference, because the bias is not drawn (note on the model bench on the drawn core). With the schematic comparators the same bench gave 60.48, 60.59 and 60.37 dB (run AF).
 
 The design budgets below are the project's own rows, which the specification's rows rest on.
 
@@ -105,7 +104,6 @@ All of these come from the schematic.
 
 - The whole circuit reaches its operating point only by dynamic gmin stepping, never by plain Newton iteration, at every corner.
 - The whole-circuit runs (conversion, wake-up, power) use the schematic comparators with estimated wire loads, not the extracted core.
-- The specification's SNDR row names the extracted comparators. Its row at every corner takes the comparator figures from the schematic, and the row with the extracted core's figures runs in CI at fast_hot only, the lowest of the three corners in single runs.
 
 ## Curves
 

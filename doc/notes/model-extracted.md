@@ -1,6 +1,6 @@
 # Model bench on the drawn comparator core
 
-The model bench of `signoff/livtri.toml`, which the specification's sndr row judges at every corner, runs as `python3 benches/model.py --drawn-core` on the drawn core alone (its `cell` is `comparators`, which that configuration lists with its layout, so `$SIGNOFF_NETLIST` holds the core as extracted). The whole-circuit benches of that configuration keep the schematic comparators. The bench runs the same behavioural model as on the schematic, on the same coherent -1 dBFS tone, and prints the same figures. Only the block runs that feed the model differ. The comparator figures come from the extracted core. The DAC is not drawn, so its figures come from the schematic DAC cells, which is what the product has. The bench reads them from `build/xschem` (built by `make netlists`, which CI runs before signoff) into `dac_cells.spice` in its run folder, and fails with a pointer to `make netlists` when one is missing. The planted fault unsized_msb_pullup patches a DAC cell and rebuilds the netlists, so the bench sees it there too.
+The model bench of `signoff/livtri.toml`, which the specification's sndr row judges at every corner, runs as `python3 benches/model.py --drawn-core` on the drawn core alone (its `cell` is `comparators`, which that configuration lists with its layout, so `$SIGNOFF_NETLIST` holds the core as extracted). The whole-circuit and block benches of that configuration keep the schematic comparators: each lists the schematic cells that it instantiates, and the whole-circuit benches are command benches that build their decks from the project's levels. The bench runs the same behavioural model as on the schematic, on the same coherent -1 dBFS tone, and prints the same figures. Only the block runs that feed the model differ. The comparator figures come from the extracted core. The DAC is not drawn, so its figures come from the schematic DAC cells, which is what the product has. The bench reads them from `build/xschem` (built by `make netlists`, which CI runs before signoff) into `dac_cells.spice` in its run folder, and fails with a pointer to `make netlists` when one is missing. The planted fault unsized_msb_pullup patches a DAC cell and rebuilds the netlists, so the bench sees it there too.
 
 Until then the bench ran in the drawn core's configuration, with its own row sndr_extracted at fast_hot alone, and the sndr row took its comparator figures from the schematic comparators, although the specification names the extracted ones. The figures below are from those runs (`signoff sim signoff/livtri_core.toml model`), on the same bench and netlist.
 
@@ -67,6 +67,7 @@ fast_hot stays the worst corner either way, and there the bench reference reads 
 
 ## Design failures
 
+- When the model bench first moved into `signoff/livtri.toml`, the deck benches there had no cell list, so signoff gave them every cell of the configuration, the drawn core's extracted netlist included, in place of the deck's own `.subckt comparators` from `spice/comparators.sp`. The wakeup deck then simulated the extracted core on Sparse 1.3 and had taken 25 CPU minutes a corner when we stopped it (2.6 before). The block decks now list the schematic cells that they instantiate, and give their earlier figures to the digit at tt. The wakeup deck instantiates the whole macro, so it runs as a command bench (benches/wakeup.py) that includes the deck with the project's levels inline, as convert does, and gives the same wake-up time (0.438628 us at tt) in the same 2.6 CPU minutes.
 - The DAC decks first ran at ngspice's defaults, since the core's configuration had no `[spice]` options, and tau came out 1.137 ns at tt against 1.143 ns in the schematic bench on the same cells. The configuration now sets `method=gear reltol=1e-4` as `signoff/livtri.toml` does. The trim runs set their own method and tolerance after the header, so the trim bench runs as before.
 - The alpha run with the extracted core took 16 CPU seconds, 12 of them in a plain Newton attempt that ends in gmin stepping anyway. With `noopiter` (drawn core only) it took 4 s at the default tolerance, with alpha the same to nine digits.
 - The first noise deck took an AC run for the gain and a noise run, each with its own operating point on Sparse 1.3 (46 CPU seconds). The gain now comes from the noise run, with `noopiter`, in 17 s, and the figure is the same to five digits. KLU would be faster, but ngspice refuses `.noise` with it.
