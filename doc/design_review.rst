@@ -131,7 +131,7 @@ The plan was reviewed once by reading and calculation, before any circuit existe
      - medium
      - With the bit-10 pull-up left at the symbol's size (w=0.15u, one finger) the cdac bench read about 8 ns, because it fitted the rise against the top plate's level at the end of a 25 ns step that was far from settled. The true settling leaves 82% of the step at the decision at slow_cold, but the model took 8 ns and kept its SNDR near 58 dB, so the fault would not have been caught.
      - The bench takes the fit against the mid copy's level 100 ns later, and the time constant that leaves what the bit-10 bottom plate still lacks at the decision, and prints the larger as ``tau_ns`` (note on slow settling). The real drivers give the same figures as before.
-     - Planted fault ``unsized_msb_pullup``: ``sndr`` fails at every corner (25.7, 23.0 and 27.3 dB at tt, slow_cold and fast_hot, with 68, 107 and 45 ns). ``cdac`` prints ``tau_fit_ns`` and ``tau_decision_ns``.
+     - Planted fault ``unsized_msb_pullup``: ``sndr`` fails at every corner (25.7, 23.0 and 27.2 dB at tt, slow_cold and fast_hot in run AG, with 68, 107 and 45 ns). ``cdac`` prints ``tau_fit_ns`` and ``tau_decision_ns``.
    * - E1
      - high
      - In the first drawing of the core each comparator's output spine ran beside the p top-plate spine of its copy with 23.9 fF between them. On floating top plates a decision moved the middle copy's plates by 10.7 mV, about 6 LSB at the input. The trim runs drive the plates through 1 kOhm and the model has no such term, so no row saw it.

@@ -175,7 +175,7 @@ def main():
 
     params = model.read_parameters(args.params)
     results = tomllib.loads(args.results.read_text())
-    model_source = "the model at the tt parameters of run AD"
+    model_source = "the model at the tt parameters of run AG"
 
     found = plot_linearity(params, model_source, args.out / "linearity.png")
     print(f"linearity: DNL {found.dnl.min():+.3f} / {found.dnl.max():+.3f}, INL {found.inl.min():+.3f} / "

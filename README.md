@@ -58,7 +58,7 @@ Run AA is `.ci/run` on a clean clone of cf2a0e3, which adds the model bench, the
 
 Run AF is `.ci/run` on a clean clone of 80c80ff with an empty HOME, on the core whose top-plate pairs are drawn between shields (note on top-plate coupling), with the model's block runs trimming in step mode (note on simulation cost). Both configurations ended SIGNOFF PASS. It gave every row of livtri the worst figure shown above (the model's SNDR at tt moved from 60.47 to 60.48 dB, with the same trim codes), and sets the rows of the drawn core. The offsets of the extracted core cannot be compared with run Z sample by sample, because the shielded core's netlist lists its devices in another order, so each sample's mismatch falls on other devices. Its model bench still took the comparator figures from the schematic comparators (60.48, 60.59 and 60.37 dB), and the drawn core's configuration ran the same bench on the extracted core at fast_hot alone (60.48 dB).
 
-Run AG is `.ci/run` on a clean clone of a1f13a1, in which the model bench of `signoff/livtri.toml` takes its comparator figures from the extracted core at every corner, as the specification's SNDR row says, and the drawn core's configuration drops its own model bench. It gave the SNDR row above and every other row the figure of run AF.
+Run AG is `.ci/run` on a clean clone of 8e850fc, in which the model bench of `signoff/livtri.toml` takes its comparator figures from the extracted core at every corner, as the specification's SNDR row says, and the drawn core's configuration drops its own model bench. It ended SIGNOFF PASS for both configurations, gave the SNDR row above (60.59, 60.67 and 60.48 dB, the figures of the drawn core's own model bench before) and every other row the figure of run AF. The block decks now list the schematic cells that they instantiate, and the wakeup deck runs as a command bench, so that only the model bench takes the extracted core (note on the model bench on the drawn core).
 
 The convert log at each corner gives the three decisions and Vm of every step. In run S no early wrong decision is undone by a later step. Three inputs end 1 LSB off, each because one decision meets an input 0.5 h (0.49 mV) from its threshold, within the comparators' residual offset: at tt and fast_hot the input 0.25 LSB above 127/128 (x = -767.5 h) makes the middle comparator read 0 in step 2 against Vm = -768 h, and at every later step the upper comparator, whose threshold at Vm + Vr = -768 h sits outward by its trim residual (about 1 h at the input), reads 0 too, so the code is 127. At slow_cold the lower comparator reads 0 in step 1 against -512 h for x = -511.5 h (255 for 256), and the upper one reads 1 against 512 h for x = 511.5 h (768 for 767), which is the 0.5 h inward shift that the bench prints. Inputs at the centre of a code meet Vm exactly at the last step, where either decision gives the right code.
 
@@ -92,7 +92,7 @@ From run S. The bias reference device and the preamp pair and tail, which held 0
 
 Convert at tt is one run of `signoff sim signoff/livtri.toml convert --corner tt --samples 0 -j 1` alone on the machine at reltol 2e-4. The other convert, wakeup and powerdown figures are decks of run W rerun at reltol 3e-4 with six others on the machine's eight cores (run X in the note on simulation cost, where 2e-4 ran no slower than 3e-4 at tt). The schematic trim runs are from run T (`signoff sim CONFIG BENCH --corner CORNER --samples 0 -j 1`, nine at once), and the extracted core's trim run at tt is one run alone (22 cycles and one restart after a stalled time step). In its 16 samples that run took 17.5 CPU minutes in all on eight cores (run Y), 21 cycles on average. On the shielded core it takes 0.99 CPU minutes at tt alone (16 cycles), and 21.2 CPU minutes in its 16 samples on four cores (23.7 cycles on average, because their raw offsets reach 6.9 mV). The model figures are single runs of the same bench on the extracted core, then in the drawn core's configuration (`signoff sim signoff/livtri_core.toml model --corner CORNER --samples 0 -j 1` at 80c80ff), at fast_hot alone and at tt and slow_cold beside two other runs (note on top-plate coupling). With the schematic comparators it took 0.77, 0.89 and 0.84 CPU minutes (note on simulation cost), and the kick figures are single runs with /usr/bin/time.
 
-`.ci/run` prints its own total beside its wall time. Run Z, on a clean clone with an empty HOME, took 81.4 CPU minutes and 14 minutes of wall time on eight cores, against the budget of 100. Run AA, with the model bench, the flow and the gate-level bench added, took 101.0 CPU minutes and 16 minutes of wall time, against the budget of 120 that holds once the model and the flow are in. The model at tt is one run alone, and the flow's figure is the time that its script printed in run AA. Run AC, in which convert also runs the model's block runs, took 110.5 CPU minutes and 19 minutes of wall time. The runs before it, at reltol 1e-4 and with the bisection search on the extracted core, took 95.9 (run U), 102.8 (run V) and 122.3 (run W, while another CI run shared the machine) CPU minutes, so the total depends on what else the machine is doing by up to a quarter. The whole circuit has about 970 MOSFETs, 1403 before one driver per DAC bit and side. The extracted core's trim run is over its minute because the extracted netlist holds 708 MOSFETs (every finger and unit its own device) and 6537 wiring capacitors, about 2.9 CPU seconds a cycle against 1.6 for the schematic core, and each new trim code costs a dropped cycle there. Run AF, on a clean clone of 80c80ff alone on the machine, took 91.9 CPU minutes and 18 minutes of wall time, with the shielded core, its kick bench and the core's model bench. Runs AD (1f6878e) and AE (e2d9598, while other simulations shared the machine) had printed 107.6 and 127.5.
+`.ci/run` prints its own total beside its wall time. Run Z, on a clean clone with an empty HOME, took 81.4 CPU minutes and 14 minutes of wall time on eight cores, against the budget of 100. Run AA, with the model bench, the flow and the gate-level bench added, took 101.0 CPU minutes and 16 minutes of wall time, against the budget of 120 that holds once the model and the flow are in. The model at tt is one run alone, and the flow's figure is the time that its script printed in run AA. Run AC, in which convert also runs the model's block runs, took 110.5 CPU minutes and 19 minutes of wall time. The runs before it, at reltol 1e-4 and with the bisection search on the extracted core, took 95.9 (run U), 102.8 (run V) and 122.3 (run W, while another CI run shared the machine) CPU minutes, so the total depends on what else the machine is doing by up to a quarter. The whole circuit has about 970 MOSFETs, 1403 before one driver per DAC bit and side. The extracted core's trim run is over its minute because the extracted netlist holds 708 MOSFETs (every finger and unit its own device) and 6537 wiring capacitors, about 2.9 CPU seconds a cycle against 1.6 for the schematic core, and each new trim code costs a dropped cycle there. Run AF, on a clean clone of 80c80ff alone on the machine, took 91.9 CPU minutes and 18 minutes of wall time, with the shielded core, its kick bench and the core's model bench. Runs AD (1f6878e) and AE (e2d9598, while other simulations shared the machine) had printed 107.6 and 127.5. Run AG, on 8e850fc with the model bench on the extracted core at every corner and without the core's own model bench, took 89.1 CPU minutes and 17 minutes of wall time.
 
 ## Comparator core layout
 
@@ -112,7 +112,7 @@ Each fault is a patch that `signoff run` applies to a copy of the project, whose
 |---|---|---|
 | no_vm_saturation | the sequencer's Vm update loses its saturation at ±(1024 - Vr(n+1)) h | logic_bench |
 | ungated_remainder | the rising remainder drivers take their code without the shared enable | remainder_step_kept (cdac bench) |
-| unsized_msb_pullup | the bit-10 pull-up of the DAC is left at the size the symbol is placed with (w=0.15u) | sndr (model bench): 25.7, 23.0 and 27.3 dB at tt, slow_cold and fast_hot |
+| unsized_msb_pullup | the bit-10 pull-up of the DAC is left at the size the symbol is placed with (w=0.15u) | sndr (model bench): 25.7, 23.0 and 27.2 dB at tt, slow_cold and fast_hot (run AG) |
 | sparse_substrate_ties | the core's substrate ties are placed 140 um apart instead of 14 um | LU.b in `make rules` on the core's layout (livtri_core) |
 
 The model's fault first went uncaught, because the cdac bench fitted the slow rise against a level that had not settled and read about 8 ns. It now also takes the time constant that leaves what the bit-10 plate still lacks at the decision (note on slow settling, design review M1).

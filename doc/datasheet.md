@@ -57,7 +57,7 @@ The sign-off corners are tt (typical process, 1.2 V, 27 C), slow_cold (ss, 1.08 
 
 ## Performance
 
-Every row of the specification, at each corner. Source says what was simulated: the schematic (xschem leaf cells with estimated wire loads, as transistors in ngspice), the extracted comparator core (the Magic layout after extraction), or the behavioural model (livtri/model.py with parameters from block runs at the same corner, of the extracted core for the comparators and of the schematic for the DAC). Runs are named as in the README: run AF is `.ci/run` on a clean clone of 80c80ff and run AG on a1f13a1, and both ended SIGNOFF PASS for both configurations. The curves below use run AD, `.ci/run` on a clean clone of 1f6878e, before the core's top plates were shielded.
+Every row of the specification, at each corner. Source says what was simulated: the schematic (xschem leaf cells with estimated wire loads, as transistors in ngspice), the extracted comparator core (the Magic layout after extraction), or the behavioural model (livtri/model.py with parameters from block runs at the same corner, of the extracted core for the comparators and of the schematic for the DAC). Runs are named as in the README: run AF is `.ci/run` on a clean clone of 80c80ff and run AG on 8e850fc, and both ended SIGNOFF PASS for both configurations. The power curves below use run AD, `.ci/run` on a clean clone of 1f6878e, whose power figures runs AF and AG repeated.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source | Run |
 |---|---|---|---|---|---|---|
@@ -107,25 +107,25 @@ All of these come from the schematic.
 
 ## Curves
 
-The pictures below are made by `make datasheet` (doc/datasheet/plots.py). The model curves use the typical parameters that the model bench measured at tt in run AD (benches/model_typical.toml), the power plot uses the figures of run AD's convert and powerdown logs (doc/datasheet/results.toml), and the wake-up plot comes from the run of the wakeup bench at tt that `make datasheet` makes itself.
+The pictures below are made by `make datasheet` (doc/datasheet/plots.py). The model curves use the typical parameters that the model bench measured at tt in run AG, with the extracted comparator core (benches/model_typical.toml), the power plot uses the figures of run AD's convert and powerdown logs (doc/datasheet/results.toml), and the wake-up plot comes from the run of the wakeup bench at tt that `make datasheet` makes itself.
 
 ### Linearity (model)
 
 ![linearity](datasheet/linearity.png)
 
-A ramp of 64 conversions a code gives DNL -0.59 / +0.55 LSB, end-point INL -0.49 / +0.22 LSB and no missing code. The largest steps sit at the major transitions (256, 512 and 768), where the model's per-unit capacitor mismatch adds up.
+A ramp of 64 conversions a code gives DNL -0.58 / +0.53 LSB, end-point INL -0.48 / +0.22 LSB and no missing code. The largest steps sit at the major transitions (256, 512 and 768), where the model's per-unit capacitor mismatch adds up.
 
 ### Spectrum (model)
 
 ![spectrum](datasheet/spectrum.png)
 
-A -1 dBFS tone at 899.9 kHz (1843 cycles in 4096 samples) gives SNDR 60.47 dB, SNR 60.56 dB and THD -77.4 dB, so ENOB 9.75. The comparator noise is the largest term after quantization.
+A -1 dBFS tone at 899.9 kHz (1843 cycles in 4096 samples) gives SNDR 60.59 dB, SNR 60.69 dB and THD -77.1 dB, so ENOB 9.77. The comparator noise is the largest term after quantization.
 
 ### SNDR against frequency and amplitude (model)
 
 ![sndr sweeps](datasheet/sndr_sweeps.png)
 
-SNDR stays between 60.45 and 60.52 dB from 10 kHz to 990 kHz, because the model has no input-frequency dependent term (the sampling switch's distortion and the input's settling through 1 kOhm are not modelled). Against amplitude it falls by about 1 dB a dB below -6 dBFS. Below -30 dBFS a bin beside the tone holds more than the SNDR measurement's -40 dBc coherence limit, so those records are refused and not plotted.
+SNDR stays between 60.54 and 60.60 dB from 10 kHz to 990 kHz, because the model has no input-frequency dependent term (the sampling switch's distortion and the input's settling through 1 kOhm are not modelled). Against amplitude it falls by about 1 dB a dB below -6 dBFS. Below -30 dBFS a bin beside the tone holds more than the SNDR measurement's -40 dBc coherence limit, so those records are refused and not plotted.
 
 ### Power (schematic)
 

@@ -33,11 +33,11 @@ A bench writes the parameters as TOML or JSON with exactly these keys. A missing
 | mismatch_seed, noise_seed | integer | 1, 2 |
 | trim_step_mv | mV | 0.676 |
 | offset_pattern | "measured" or "worst_outward" | worst_outward |
-| attenuation.hi, .mid, .lo | | 0.6345, 0.9285, 0.6345 |
+| attenuation.hi, .mid, .lo | | 0.6169, 0.8912, 0.6169 |
 | offset_mv.hi, .mid, .lo | mV at the comparator | unused when worst_outward |
-| noise_uv_rms.hi, .mid, .lo | uV rms at the comparator | 136.7 |
+| noise_uv_rms.hi, .mid, .lo | uV rms at the comparator | 102.7 |
 
-The typical set is benches/model_typical.toml, which holds what the model bench measured at tt in run AD (`.ci/run` on a clean clone of 1f6878e): the cdac bench's tau and attenuation, the sampling capacitance from its AC run, the trim step and the comparator noise. The comparator noise comes from .noise and is an estimate.
+The typical set is benches/model_typical.toml, which holds what the model bench measured at tt in run AG (`.ci/run` on a clean clone of 8e850fc): the cdac bench's tau and the sampling capacitance from its AC run on the schematic DAC, and the attenuation, the trim step and the comparator noise with the extracted comparator core (note on the model bench on the drawn core). The comparator noise comes from .noise and is an estimate.
 
 ## Use
 
@@ -60,19 +60,19 @@ tests/test_model.py builds rtl/sar_logic.sv in Icarus with a bench in tests/case
 
 ## Results
 
-Run `make model-sweeps` with the typical parameters of benches/model_typical.toml above, mismatch seed 1 and noise seed 2. These are model figures. No corner other than typical was run, and no figure here comes from the extracted comparators.
+Run `make model-sweeps` with the typical parameters of benches/model_typical.toml above, mismatch seed 1 and noise seed 2. These are model figures. No corner other than typical was run.
 
 | Figure | Value |
 |---|---|
-| DNL, 64 conversions a code | -0.59 / +0.55 LSB |
-| INL, end-point | -0.49 / +0.22 LSB |
+| DNL, 64 conversions a code | -0.58 / +0.53 LSB |
+| INL, end-point | -0.48 / +0.22 LSB |
 | Missing codes | 0 |
-| SNDR, -1 dBFS, 1843 cycles in 4096 (899.9 kHz) | 60.47 dB |
-| SNR / THD | 60.56 dB / -77.4 dB |
-| ENOB | 9.75 |
-| SNDR over mismatch seeds 1 to 8 | 60.22 to 60.51 dB |
+| SNDR, -1 dBFS, 1843 cycles in 4096 (899.9 kHz) | 60.59 dB |
+| SNR / THD | 60.69 dB / -77.1 dB |
+| ENOB | 9.77 |
+| SNDR over mismatch seeds 1 to 8 | 60.28 to 60.59 dB |
 
-The same tone with one term at a time gives 60.95 dB for quantization alone, 60.93 dB with kT/C, 60.82 dB with capacitor mismatch, 60.95 dB with settling, 60.91 dB with the worst outward offsets and 60.26 dB with comparator noise. Comparator noise dominates, because 137 uV at an outer comparator is 215 uV at the input.
+The same tone with one term at a time gives 60.95 dB for quantization alone, 60.93 dB with kT/C, 60.82 dB with capacitor mismatch, 60.95 dB with settling, 60.94 dB with the worst outward offsets and 60.54 dB with comparator noise. Comparator noise dominates, because 103 uV at an outer comparator is 166 uV at the input. With the schematic comparators of run AD (137 uV, alpha 0.6345) the tone gave 60.47 dB and the noise term alone 60.26 dB.
 
 The experiment of the paper's section 4 repeats on an ideal converter but for settling, over a ramp of 16 inputs a code:
 
@@ -93,4 +93,4 @@ An outward residual is not fully absorbed. With the worst outward pattern of the
 - Capacitor mismatch is drawn per unit capacitor. The kit's statistical model applies its mismatch to each device instance, and the schematic draws a bit as one instance with m = 512, so a SPICE mismatch run of the array would spread the large bits more than this model does.
 - The kT/C term uses one capacitance per side, so sampling on the top plates and bottom plates is not split.
 - Reference and supply ripple, the input switch's distortion and the latch's metastability are not modelled.
-- Only the typical parameter set was run. The bench that writes the parameters at each corner and holds the SNDR to the specification's row is not part of this note.
+- Only the typical parameter set was run here. The model bench, which measures the parameters at each corner and holds the SNDR to the specification's row, is described in the note on the model bench on the drawn core.
