@@ -74,16 +74,15 @@ def test_dac_netlist_fails_on_a_missing_or_garbled_cell(tmp_path):
 
 
 def test_dac_cells_are_those_of_the_whole_circuit():
-    # the model bench runs the drawn core alone and reads the DAC cells that convert simulates
+    # the model bench runs the drawn core alone and reads the DAC cells that the cdac bench simulates
     import tomllib
 
     config = tomllib.loads((spice.ROOT / "signoff" / "livtri.toml").read_text())
     benches = {bench["name"]: bench for bench in config["bench"]}
     assert benches["model"]["cell"] == ["comparators"]
     assert "--drawn-core" in benches["model"]["command"]
-    dac_like = {cell for cell in benches["convert"]["cell"]
-                if cell.startswith(("cdac", "rem_", "driver_", "top_"))}
-    assert set(modelbench.DAC_CELLS) == dac_like
+    assert set(modelbench.DAC_CELLS) == set(benches["cdac"]["cell"])
+    assert set(modelbench.DAC_CELLS) <= set(benches["convert"]["cell"])
 
 
 def test_alpha_deck_of_a_drawn_core_with_the_bench_reference(tmp_path):
