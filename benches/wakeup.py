@@ -17,15 +17,16 @@ from livtri.bench import Bench, figure  # noqa: E402
 # bench would get the drawn core's extracted netlist in their place, since the configuration lists it.
 bench = Bench()
 deck = modelbench.deck_from_file(ROOT / "benches" / "wakeup.sp", bench.header, bench.netlist)
-# the levels inline, as in the convert deck, since livtri.sp names the sequencer's model under $ROOT
+# The levels go in inline with $ROOT filled in, as in the convert deck, because ngspice does not expand
+# $ROOT in the sequencer's .model line of livtri.sp (it reads it as $root).
 deck = re.sub(rf"(?m)^\.include {re.escape(str(spice.ROOT))}/spice/(\w+)\.sp$", lambda match: spice.level(match[1]), deck)
 text = spice.run(deck, bench.folder, "run", minutes=30)
 
 print(f"operating point: {spice.check_operating_point(text, bench.vdd)}")
 found = spice.values(text)
-if "first_sampling_ns" not in found:
-    sys.exit("the deck printed no first_sampling_ns")
 for name in ("vcm_top_first_v", "vcmt_first_v", "vcmt_second_v", "first_sampling_ns"):
+    if name not in found:
+        sys.exit(f"the deck printed no {name}")
     figure(name, found[name])
 conversions, _ = adc.read_log(text)
 vin = 257 * adc.H_VOLTS
